@@ -1,0 +1,63 @@
+* ----------------------------------------------------------------------
+* bontra_bias.spice: wide-swing cascode bias from IREF, with VSWH
+* ----------------------------------------------------------------------
+.subckt bontra_bias iref vbn vcn vbp vcp vswh avdd vss
+
+* ----------------------------------------------------------------------
+* NMOS reference, 8 uA = 64 units
+* ----------------------------------------------------------------------
+* The pin is the gate of a 64-unit replica whose drain sits under a
+* cascode on VCN, so reference and units see the same Vds.
+XR1   iref  vcn   nref   vss  sg13_hv_nmos  w=16u  l=1u   m=1   ; 4 x the cell cascode
+XR4   iref  iref  nref   vss  sg13_hv_nmos  w=1u   l=2u         ; bypass, off in operation
+XR2   nref  iref  vss    vss  sg13_hv_nmos  w=1u   l=10u  m=64  ; 64 units
+
+* VBN filter, corner near 200 kHz
+* The reference adds 1.3 pA/rtHz at OUT unfiltered; 200 kohm and 4 pF
+* take it a decade down at 2.5 MHz.
+XRF1  iref  vbn  vss  rhigh  w=0.5u  l=72u
+XCF1  vbn   vss  cap_cmim  w=52u  l=52u
+
+* ----------------------------------------------------------------------
+* Cascode gate VCN
+* ----------------------------------------------------------------------
+XD1   dref  vbn   vss    vss   sg13_hv_nmos  w=1u   l=10u  m=16   ; 2 uA, no cascode needed
+XD3   dref  dref  avdd   avdd  sg13_hv_pmos  w=2u   l=10u
+XD4   vcn   dref  avdd   avdd  sg13_hv_pmos  w=2u   l=10u
+XMN   vcn   vcn   vss    vss   sg13_hv_nmos  w=0.5u  l=5u            ; VCN = Vgs(cascode) + 0.45 V
+
+* ----------------------------------------------------------------------
+* PMOS reference, 2 uA = 1/8 of the mid-scale source
+* ----------------------------------------------------------------------
+XA1   pref  vcn   amid   vss  sg13_hv_nmos  w=4u   l=1u          ; cell cascode
+XA2   amid  vbn   vss    vss  sg13_hv_nmos  w=1u   l=10u  m=16
+XP1   pref  vcp   pmid   avdd  sg13_hv_pmos  w=4u   l=1u          ; mid-scale cascode / 8
+XP2   pmid  pref  avdd   avdd  sg13_hv_pmos  w=8u   l=10u         ; mid-scale slice
+
+* VBP filter
+XRF2  pref  vbp  vss  rhigh  w=0.5u  l=72u
+XCF2  vbp   avdd  cap_cmim  w=52u  l=52u
+
+* cascode gate VCP, 1 uA
+XB1   vcp   vcp   avdd   avdd  sg13_hv_pmos  w=0.5u  l=8u          ; VCP = AVDD - Vgs - 0.45 V
+XB2   vcp   vbn   vss    vss   sg13_hv_nmos  w=1u    l=10u  m=8
+
+* ----------------------------------------------------------------------
+* Switch level VSWH
+* ----------------------------------------------------------------------
+* Three diodes stacked under a 1 uA source: a level device for X, a
+* replica of the thermometer switch at half its current, and a replica
+* of the follower at a quarter of its current. The follower then sets
+* VSWH one switch Vgs above X, tracking the switch threshold.
+XV1   ngate  vbp    avdd  avdd  sg13_hv_pmos  w=4u  l=10u          ; 1 uA, half a mid-scale slice
+XV2   ngate  ngate  nsw   vss   sg13_hv_nmos  w=10u  l=0.5u         ; follower replica
+XV3   nsw    nsw    nx    vss   sg13_hv_nmos  w=1u  l=0.5u         ; switch replica
+XV4   nx     nx     vss   vss   sg13_hv_nmos  w=2u  l=5u           ; X level
+XCV1  ngate  vss    cap_cmim  w=20u  l=20u
+
+* follower, 4 uA
+XF1   avdd  ngate  vswh  vss  sg13_hv_nmos  w=40u  l=0.5u
+XF2   vswh  vbn    vss   vss  sg13_hv_nmos  w=1u  l=10u  m=32
+XCV2  vswh  vss    cap_cmim  w=82u  l=82u                        ; 10 pF, carries the gate charge
+
+.ends bontra_bias

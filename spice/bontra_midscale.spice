@@ -1,0 +1,24 @@
+* ----------------------------------------------------------------------
+* bontra_midscale.spice: cascoded PMOS mid-scale source, 16 uA
+* ----------------------------------------------------------------------
+.subckt bontra_midscale iout vbp vcp avdd vss
+
+* source, eight 2 uA slices
+* L=10u keeps gm/I near 6 /V, so the source adds about 1 pA/rtHz.
+XS1  src  vbp  avdd  avdd  sg13_hv_pmos  w=8u  l=10u
+XS2  src  vbp  avdd  avdd  sg13_hv_pmos  w=8u  l=10u
+XS3  src  vbp  avdd  avdd  sg13_hv_pmos  w=8u  l=10u
+XS4  src  vbp  avdd  avdd  sg13_hv_pmos  w=8u  l=10u
+XS5  src  vbp  avdd  avdd  sg13_hv_pmos  w=8u  l=10u
+XS6  src  vbp  avdd  avdd  sg13_hv_pmos  w=8u  l=10u
+XS7  src  vbp  avdd  avdd  sg13_hv_pmos  w=8u  l=10u
+XS8  src  vbp  avdd  avdd  sg13_hv_pmos  w=8u  l=10u
+
+* cascode
+XC   iout  vcp  src  avdd  sg13_hv_pmos  w=32u  l=1u    ; Vdsat near 0.15 V at 16 uA
+
+* wire loads
+XW1  src   vss  cparasitic  c=10f
+XW2  iout  vss  cparasitic  c=10f
+
+.ends bontra_midscale
