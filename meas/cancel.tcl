@@ -100,8 +100,8 @@ proc cancel::d_sources {codes} {
             if {$m == 0} {
                 lappend points 0 [expr {$level ? "{dvdd}" : 0}]
             } elseif {$level != $previous} {
-                lappend points [format %.4gn [expr {$at * 1e9}]] [expr {$previous ? "{dvdd}" : 0}]
-                lappend points [format %.4gn [expr {($at + 0.2e-9) * 1e9}]] [expr {$level ? "{dvdd}" : 0}]
+                lappend points [format %.1fn [expr {$at * 1e9}]] [expr {$previous ? "{dvdd}" : 0}]
+                lappend points [format %.1fn [expr {($at + 0.2e-9) * 1e9}]] [expr {$level ? "{dvdd}" : 0}]
             }
             set previous $level
             incr m

@@ -9,13 +9,13 @@
 * The pin is the gate of a 64-unit replica whose drain sits under a
 * cascode on VCN, so reference and units see the same Vds.
 XR1   iref  vcn   nref   vss  sg13_hv_nmos  w=16u  l=1u   m=1   ; 4 x the cell cascode
-XR4   iref  iref  nref   vss  sg13_hv_nmos  w=1u   l=2u         ; bypass, off in operation
+XR4   iref  iref  nref   vss  sg13_hv_nmos  w=8u   l=1u         ; carries IREF until VCN is up
 XR2   nref  iref  vss    vss  sg13_hv_nmos  w=1u   l=10u  m=64  ; 64 units
 
-* VBN filter, corner near 200 kHz
-* The reference adds 1.3 pA/rtHz at OUT unfiltered; 200 kohm and 4 pF
-* take it a decade down at 2.5 MHz.
-XRF1  iref  vbn  vss  rhigh  w=0.5u  l=72u
+* VBN filter, corner near 650 kHz
+* The reference adds 1.3 pA/rtHz at OUT unfiltered; 60 kohm and 4 pF
+* take it down four times at 2.5 MHz and settle within 2 us of power-up.
+XRF1  iref  vbn  vss  rhigh  w=0.5u  l=22u
 XCF1  vbn   vss  cap_cmim  w=52u  l=52u
 
 * ----------------------------------------------------------------------
@@ -27,16 +27,19 @@ XD4   vcn   dref  avdd   avdd  sg13_hv_pmos  w=2u   l=10u
 XMN   vcn   vcn   vss    vss   sg13_hv_nmos  w=0.5u  l=5u            ; VCN = Vgs(cascode) + 0.45 V
 
 * ----------------------------------------------------------------------
-* PMOS reference, 2 uA = 1/8 of the mid-scale source
+* PMOS reference, 4 uA = 1/4 of the mid-scale source
 * ----------------------------------------------------------------------
-XA1   pref  vcn   amid   vss  sg13_hv_nmos  w=4u   l=1u          ; cell cascode
-XA2   amid  vbn   vss    vss  sg13_hv_nmos  w=1u   l=10u  m=16
-XP1   pref  vcp   pmid   avdd  sg13_hv_pmos  w=4u   l=1u          ; mid-scale cascode / 8
-XP2   pmid  pref  avdd   avdd  sg13_hv_pmos  w=8u   l=10u         ; mid-scale slice
+XA1   pref  vcn   amid   vss  sg13_hv_nmos  w=8u   l=1u          ; twice the cell cascode
+XA2   amid  vbn   vss    vss  sg13_hv_nmos  w=1u   l=10u  m=32
+XP1   pref  vcp   pmid   avdd  sg13_hv_pmos  w=8u   l=1u          ; mid-scale cascode / 4
+XP2   pmid  pref  avdd   avdd  sg13_hv_pmos  w=16u  l=10u         ; two mid-scale slices
 
 * VBP filter
-XRF2  pref  vbp  vss  rhigh  w=0.5u  l=72u
-XCF2  vbp   avdd  cap_cmim  w=52u  l=52u
+* The capacitor goes to ground, not AVDD, so VBP starts low at power-up
+* and the reference diode charges it quickly. Supply noise on AVDD then
+* reaches the mid-scale source unfiltered.
+XRF2  pref  vbp  vss  rhigh  w=0.5u  l=22u
+XCF2  vbp   vss   cap_cmim  w=52u  l=52u
 
 * cascode gate VCP, 1 uA
 XB1   vcp   vcp   avdd   avdd  sg13_hv_pmos  w=0.5u  l=8u          ; VCP = AVDD - Vgs - 0.45 V

@@ -1,0 +1,84 @@
+========================================
+Bontra design failures and their fixes
+========================================
+
+Each section records one failure met while building the first cut, what
+caused it and how it was fixed. Figures are from schematic runs at the
+corner named.
+
+1. Mid-scale source in triode
+=============================
+
+With 2 uA slices of W/L 2u/10u, the mid-scale PMOS needed 0.62 V of Vdsat
+and had 0.33 V at tt, so it left saturation. The slices are now 8u/10u
+(Vdsat 0.30 V at tt), and VCP sits lower (its diode is 0.5u/8u), so the
+source keeps about 0.3 V of margin at ss_cold, 3.0 V with IOUT at 2.1 V.
+
+2. Stacked unit sources slowed every DC sweep
+=============================================
+
+A unit of two 1u/10u devices in series (gm/I near 5 /V, sigma about 1 %)
+added 255 mid nodes that sit at 60 mV in triode. Newton needed three times
+as many iterations a code step, and a 256-code sweep took about 10
+minutes. The unit is now one 1u/10u device, the longest the kit models.
+Its sigma is 2.1 % at tt and 2.3 % at ss_cold against the 2 % budget, so
+the major-carry DNL sigma is about 0.12 LSB instead of 0.11.
+
+3. Driver flips cost tens of Newton iterations in DC sweeps
+===========================================================
+
+Every code step of a DC sweep flips at least one latch and level shifter,
+which took 35 Newton iterations for a driver alone and over 100 in the
+whole core, because VSWH and the bias lines move in the intermediate
+iterations. Counting codes in order flips about two drivers a step (the
+binary LSB every step). The DC benches now walk the codes so that exactly
+one driver flips a step (benches/dc_walk.inc), which took a 33-code span
+from 12,084 to 9,458 iterations.
+
+4. Test mode DC sweep fell back to gmin stepping
+================================================
+
+Switching TE with alterparam and reset inside the deck left every point of
+the test-mode sweep in gmin stepping. The bench now changes the TE source
+with alter, using the DVDD source's value.
+
+5. Transient operating point failed at reltol 1e-3
+==================================================
+
+With ngspice's default reltol, the operating point of the whole IP failed
+at the IREF node (timestep too small at the initial point). The project
+keeps reltol=1e-4 with the gear method for every run.
+
+6. VSWH stack short of headroom at ss_cold
+==========================================
+
+The VSWH follower's gate sits three diodes up (X level, switch replica,
+follower replica). At ss_cold and 3.0 V it reaches 2.83 V, which leaves
+the 1 uA PMOS source 0.17 V against a Vdsat of 0.26 V. The replica and the
+follower were widened to 10u/0.5u and 40u/0.5u to bring their Vgs down.
+The source is still at the edge of saturation there, which lowers VSWH by
+a few millivolts and is left as it is.
+
+7. Test mux entry dumped the tester capacitance onto OUT
+========================================================
+
+With both transmission gates switched from one latch edge, the IOUT-TP gate
+turned on before the IOUT-OUT gate was off, and TP's discharged 10 pF
+pulled OUT down by 0.3 V. Each NMOS gate is now driven as the inverse of
+its own PMOS gate, so every switch turns on from the slow latch edge and
+off from the fast one (break before make). The dip is now about 45 mV.
+
+8. Driver crossing fell at ss_cold with 3.6 V
+=============================================
+
+An earlier level shifter (PMOS length 0.6 um) let the switch gates cross
+at 42 % of VSWH at ss_cold with AVDD at 3.6 V. A weaker level-shifter
+PMOS (0.3u/0.8u) and a slower output pull-down (0.4u/0.6u) keep the
+crossing at 75 % or more.
+
+9. PWL times rounded into duplicates
+====================================
+
+The cancel code sources printed their times with four significant digits,
+so 1105.2 ns became 1105 ns and two PWL points fell on one time. Times are
+now written to 0.1 ns.

@@ -1,0 +1,81 @@
+# ----------------------------------------------------------------------
+# test_cancel.tcl: clutter codes, window charges and suppression
+# ----------------------------------------------------------------------
+
+source [file join $root meas cancel.tcl]
+
+# A sin(w t) over half a period carries 2 A / w: 12 uA at 2.6 MHz
+# gives 1.4691 pC.
+case clutter_charge_over_half_a_period {
+    set half [expr {0.5 / 2.6e6}]
+    near [cancel::clutter_charge 0 $half] 1.4691e-12 1e-16 half_period
+    near [cancel::clutter_charge 0 [expr {2 * $half}]] 0 1e-18 full_period
+}
+
+# Window 0 averages 12 uA (1 - cos 0.8168) / 0.8168 = 4.634 uA, which is
+# 37.07 LSB above mid-scale; the clutter flows in, so the DAC sinks it.
+case first_open_loop_code {
+    set codes [cancel::open_codes]
+    same [llength $codes] 50 window_count
+    same [lindex $codes 0] 165 code_of_window_0
+}
+
+case suppression_of_a_known_residual {
+    near [cancel::suppression_db {1 -1 1 -1} {0.01 -0.01 0.01 -0.01}] 40.0 1e-9 db
+    near [cancel::suppression_db {1 -1 1 -1} {1 -1 1 -1}] 0.0 1e-9 none
+}
+
+case suppression_needs_matching_windows {
+    fails {cancel::suppression_db {1 2 3} {1 2}} "*same number of windows*"
+    fails {cancel::suppression_db {1 2} {0 0}} "*exactly zero*"
+}
+
+# Residual charge of +2 and -1.4 codes over a window moves the codes up
+# by 2 and down by 1; windows before the first measured one stay.
+case correction_follows_the_residual_sign {
+    set step [expr {125e-9 * 50e-9}]
+    set codes [lrepeat 12 100]
+    set residual [list [expr {2 * $step}] [expr {-1.4 * $step}]]
+    set result [cancel::corrected_codes $codes $residual]
+    same [lrange $result 0 9] [lrepeat 10 100] untouched
+    same [lrange $result 10 11] {102 99} corrected
+}
+
+case corrected_codes_stay_in_range {
+    set step [expr {125e-9 * 50e-9}]
+    set result [cancel::corrected_codes [lrepeat 12 250] [list [expr {9 * $step}] [expr {-300 * $step}]]]
+    same [lrange $result 10 11] {255 0} clamped
+}
+
+case window_charges_of_a_constant_current {
+    set charges [cancel::window_charges {0 1e-6 3e-6} {1e-6 1e-6 1e-6}]
+    same [llength $charges] 40 windows
+    near [lindex $charges 0] 50e-15 1e-21 first
+    near [lindex $charges end] 50e-15 1e-21 last
+}
+
+case window_outside_the_record_fails {
+    fails {cancel::window_charges {0 1e-6} {1e-6 1e-6}} "*outside the record*"
+}
+
+# Code 0 in window 0, then 255 from window 1: every bit rises at 5 ns,
+# 20 ns ahead of the rising clock edge before the window.
+case d_sources_switch_before_the_register_edge {
+    set text [cancel::d_sources {0 255}]
+    if {![string match "*Vd0  d0s  0  PWL(0 0 5.0n 0 5.2n {dvdd})*" $text]} {
+        error "unexpected source text: $text"
+    }
+    if {![string match "*Vd7  d7s  0  PWL(0 0 5.0n 0 5.2n {dvdd})*" $text]} {
+        error "unexpected source text: $text"
+    }
+}
+
+case committed_power_codes_are_current {
+    set channel [open [file join $::root benches cancel_codes.inc]]
+    set committed [read $channel]
+    close $channel
+    set fresh [cancel::d_sources [cancel::open_codes]]
+    if {[string first $fresh $committed] < 0} {
+        error "benches/cancel_codes.inc is stale: rerun benches/make_cancel_codes.tcl"
+    }
+}
