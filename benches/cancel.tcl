@@ -28,7 +28,6 @@ proc simulate {pass codes} {
     puts $channel ".include $root/spice/bontra_analog.spice"
     puts $channel ".include $root/spice/bontra_top.spice"
     puts $channel ".include $root/benches/tran_fixture.inc"
-    puts $channel ".option klu"
     puts $channel ""
     puts $channel "* codes, test mode off"
     puts -nonewline $channel [cancel::d_sources $codes]

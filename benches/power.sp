@@ -3,7 +3,6 @@
 .include ../spice/bontra_top.spice
 .include tran_fixture.inc
 .include cancel_codes.inc
-.option klu
 
 Vte  tes  0  0
 

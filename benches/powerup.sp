@@ -1,7 +1,7 @@
 * Bontra power-up: supplies ramp with IREF present, TE at three phases
 .include corner.inc
 .include cells.inc
-.option klu
+.option klu reltol=1e-3
 
 * supplies ramp from zero, AVDD first
 Vavdd   avdd   0  PWL(0 0 400n {vdd})

@@ -7,6 +7,12 @@
 
 .param vout=1.65
 
+* KLU finds the operating point of the whole IP where the default solver
+* stops at the IREF node. A transient is held to reltol 1e-3 (0.1 LSB at
+* full scale), which halves its run time; the DC benches keep 1e-4.
+.option klu reltol=1e-3
+.nodeset v(iref)=0.75
+
 * supplies and reference
 Vavdd   avdd   0  {vdd}
 Vdvdd   dvdd   0  {dvdd}
