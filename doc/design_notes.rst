@@ -24,16 +24,23 @@ minutes. The unit is now one 1u/10u device, the longest the kit models.
 Its sigma is 2.1 % at tt and 2.3 % at ss_cold against the 2 % budget, so
 the major-carry DNL sigma is about 0.12 LSB instead of 0.11.
 
-3. Driver flips cost tens of Newton iterations in DC sweeps
-===========================================================
+3. Driver flips cost hundreds of Newton iterations in DC sweeps
+================================================================
 
-Every code step of a DC sweep flips at least one latch and level shifter,
-which took 35 Newton iterations for a driver alone and over 100 in the
-whole core, because VSWH and the bias lines move in the intermediate
-iterations. Counting codes in order flips about two drivers a step (the
-binary LSB every step). The DC benches now walk the codes so that exactly
-one driver flips a step (benches/dc_walk.inc), which took a 33-code span
-from 12,084 to 9,458 iterations.
+Every code step of a DC sweep flips at least one latch and level shifter.
+With the first driver (clocked-inverter latch, 30 devices) a flip took 35
+Newton iterations for a driver alone and about 250 in the whole core with
+mismatch, because VSWH moves in the intermediate iterations, and one
+linearity run took 9.6 minutes. At 60 runs (three corners, two output
+levels, ten samples) the sign-off alone would have passed the CI time
+limit. Two changes fixed it. The DC benches walk the codes so that exactly
+one driver flips a step (benches/dc_walk.inc); counting in order flips
+about two. The latch is now a transmission-gate latch of 10 devices, which
+flips in 13 iterations alone; a 33-code span of a mismatch run went from
+8,776 iterations in 66 s to 4,858 in 19 s. The new driver switches in
+0.69 ns at tt, 0.93 ns at ss_cold and 0.59 ns at ff_hot, with the switch
+gates crossing at 93 %, 94 % and 91 % of VSWH (driver bench with 2u/0.5u
+switch loads, schematic), and at 72 % at ss_cold with AVDD at 3.6 V.
 
 4. Test mode DC sweep fell back to gmin stepping
 ================================================
@@ -74,7 +81,7 @@ off from the fast one (break before make). The dip is now about 45 mV.
 An earlier level shifter (PMOS length 0.6 um) let the switch gates cross
 at 42 % of VSWH at ss_cold with AVDD at 3.6 V. A weaker level-shifter
 PMOS (0.3u/0.8u) and a slower output pull-down (0.4u/0.6u) keep the
-crossing at 75 % or more.
+crossing at 72 % or more.
 
 9. PWL times rounded into duplicates
 ====================================
@@ -82,3 +89,38 @@ crossing at 75 % or more.
 The cancel code sources printed their times with four significant digits,
 so 1105.2 ns became 1105 ns and two PWL points fell on one time. Times are
 now written to 0.1 ns.
+
+10. Bias lines came up over 3 us after the supplies
+===================================================
+
+In the first power-up run (make powerup at tt) the IREF pin rose to about
+1.2 V while VCN was still low, because the bypass device beside the
+reference cascode (1u/2u) could not carry 8 uA at a small Vgs. The
+200 kohm VBN filter held that level for microseconds, the large VBN then
+pulled VCP to ground and VSWH stayed near 0 V until 1.4 us. VBP, whose
+filter capacitor went to AVDD, could only be discharged by the 2 uA
+reference branch. Three changes fixed it: the bypass device is 8u/1u, the
+bias filters use 60 kohm (corner near 650 kHz, still a factor of four at
+2.5 MHz), and the VBP capacitor goes to ground and is charged by a 4 uA
+reference. Every bias is now within 10 % of its operating point 3 us
+after the supplies, and VBP approaches its last 30 mV with a time
+constant of about 1 us, which the datasheet's start-up time must allow.
+
+11. Operating point of the whole IP failed with the default solver
+==================================================================
+
+The settling bench's operating point failed at reltol 1e-4 with the
+default sparse solver (gmin and source stepping both gave up at the IREF
+node), where KLU converged. Every transient bench now runs with KLU and a
+nodeset of 0.75 V on IREF, and at reltol 1e-3, which halves the run time
+and is 0.1 LSB at full scale. The DC and noise benches keep the sparse
+solver (KLU breaks .noise) and reltol 1e-4.
+
+12. Test-mode DC sweep falls back to gmin stepping
+==================================================
+
+With TE high, most points of the test-pin bench's DC sweep need gmin
+stepping (242 of 512 points at tt), so one run takes about 18 minutes
+(signoff sim testpin at tt) against 5 for the normal-mode linearity sweep.
+The cause was not found: more Newton iterations, a larger gmin and KLU
+did not remove it. The bench is given 45 minutes.

@@ -82,8 +82,10 @@ and the test or run that covers it. Findings 1 to 5 are serious.
      - A low crossing at the NMOS switch gates would turn both switches of
        a pair off together and collapse X at every transition.
      - settled
-     - The latch outputs cross low and the output stage inverts them, so
-       the switch gates cross high.
+     - The output stage is inverting and pulls down slowly, so the switch
+       gates cross high (93 % of VSWH at tt). A rising bit crosses low at
+       the latch; a falling one crosses near 0.9 V, when both level-shifter
+       pull-downs conduct for a moment and both gates stay high.
      - bench settling, which prints gate_cross_v
    * - 10
      - No bench drives every code through the thermometer decoder or the

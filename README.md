@@ -10,9 +10,9 @@ A cascoded PMOS source pushes 16 uA into the summing node IOUT. Fifteen thermome
 four binary cells of 8, 4, 2 and 1 units pull current out of it. Every unit is a 125 nA sg13_hv NMOS source of
 its own, under one cascode a cell, and each cell is steered by an NMOS switch pair to IOUT or to AVDD. The
 switch gates swing from 0 V to VSWH, which the bias block sets one switch Vgs above the cells' common source
-node from replicas, so the switches stay saturated over corners. A clocked latch on DVDD, a level shifter to
-AVDD and an inverter on VSWH drive each pair. The latch outputs cross low and the output inverter turns that
-into a high crossing at the switch gates, so a pair is never off together.
+node from replicas, so the switches stay saturated over corners. A transmission-gate latch on DVDD, a level
+shifter to AVDD and an inverter on VSWH drive each pair. The inverters pull down slowly, so the switch gates
+cross high and a pair is never off together.
 
 ## 1 Block diagram
 
@@ -40,7 +40,31 @@ mid-scale source and test mux, and `bontra_top` adds the logic.
 The table below gives each row of the specification with its worst figure so far. Every figure comes from
 the schematic (no layout is drawn yet) and names the run that made it.
 
-RESULTS_TABLE
+Figures marked "sim" come from `signoff sim signoff/bontra.toml BENCH --corner CORNER` on this commit's
+schematic (2026-12-20), one run a corner without mismatch. The DNL, INL and end-code figures with mismatch
+come from the ten fixed-seed samples at tt of a `signoff run` of the same schematic with the earlier
+clocked-inverter latch, which does not enter the DC transfer (run stopped after tt). The whole sign-off at
+every corner and sample is run by CI, which prints every figure and the pending list.
+
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| DNL, 10 samples, OUT 1.2 V and 2.1 V | 0.5 LSB | 0.338 | in CI | in CI | signoff run, tt samples |
+| Endpoint INL, same | 1.0 LSB | 0.494 | in CI | in CI | signoff run, tt samples |
+| End codes against -16 and +15.875 uA (project row) | 6 LSB | 2.24 | in CI | in CI | signoff run, tt samples |
+| Settling after the 127 to 128 step | 40 ns | 4.0 | 4.4 | 4.9 | sim settling |
+| Span error over supply and temperature | +-1.5 % | -0.073 | -0.081 | in CI | sim span |
+| Output noise at 2.5 MHz, mid-code | 4 pA/rtHz | 1.77 | 1.66 | 1.94 | sim noise |
+| Test-pin INL against normal-mode INL | 0.2 LSB | 0.0019 | in CI | in CI | sim testpin (first latch) |
+| Power at 20 MS/s | 0.5 mW | 0.184 | | | sim power (first latch) |
+| Clutter suppression, converged codes | 36 dB | 46.6 | 47.1 | 46.8 | sim cancel (tt with first latch) |
+| Clutter suppression, open-loop codes (printed) | | 31.7 | 30.3 | 32.7 | sim cancel |
+
+The figures below show the power-up of the whole IP (`make powerup`, schematic, tt) and the charge into the
+CMUT node in each 50 ns window of the cancel bench (`signoff sim ... cancel --corner tt`, schematic).
+
+![Power-up](doc/plots/powerup.png)
+
+![Cancel windows](doc/plots/cancel.png)
 
 ## 3 Getting started
 
