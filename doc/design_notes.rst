@@ -124,3 +124,13 @@ stepping (242 of 512 points at tt), so one run takes about 18 minutes
 (signoff sim testpin at tt) against 5 for the normal-mode linearity sweep.
 The cause was not found: more Newton iterations, a larger gmin and KLU
 did not remove it. The bench is given 45 minutes.
+
+13. Planted fault patch went stale
+==================================
+
+The reference-ratio fault was written as a patch before the bias filter and
+the reference bypass device were changed, so its context no longer matched
+and the faults check of the sign-off failed with a rejected hunk (CI
+rehearsal of this landing). The patch was regenerated from the current
+file, and tests/test_faults.tcl now checks that every patch is marked as a
+deliberate test bug and applies to the tree.
