@@ -120,10 +120,12 @@ solver (KLU breaks .noise) and reltol 1e-4.
 ==================================================
 
 With TE high, most points of the test-pin bench's DC sweep need gmin
-stepping (242 of 512 points at tt), so one run takes about 18 minutes
-(signoff sim testpin at tt) against 5 for the normal-mode linearity sweep.
-The cause was not found: more Newton iterations, a larger gmin and KLU
-did not remove it. The bench is given 45 minutes.
+stepping (242 of 512 points at tt with the first latch), so one run took
+about 18 minutes at tt. With the transmission-gate latch it takes 10
+minutes at tt and 16 at ss_cold (CI rehearsal of this landing), the
+longest single run of the sign-off. The cause was not found: more Newton
+iterations, a larger gmin and KLU did not remove it. The bench is given
+45 minutes.
 
 13. Planted fault patch went stale
 ==================================

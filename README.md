@@ -40,24 +40,25 @@ mid-scale source and test mux, and `bontra_top` adds the logic.
 The table below gives each row of the specification with its worst figure so far. Every figure comes from
 the schematic (no layout is drawn yet) and names the run that made it.
 
-Figures marked "sim" come from `signoff sim signoff/bontra.toml BENCH --corner CORNER` on this commit's
-schematic (2026-12-20), one run a corner without mismatch. The DNL, INL and end-code figures with mismatch
-come from the ten fixed-seed samples at tt of a `signoff run` of the same schematic with the earlier
-clocked-inverter latch, which does not enter the DC transfer (run stopped after tt). The whole sign-off at
-every corner and sample is run by CI, which prints every figure and the pending list.
+Every figure below comes from the schematic (no layout is drawn yet) and from one run: `.ci/run` on a clean
+clone of this design (commit 7c58cfe, 2026-12-20, 65.5 minutes on 8 cores), which runs the whole
+`signoff run`. DNL, INL and the end codes take the worst of ten fixed-seed mismatch samples at each output
+level; the other rows are nominal.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| DNL, 10 samples, OUT 1.2 V and 2.1 V | 0.5 LSB | 0.338 | in CI | in CI | signoff run, tt samples |
-| Endpoint INL, same | 1.0 LSB | 0.494 | in CI | in CI | signoff run, tt samples |
-| End codes against -16 and +15.875 uA (project row) | 6 LSB | 2.24 | in CI | in CI | signoff run, tt samples |
-| Settling after the 127 to 128 step | 40 ns | 4.0 | 4.4 | 4.9 | sim settling |
-| Span error over supply and temperature | +-1.5 % | -0.073 | -0.081 | in CI | sim span |
-| Output noise at 2.5 MHz, mid-code | 4 pA/rtHz | 1.77 | 1.66 | 1.94 | sim noise |
-| Test-pin INL against normal-mode INL | 0.2 LSB | 0.0019 | in CI | in CI | sim testpin (first latch) |
-| Power at 20 MS/s | 0.5 mW | 0.184 | | | sim power (first latch) |
-| Clutter suppression, converged codes | 36 dB | 46.6 | 47.1 | 46.8 | sim cancel (tt with first latch) |
-| Clutter suppression, open-loop codes (printed) | | 31.7 | 30.3 | 32.7 | sim cancel |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| DNL, 10 samples, OUT 1.2 V and 2.1 V | 0.5 LSB | 0.312 | 0.341 | 0.276 |
+| Endpoint INL, same | 1.0 LSB | 0.420 | 0.457 | 0.372 |
+| End codes against -16 and +15.875 uA (project row) | 6 LSB | 2.24 | 2.54 | 1.96 |
+| Settling after the 127 to 128 step | 40 ns | 4.9 | 4.4 | 4.9 |
+| Span error, AVDD 3.0 and 3.6 V, -40 and 105 C | +-1.5 % | -0.073 | -0.081 | -0.066 |
+| Output noise at 2.5 MHz, mid-code | 4 pA/rtHz | 1.81 | 1.66 | 1.94 |
+| Test-pin INL against normal-mode INL | 0.2 LSB | 0.0019 | 0.0038 | 0.0001 |
+| Power at 20 MS/s | 0.5 mW | 0.184 | | |
+| Clutter suppression, converged codes | 36 dB | 46.7 | 47.1 | 46.8 |
+| Clutter suppression, open-loop codes (printed only) | | 31.9 | 30.3 | 32.7 |
+| VSWH droop at the major carry (printed only) | | 3.5 mV | 2.7 mV | 4.3 mV |
+| Switch-gate crossing level (printed only) | | 1.66 V | 1.77 V | 1.42 V |
 
 The figures below show the power-up of the whole IP (`make powerup`, schematic, tt) and the charge into the
 CMUT node in each 50 ns window of the cancel bench (`signoff sim ... cancel --corner tt`, schematic).
