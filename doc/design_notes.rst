@@ -3,8 +3,10 @@ Bontra design failures and their fixes
 ========================================
 
 Each section records one failure met while building the first cut, what
-caused it and how it was fixed. Figures are from schematic runs at the
-corner named.
+caused it and how it was fixed. Every figure is from the schematic, at the
+corner named. Where a section names no run, the figure comes from an
+operating-point or short DC-sweep deck of the blocks concerned, run by hand
+with plain ngspice while sizing and not kept in the project.
 
 1. Mid-scale source in triode
 =============================

@@ -21,7 +21,7 @@ XM1  drain  vbn  vss  vss  sg13_hv_nmos  w=1u  l=10u
 .subckt bontra_cell16 iout dump on off vbn vcn vss
 XS1   iout  on   x     vss  sg13_hv_nmos  w=2u  l=0.5u   ; weak inversion, small gate charge
 XS2   dump  off  x     vss  sg13_hv_nmos  w=2u  l=0.5u
-XC    x     vcn  src   vss  sg13_hv_nmos  w=4u  l=1u     ; Vdsat near 0.1 V
+XC    x     vcn  src   vss  sg13_hv_nmos  w=4u  l=1u     ; Vdsat near 0.14 V
 XU1   src  vbn  vss  bontra_unit
 XU2   src  vbn  vss  bontra_unit
 XU3   src  vbn  vss  bontra_unit

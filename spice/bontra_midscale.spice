@@ -4,7 +4,8 @@
 .subckt bontra_midscale iout vbp vcp avdd vss
 
 * source, eight 2 uA slices
-* L=10u keeps gm/I near 6 /V, so the source adds about 1 pA/rtHz.
+* L=10u keeps gm/I near 4.5 /V (71 uS in all), so the source adds about
+* 0.9 pA/rtHz.
 XS1  src  vbp  avdd  avdd  sg13_hv_pmos  w=8u  l=10u
 XS2  src  vbp  avdd  avdd  sg13_hv_pmos  w=8u  l=10u
 XS3  src  vbp  avdd  avdd  sg13_hv_pmos  w=8u  l=10u
@@ -15,7 +16,7 @@ XS7  src  vbp  avdd  avdd  sg13_hv_pmos  w=8u  l=10u
 XS8  src  vbp  avdd  avdd  sg13_hv_pmos  w=8u  l=10u
 
 * cascode
-XC   iout  vcp  src  avdd  sg13_hv_pmos  w=32u  l=1u    ; Vdsat near 0.15 V at 16 uA
+XC   iout  vcp  src  avdd  sg13_hv_pmos  w=32u  l=1u    ; Vdsat near 0.17 V at 16 uA
 
 * wire loads
 XW1  src   vss  cparasitic  c=10f

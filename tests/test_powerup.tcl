@@ -27,12 +27,17 @@ case decoded_codes_follow_the_mode {
     same [powerup::code_at $table 3.275e-6] 0 test
 }
 
-case mixed_code_is_caught {
-    lassign [faults_of powerup_mixed.txt] count output
+# One fault, named as the pattern says.
+proc one_fault {name pattern} {
+    lassign [faults_of $name] count output
     same $count 1 faults
-    if {![string match "*code 194 at 3072.50 ns*" $output]} {
+    if {![string match $pattern $output]} {
         error "fault not named: $output"
     }
+}
+
+case mixed_code_is_caught {
+    one_fault powerup_mixed.txt "*code 194 at 3072.50 ns*"
 }
 
 case unresolved_pair_is_caught {
@@ -41,15 +46,10 @@ case unresolved_pair_is_caught {
 }
 
 case low_bias_is_caught {
-    lassign [faults_of powerup_low_vswh.txt] count output
-    same $count 1 faults
-    if {![string match "*vswh = 1.200 V outside*" $output]} {
-        error "fault not named: $output"
-    }
+    one_fault powerup_low_vswh.txt "*vswh = 1.200 V outside*"
 }
 
 case missing_test_mode_is_caught {
-    lassign [faults_of powerup_good.txt] count output
     catch {exec tclsh [file join $::root meas powerup.tcl] [case_file powerup_good.txt] 195 77 2.9e-6} output
     if {![string match "*test mode never showed code 77*" $output]} {
         error "missing test mode not reported: $output"
