@@ -9,7 +9,7 @@ CORNER  ?= tt
 LEAVES  := bias array driver logic midscale testmux
 BENCHES := linearity span noise testpin settling power cancel
 
-.PHONY: all test tcl-tests logic-check powerup signoff main pending $(BENCHES)
+.PHONY: all test tcl-tests logic-check powerup signoff main pending crossed $(BENCHES)
 
 all: test
 
@@ -45,6 +45,21 @@ signoff:
 
 pending:
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------
+# Block benches at the crossed corners, outside CI
+# ----------------------------------------------------------------------
+
+JOBS    ?= $(shell nproc)
+CROSSED := $(shell tclsh sim/crossed.tcl runs)
+
+crossed:
+	rm -f $(addprefix build/crossed/,$(addsuffix /line.txt,$(CROSSED)))
+	$(MAKE) --no-print-directory -j$(JOBS) $(addprefix build/crossed/,$(addsuffix /line.txt,$(CROSSED)))
+	tclsh sim/crossed.tcl table $(CROSSED) | tee build/crossed/table.txt
+
+build/crossed/%/line.txt:
+	tclsh sim/crossed.tcl run $*
 
 # ----------------------------------------------------------------------
 # One bench at one corner, and the main job (cancel at tt)

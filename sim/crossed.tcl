@@ -1,0 +1,237 @@
+# ----------------------------------------------------------------------
+# crossed.tcl: block benches at the crossed corners
+# ----------------------------------------------------------------------
+# Usage: tclsh sim/crossed.tcl runs
+#        tclsh sim/crossed.tcl run CROSSING/BLOCK
+#        tclsh sim/crossed.tcl table CROSSING/BLOCK ...
+# Runs go to build/crossed/CROSSING/BLOCK/, one folder and one ngspice
+# process each.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set build [file join $root build crossed]
+
+# ----------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------
+# name            mos  res  cap  dio  vdd  temp  dvdd
+set crossings {
+    ss_hot_3v0    ss   wcs  wcs  ss   3.0  105   1.08
+    ss_cold_3v6   ss   wcs  wcs  ss   3.6  -40   1.08
+    ff_hot_3v0    ff   bcs  bcs  ff   3.0  105   1.32
+    ff_cold_3v6   ff   bcs  bcs  ff   3.6  -40   1.32
+    sf_cold_3v6   sf   typ  typ  tt   3.6  -40   1.08
+    fs_cold_3v6   fs   typ  typ  tt   3.6  -40   1.08
+    sf_hot_3v0    sf   typ  typ  tt   3.0  105   1.32
+    fs_hot_3v0    fs   typ  typ  tt   3.0  105   1.32
+    ss_rc_bcs     ss   bcs  bcs  ss   3.0  -40   1.08
+    ff_rc_wcs     ff   wcs  wcs  ff   3.6  105   1.32
+    tt_rc_bcs     tt   bcs  bcs  tt   3.3  27    1.2
+    tt_rc_wcs     tt   wcs  wcs  tt   3.3  27    1.2
+}
+
+# ----------------------------------------------------------------------
+# Block benches
+# ----------------------------------------------------------------------
+# Each block runs its shortest bench: deck, post script (or -), the
+# params of each run, and the figures held to the rows' limits. The
+# logic check is a whole deck of its own; the others are wrapped. A figure
+# is {name min max}, with - for no bound.
+set blocks {
+    bias     {supply.sp    -            {{vout 1.65}}
+              {{gm_ua_per_v - 10}}}
+    array    {span.sp      -            {{vout 1.65}}
+              {{span_error_pct -1.5 1.5}}}
+    midscale {headroom.sp  {tclsh meas/headroom.tcl headroom.txt}  {{vout 1.2} {vout 2.1}}
+              {{midscale_margin_v 0.15 -} {margin_v 0.1 -}}}
+    driver   {settling.sp  {tclsh meas/settling.tcl settling.txt}  {{vout 1.65}}
+              {{settle_ns - 40} {gate_cross_v - -} {vswh_droop_mv - -}}}
+    logic    {logic_codes.sp {tclsh meas/logic_codes.tcl logic_codes.txt}  {{}}
+              {{logic_mismatches - 0}}}
+    testmux  {testpin.sp   {tclsh meas/testpin.tcl testpin_normal.txt testpin_test.txt}  {{vout 1.65}}
+              {{inl_delta_lsb - 0.2}}}
+    hold     {hold.sp      {tclsh meas/hold.tcl hold.txt}  {{vout 1.65}}
+              {{hold_margin_ns 0 -} {early_passes - 0}}}
+}
+
+# The hold margin is run only at the fastest crossing.
+proc block_names {crossing} {
+    set names {bias array midscale driver logic testmux}
+    if {$crossing eq "ff_cold_3v6"} {
+        lappend names hold
+    }
+    return $names
+}
+
+proc runs {} {
+    set result {}
+    foreach {name mos res cap dio vdd temp dvdd} $::crossings {
+        foreach block [block_names $name] {
+            lappend result $name/$block
+        }
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------
+# One run
+# ----------------------------------------------------------------------
+proc corner_lines {crossing} {
+    foreach {name mos res cap dio vdd temp dvdd} $::crossings {
+        if {$name eq $crossing} {
+            return [list \
+                ".lib cornerMOSlv.lib  mos_$mos" \
+                ".lib cornerMOShv.lib  mos_$mos" \
+                ".lib cornerRES.lib    res_$res" \
+                ".lib cornerCAP.lib    cap_$cap" \
+                ".lib cornerDIO.lib    dio_$dio" \
+                ".include sg13g2_stdcell.spice" \
+                ".temp  $temp" \
+                ".param vdd=$vdd dvdd=$dvdd"]
+        }
+    }
+    error "unknown crossing $crossing"
+}
+
+proc write_file {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Figures printed as 'name = number' in a text.
+proc figures_in {text} {
+    set found {}
+    foreach {- name value} [regexp -all -line -inline {^\s*(\w+)\s*=\s*(\S+)\s*$} $text] {
+        if {[string is double -strict $value]} {
+            dict lappend found $name $value
+        }
+    }
+    return $found
+}
+
+proc run_one {crossing block} {
+    global root build blocks env
+    if {![dict exists $blocks $block]} {
+        error "unknown block $block"
+    }
+    lassign [dict get $blocks $block] deck post param_sets checks
+    set folder [file join $build $crossing $block]
+    file delete -force $folder
+    file mkdir $folder
+
+    set found {}
+    set index 0
+    foreach params $param_sets {
+        set run [file join $folder run$index]
+        file mkdir $run
+        write_file [file join $run corner.inc] [corner_lines $crossing]
+        file copy [file join $root spice bontra_logic.spice] $run
+        set lines [list "* Bontra $block at $crossing" ".include corner.inc"]
+        foreach leaf {bias array driver logic midscale testmux} {
+            lappend lines ".include [file join $root spice bontra_$leaf.spice]"
+        }
+        lappend lines ".option method=gear reltol=1e-4"
+        foreach {name value} $params {
+            lappend lines ".param $name=$value"
+        }
+        lappend lines ".include [file join $root benches $deck]" ".end"
+        write_file [file join $run deck.sp] $lines
+
+        # the logic check includes its own corner and block
+        if {$deck eq "logic_codes.sp"} {
+            file copy -force [file join $root benches $deck] [file join $run deck.sp]
+        }
+
+        set log [file join $run ngspice.log]
+        set here [pwd]
+        cd $run
+        set env(SPICE_USERINIT_DIR) [file join $root sim]
+        set failed [catch {exec ngspice -b deck.sp > $log 2>@1}]
+        set channel [open $log]
+        set text [read $channel]
+        close $channel
+        if {$failed || [regexp -line {^(Error|ERROR).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*} $text]} {
+            cd $here
+            error "ngspice failed at $crossing for $block (see $log)"
+        }
+        if {$post ne "-"} {
+            if {[catch {exec {*}[string map [list meas/ [file join $root meas]/] $post] 2>@1} output]} {
+                cd $here
+                error "post script failed at $crossing for $block: $output"
+            }
+            append text \n $output
+        }
+        cd $here
+        dict for {name values} [figures_in $text] {
+            foreach value $values {
+                dict lappend found $name $value
+            }
+        }
+        incr index
+    }
+
+    # worst of each figure against its bounds
+    set words {}
+    set misses {}
+    foreach check $checks {
+        lassign $check name low high
+        if {![dict exists $found $name]} {
+            error "$block at $crossing printed no $name"
+        }
+        set values [dict get $found $name]
+        set worst [lindex $values 0]
+        foreach value $values {
+            if {$low ne "-" && $value < $worst} {
+                set worst $value
+            } elseif {$low eq "-" && $high ne "-" && $value > $worst} {
+                set worst $value
+            }
+        }
+        lappend words [format "%s=%.4g" $name $worst]
+        if {($low ne "-" && $worst < $low) || ($high ne "-" && $worst > $high)} {
+            lappend misses $name
+        }
+    }
+    set verdict [expr {[llength $misses] ? "MISS [join $misses ,]" : "ok"}]
+    return [format "%-12s %-9s %-5s %s" $crossing $block [lindex $verdict 0] [join $words "  "]]
+}
+
+# ----------------------------------------------------------------------
+# Commands
+# ----------------------------------------------------------------------
+switch -- [lindex $argv 0] {
+    runs {
+        puts [join [runs] \n]
+    }
+    run {
+        lassign [split [lindex $argv 1] /] crossing block
+        if {[catch {run_one $crossing $block} line]} {
+            set line [format "%-12s %-9s %-5s %s" $crossing $block FAIL $line]
+        }
+        write_file [file join $build $crossing $block line.txt] [list $line]
+        puts $line
+    }
+    table {
+        set status 0
+        foreach entry [lrange $argv 1 end] {
+            set path [file join $build $entry line.txt]
+            if {![file exists $path]} {
+                puts [format "%-22s FAIL  no result" $entry]
+                set status 1
+                continue
+            }
+            set channel [open $path]
+            set line [string trim [read $channel]]
+            close $channel
+            puts $line
+            if {[lindex $line 2] ne "ok"} {
+                set status 1
+            }
+        }
+        exit $status
+    }
+    default {
+        puts stderr "usage: tclsh sim/crossed.tcl runs | run CROSSING/BLOCK | table CROSSING/BLOCK ..."
+        exit 2
+    }
+}
