@@ -9,7 +9,7 @@ CORNER  ?= tt
 LEAVES  := bias array driver logic midscale testmux
 BENCHES := linearity span noise testpin settling power cancel
 
-.PHONY: all test tcl-tests logic-check powerup signoff main pending $(BENCHES)
+.PHONY: all test tcl-tests logic-check powerup signoff main pending layout $(BENCHES)
 
 all: test
 
@@ -17,7 +17,7 @@ all: test
 # Tests: Tcl measurements, transistor checks, whole sign-off
 # ----------------------------------------------------------------------
 
-test: tcl-tests
+test: tcl-tests layout
 	$(MAKE) --no-print-directory -j3 -Otarget logic-check powerup signoff
 
 tcl-tests:
@@ -45,6 +45,20 @@ signoff:
 
 pending:
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------
+# Drawn array
+# ----------------------------------------------------------------------
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/bontra_array.gds
+
+build/layout/bontra_array.gds: layout/bontra_array.tcl
+	mkdir -p $(@D)
+	$(MAGIC) layout/bontra_array.tcl > build/layout/magic.log 2>&1 </dev/null \
+		|| { tail -20 build/layout/magic.log; exit 1; }
+	test -s $@
 
 # ----------------------------------------------------------------------
 # One bench at one corner, and the main job (cancel at tt)

@@ -38,8 +38,6 @@ XU13  src  vbn  vss  bontra_unit
 XU14  src  vbn  vss  bontra_unit
 XU15  src  vbn  vss  bontra_unit
 XU16  src  vbn  vss  bontra_unit
-XW1   x     vss  cparasitic  c=8f
-XW2   src   vss  cparasitic  c=15f    ; 16 units spread over four quadrants
 .ends bontra_cell16
 
 * ----------------------------------------------------------------------
@@ -57,8 +55,6 @@ XU5   src  vbn  vss  bontra_unit
 XU6   src  vbn  vss  bontra_unit
 XU7   src  vbn  vss  bontra_unit
 XU8   src  vbn  vss  bontra_unit
-XW1   x     vss  cparasitic  c=5f
-XW2   src   vss  cparasitic  c=8f
 .ends bontra_cell8
 
 .subckt bontra_cell4 iout dump on off vbn vcn vss
@@ -69,8 +65,6 @@ XU1   src  vbn  vss  bontra_unit
 XU2   src  vbn  vss  bontra_unit
 XU3   src  vbn  vss  bontra_unit
 XU4   src  vbn  vss  bontra_unit
-XW1   x     vss  cparasitic  c=4f
-XW2   src   vss  cparasitic  c=5f
 .ends bontra_cell4
 
 .subckt bontra_cell2 iout dump on off vbn vcn vss
@@ -79,8 +73,6 @@ XS2   dump  off  x     vss  sg13_hv_nmos  w=0.5u  l=1u
 XC    x     vcn  src   vss  sg13_hv_nmos  w=0.5u  l=1u
 XU1   src  vbn  vss  bontra_unit
 XU2   src  vbn  vss  bontra_unit
-XW1   x     vss  cparasitic  c=3f
-XW2   src   vss  cparasitic  c=3f
 .ends bontra_cell2
 
 .subckt bontra_cell1 iout dump on off vbn vcn vss
@@ -88,8 +80,6 @@ XS1   iout  on   x     vss  sg13_hv_nmos  w=0.5u  l=2u
 XS2   dump  off  x     vss  sg13_hv_nmos  w=0.5u  l=2u
 XC    x     vcn  src   vss  sg13_hv_nmos  w=0.5u  l=2u
 XU1   src  vbn  vss  bontra_unit
-XW1   x     vss  cparasitic  c=3f
-XW2   src   vss  cparasitic  c=2f
 .ends bontra_cell1
 
 * ----------------------------------------------------------------------
@@ -125,8 +115,5 @@ XB1   iout  avdd  b1on   b1off   vbn  vcn  vss  bontra_cell2
 XB0   iout  avdd  b0on   b0off   vbn  vcn  vss  bontra_cell1
 
 * wire loads
-XW1   iout  vss  cparasitic  c=60f    ; summing bus across the array
-XW2   vbn   vss  cparasitic  c=80f
-XW3   vcn   vss  cparasitic  c=40f
 
 .ends bontra_array

@@ -1,0 +1,309 @@
+# ----------------------------------------------------------------------
+# bontra_array.tcl: unit array, dummies, ties and edge cells
+# ----------------------------------------------------------------------
+
+# ----------------------------------------------------------------------
+# Device sizes (um)
+# ----------------------------------------------------------------------
+# cell     units  cascode w  l    switch w  l
+set sizes {
+    t      16     4.0   1.0       2.0   0.5
+    b3     8      2.0   1.0       1.0   0.5
+    b2     4      1.0   1.0       0.5   0.5
+    b1     2      0.5   1.0       0.5   1.0
+    b0     1      0.5   2.0       0.5   2.0
+}
+set unit_w 1.0
+set unit_l 10.0
+
+# ----------------------------------------------------------------------
+# Unit placement, top row first
+# ----------------------------------------------------------------------
+# Each thermometer cell has four units in every quadrant, mirrored about
+# both axes. The binary cells sit in the centre, point-symmetric, with
+# one dummy opposite b0. d is a dummy, the ring around the core included.
+set placement {
+    d  d  d  d  d  d  d  d  d  d  d  d  d  d  d  d  d  d
+    d  1  6  11 2  7  12 13 14 14 13 12 7  2  11 6  1  d
+    d  2  7  12 1  8  11 15 13 13 15 11 8  1  12 7  2  d
+    d  3  8  9  4  5  10 14 15 15 14 10 5  4  9  8  3  d
+    d  4  5  10 3  6  9  13 14 14 13 9  6  3  10 5  4  d
+    d  1  6  11 2  7  12 15 13 13 15 12 7  2  11 6  1  d
+    d  2  7  12 1  8  11 14 15 15 14 11 8  1  12 7  2  d
+    d  3  8  9  4  5  10 b2 b3 b3 b2 10 5  4  9  8  3  d
+    d  4  5  10 3  6  9  b3 b0 b1 b3 9  6  3  10 5  4  d
+    d  4  5  10 3  6  9  b3 b1 d  b3 9  6  3  10 5  4  d
+    d  3  8  9  4  5  10 b2 b3 b3 b2 10 5  4  9  8  3  d
+    d  2  7  12 1  8  11 14 15 15 14 11 8  1  12 7  2  d
+    d  1  6  11 2  7  12 15 13 13 15 12 7  2  11 6  1  d
+    d  4  5  10 3  6  9  13 14 14 13 9  6  3  10 5  4  d
+    d  3  8  9  4  5  10 14 15 15 14 10 5  4  9  8  3  d
+    d  2  7  12 1  8  11 15 13 13 15 11 8  1  12 7  2  d
+    d  1  6  11 2  7  12 13 14 14 13 12 7  2  11 6  1  d
+    d  d  d  d  d  d  d  d  d  d  d  d  d  d  d  d  d  d
+}
+
+# Edge cells, left to right
+set edge_order {1 2 3 4 5 6 7 b3 b2 b1 b0 8 9 10 11 12 13 14 15}
+
+# ----------------------------------------------------------------------
+# Grid (um)
+# ----------------------------------------------------------------------
+set columns    18
+set rows       18
+set unit_dx    [expr {$unit_l + 0.68}]
+set unit_dy    [expr {$unit_w + 0.74}]
+set tie_gap    1.5
+set drain_gap  0.6
+set pair_pitch [expr {2 * $unit_dx + $tie_gap + $drain_gap}]
+set row_pitch  2.2
+set track_step 0.7
+set array_top  [expr {($rows - 1) * $row_pitch + $unit_dy}]
+set array_right [expr {($columns / 2) * $pair_pitch - $drain_gap}]
+
+set bus_base   [expr {$array_top + 0.9}]
+set bus_step   0.6
+set cascode_top 56.6
+set vcn_y      57.1
+set switch_y   57.8
+set tie_top_y  61.2
+set iout_y     62.4
+set avdd_y     63.6
+set pin_y      64.8
+set tie_bottom_y -1.2
+set vbn_y      -2.2
+set slot_pitch 11.0
+set slot_left  [expr {($array_right - 19 * $slot_pitch) / 2}]
+
+# ----------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# Place a device with its lower left corner at x y; flip puts D on the right
+proc device {name w l x y flip {bottom_contact 1}} {
+    set p [sg13g2::sg13_hv_nmos_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p botc $bottom_contact
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    magic::gencell sg13g2::sg13_hv_nmos $name {*}$p
+    if {$flip} {
+        select cell $name
+        sideways
+        select clear
+    }
+}
+
+proc cell_size {cell column} {
+    global sizes
+    set kind [expr {[string match b* $cell] ? $cell : "t"}]
+    set index [lsearch -exact $sizes $kind]
+    return [lindex $sizes [expr {$index + $column}]]
+}
+
+load bontra_array
+
+# ----------------------------------------------------------------------
+# Unit grid
+# ----------------------------------------------------------------------
+set cells {}
+set table [string map {\n " "} $placement]
+for {set row 0} {$row < $rows} {incr row} {
+    for {set column 0} {$column < $columns} {incr column} {
+        set cell [lindex $table [expr {($rows - 1 - $row) * $columns + $column}]]
+        set flip [expr {$column % 2}]
+        set x [expr {($column / 2) * $pair_pitch + $flip * ($unit_dx + $tie_gap)}]
+        set y [expr {$row * $row_pitch}]
+        device u${row}_$column $unit_w $unit_l $x $y $flip
+        set center_x($row,$column) [expr {$x + $unit_dx / 2}]
+        set center_y($row) [expr {$y + $unit_dy / 2}]
+        set owner($row,$column) $cell
+        if {$cell ne "d" && $cell ni $cells} { lappend cells $cell }
+    }
+}
+
+# ----------------------------------------------------------------------
+# Ties: a ring and one strap between each pair of source columns
+# ----------------------------------------------------------------------
+proc tie {x1 y1 x2 y2} {
+    rect hvpsd $x1 $y1 $x2 $y2
+    rect hvpsc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect m1 $x1 $y1 $x2 $y2
+}
+
+set ring_left  -1.6
+set ring_right [expr {$array_right + 1.0}]
+tie $ring_left $tie_bottom_y [expr {$ring_right + 0.6}] [expr {$tie_bottom_y + 0.6}]
+tie $ring_left $tie_top_y [expr {$ring_right + 0.6}] [expr {$tie_top_y + 0.6}]
+tie $ring_left $tie_bottom_y [expr {$ring_left + 0.6}] [expr {$tie_top_y + 0.6}]
+tie $ring_right $tie_bottom_y [expr {$ring_right + 0.6}] [expr {$tie_top_y + 0.6}]
+for {set pair 0} {$pair < $columns / 2} {incr pair} {
+    set x [expr {$pair * $pair_pitch + $unit_dx + $tie_gap / 2}]
+    tie [expr {$x - 0.3}] $tie_bottom_y [expr {$x + 0.3}] $array_top
+}
+
+# ----------------------------------------------------------------------
+# Unit wiring
+# ----------------------------------------------------------------------
+# Sources reach the tie straps on Metal1. Drains jog on Metal2 to their
+# cell's Metal3 track over the column, gates go to a VBN track. A dummy
+# gets one Metal2 plate over drain, gate and source pads, so all of its
+# terminals sit on VSS.
+for {set column 1} {$column < $columns - 1} {incr column} {
+    set tracks($column) {}
+    for {set row 1} {$row < $rows - 1} {incr row} {
+        set cell $owner($row,$column)
+        if {$cell ne "d" && $cell ni $tracks($column)} { lappend tracks($column) $cell }
+    }
+}
+
+for {set row 0} {$row < $rows} {incr row} {
+    for {set column 0} {$column < $columns} {incr column} {
+        set cell $owner($row,$column)
+        set side [expr {$column % 2 ? -1 : 1}]
+        set cx $center_x($row,$column)
+        set cy $center_y($row)
+        set source_x [expr {$cx + $side * ($unit_dx / 2)}]
+        set strap_x [expr {$cx + $side * ($unit_dx / 2 + $tie_gap / 2)}]
+        rect m1 [expr {min($source_x - 0.3 * $side, $strap_x)}] [expr {$cy - 0.43}] \
+                [expr {max($source_x - 0.3 * $side, $strap_x)}] [expr {$cy + 0.43}]
+
+        if {$cell eq "d"} {
+            rect m2 [expr {$cx - $unit_dx / 2 + 0.05}] [expr {$cy - 0.865}] \
+                    [expr {$cx + $unit_dx / 2 - 0.05}] [expr {$cy + 0.865}]
+            continue
+        }
+
+        set index [lsearch -exact $tracks($column) $cell]
+        set track_x [expr {$cx - $side * (4.5 - $track_step * $index)}]
+        set drain_x [expr {$cx - $side * ($unit_dx / 2 - 0.05)}]
+        rect m2 [expr {min($drain_x, $track_x - 0.15)}] [expr {$cy - 0.15}] \
+                [expr {max($drain_x, $track_x + 0.15)}] [expr {$cy + 0.15}]
+        via via2 $track_x $cy
+        lappend track_rows($column,$cell) $row
+
+        set gate_x [expr {$cx + $side * 4.0}]
+        via via2 $gate_x [expr {$cy + $unit_w / 2 + 0.22}]
+        lappend track_rows($column,vbn) $row
+    }
+}
+
+# ----------------------------------------------------------------------
+# Tracks, source buses and bias buses
+# ----------------------------------------------------------------------
+for {set column 1} {$column < $columns - 1} {incr column} {
+    set side [expr {$column % 2 ? -1 : 1}]
+    set cx $center_x(0,$column)
+    foreach cell $tracks($column) {
+        set index [lsearch -exact $tracks($column) $cell]
+        set track_x [expr {$cx - $side * (4.5 - $track_step * $index)}]
+        set bus_index [lsearch -exact $edge_order $cell]
+        set bus_y [expr {$bus_base + $bus_step * $bus_index}]
+        set low $center_y([lindex [lsort -integer $track_rows($column,$cell)] 0])
+        rect m3 [expr {$track_x - 0.15}] [expr {$low - 0.15}] [expr {$track_x + 0.15}] [expr {$bus_y + 0.15}]
+        via via2 $track_x $bus_y
+        lappend bus_points($cell) $track_x
+    }
+    set gate_x [expr {$cx + $side * 4.0}]
+    set high [expr {$center_y([lindex [lsort -integer $track_rows($column,vbn)] end]) + $unit_w / 2 + 0.22}]
+    rect m3 [expr {$gate_x - 0.15}] [expr {$vbn_y}] [expr {$gate_x + 0.15}] [expr {$high + 0.15}]
+    via via2 $gate_x [expr {$vbn_y + 0.2}]
+}
+pin vbn m2 0 $vbn_y $array_right [expr {$vbn_y + 0.4}]
+
+# ----------------------------------------------------------------------
+# Edge cells: cascode under a switch pair, one slot a cell
+# ----------------------------------------------------------------------
+set slot 0
+foreach cell $edge_order {
+    set cascode_w [cell_size $cell 2]
+    set cascode_l [cell_size $cell 3]
+    set switch_w  [cell_size $cell 4]
+    set switch_l  [cell_size $cell 5]
+    set name [expr {[string match b* $cell] ? $cell : "t$cell"}]
+    set switch_dx [expr {$switch_l + 0.68}]
+    set switch_dy [expr {$switch_w + 0.55}]
+    set cascode_dx [expr {$cascode_l + 0.68}]
+    set cascode_dy [expr {$cascode_w + 0.55}]
+
+    # switch pair, sources facing
+    # Edge devices have no bottom gate contact, so their channel sits
+    # 0.18 um above the cell's lower edge.
+    set left [expr {$slot_left + $slot * $slot_pitch + 1.5}]
+    set joint_x [expr {$left + $switch_dx + 0.3}]
+    device ${name}_on  $switch_w $switch_l $left $switch_y 0 0
+    device ${name}_off $switch_w $switch_l [expr {$joint_x + 0.3}] $switch_y 1 0
+    set switch_cy [expr {$switch_y + 0.18 + $switch_w / 2}]
+    set pad [expr {$switch_w / 2 - 0.07}]
+    rect m1 [expr {$joint_x - 0.6}] [expr {$switch_cy - $pad}] [expr {$joint_x + 0.6}] [expr {$switch_cy + $pad}]
+    rect m2 [expr {$joint_x - 0.55}] [expr {$switch_cy - $pad}] [expr {$joint_x + 0.55}] [expr {$switch_cy + $pad}]
+
+    # cascode, drain under the joint
+    set cascode_x [expr {$joint_x - 0.05}]
+    set cascode_y [expr {$cascode_top - $cascode_dy}]
+    device ${name}_cas $cascode_w $cascode_l $cascode_x $cascode_y 0 0
+    set cascode_cy [expr {$cascode_y + 0.18 + $cascode_w / 2}]
+    set pad [expr {$cascode_w / 2 - 0.07}]
+    rect m1 [expr {$joint_x - 0.15}] $cascode_cy [expr {$joint_x + 0.15}] $switch_cy
+    rect m2 [expr {$cascode_x - 0.35}] [expr {$cascode_cy - $pad}] \
+            [expr {$cascode_x + 0.25}] [expr {$cascode_cy + $pad}]
+    rect m2 [expr {$cascode_x + $cascode_dx - 0.25}] [expr {$cascode_cy - $pad}] \
+            [expr {$cascode_x + $cascode_dx + 0.35}] [expr {$cascode_cy + $pad}]
+
+    # cascode gate to VCN, cascode source down to its bus
+    set cascode_cx [expr {$cascode_x + $cascode_dx / 2}]
+    rect m2 [expr {$cascode_cx - $cascode_l / 2 + 0.11}] [expr {$cascode_top - 0.3}] \
+            [expr {$cascode_cx + $cascode_l / 2 - 0.11}] [expr {$vcn_y + 0.2}]
+    set riser_x [expr {$cascode_x + $cascode_dx + 0.05}]
+    set bus_y [expr {$bus_base + $bus_step * $slot}]
+    rect m1 [expr {$riser_x - 0.15}] [expr {$bus_y - 0.15}] [expr {$riser_x + 0.15}] $cascode_cy
+    via via1 $riser_x $bus_y
+    lappend bus_points($cell) $riser_x
+    set points [lsort -real $bus_points($cell)]
+    rect m2 [expr {[lindex $points 0] - 0.15}] [expr {$bus_y - 0.15}] \
+            [expr {[lindex $points end] + 0.15}] [expr {$bus_y + 0.15}]
+
+    # switch drains up to IOUT and AVDD, gates up to their pins
+    foreach {suffix x_drain bus gate_x} [list \
+            on  [expr {$left - 0.4}]                      $iout_y [expr {$left + $switch_dx / 2}] \
+            off [expr {$joint_x + 0.3 + $switch_dx + 0.4}] $avdd_y [expr {$joint_x + 0.3 + $switch_dx / 2}]] {
+        set pad_x [expr {$x_drain < $left ? $left + 0.05 : $x_drain - 0.45}]
+        rect m2 [expr {min($pad_x, $x_drain - 0.15)}] [expr {$switch_cy - 0.15}] \
+                [expr {max($pad_x, $x_drain + 0.15)}] [expr {$switch_cy + 0.15}]
+        via via2 $x_drain $switch_cy
+        rect m3 [expr {$x_drain - 0.15}] [expr {$switch_cy - 0.15}] [expr {$x_drain + 0.15}] [expr {$bus + 0.45}]
+        via via3 $x_drain [expr {$bus + 0.3}]
+        set gate_y [expr {$switch_y + $switch_dy - 0.15}]
+        rect m2 [expr {$gate_x - $switch_l / 2 + 0.11}] [expr {$gate_y - 0.145}] \
+                [expr {$gate_x + $switch_l / 2 - 0.11}] [expr {$gate_y + 0.5}]
+        via via2 $gate_x $gate_y
+        pin $name$suffix m3 [expr {$gate_x - 0.15}] [expr {$gate_y - 0.2}] [expr {$gate_x + 0.15}] [expr {$pin_y + 0.6}]
+    }
+    incr slot
+}
+
+pin vcn  m2 $slot_left $vcn_y [expr {$slot_left + 19 * $slot_pitch}] [expr {$vcn_y + 0.4}]
+pin iout m4 $slot_left $iout_y [expr {$slot_left + 19 * $slot_pitch}] [expr {$iout_y + 0.6}]
+pin avdd m4 $slot_left $avdd_y [expr {$slot_left + 19 * $slot_pitch}] [expr {$avdd_y + 0.6}]
+pin vss  m1 $ring_left $tie_bottom_y [expr {$ring_right + 0.6}] [expr {$tie_bottom_y + 0.6}]
+
+# ----------------------------------------------------------------------
+# GDS
+# ----------------------------------------------------------------------
+file mkdir build/layout
+gds write build/layout/bontra_array.gds
+quit -noprompt
