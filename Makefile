@@ -2,12 +2,13 @@
 # Makefile: Bontra benches, tests and sign-off
 # ----------------------------------------------------------------------
 
-SHELL   := /bin/bash
-CONFIG  := signoff/bontra.toml
-RUN     := build/run
-CORNER  ?= tt
-LEAVES  := bias array driver logic midscale testmux
-BENCHES := linearity span noise testpin settling power cancel
+SHELL    := /bin/bash
+PDK_ROOT ?= /opt/pdk
+CONFIG   := signoff/bontra.toml
+RUN      := build/run
+CORNER   ?= tt
+LEAVES   := bias array driver logic midscale testmux
+BENCHES  := linearity span noise testpin settling power cancel
 
 .PHONY: all test tcl-tests logic-check powerup signoff main pending layout $(BENCHES)
 
@@ -64,8 +65,8 @@ build/layout/bontra_array.gds: layout/bontra_array.tcl
 # One bench at one corner, and the main job (cancel at tt)
 # ----------------------------------------------------------------------
 
-$(BENCHES):
+$(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-main:
+main: layout
 	signoff sim $(CONFIG) cancel --corner tt
