@@ -49,31 +49,32 @@ set edge_order {1 2 3 4 5 6 7 b3 b2 b1 b0 8 9 10 11 12 13 14 15}
 # ----------------------------------------------------------------------
 # Grid (um)
 # ----------------------------------------------------------------------
-set columns    18
-set rows       18
-set unit_dx    [expr {$unit_l + 0.68}]
-set unit_dy    [expr {$unit_w + 0.74}]
-set tie_gap    1.5
-set drain_gap  0.6
-set pair_pitch [expr {2 * $unit_dx + $tie_gap + $drain_gap}]
-set row_pitch  2.2
-set track_step 0.7
-set array_top  [expr {($rows - 1) * $row_pitch + $unit_dy}]
-set array_right [expr {($columns / 2) * $pair_pitch - $drain_gap}]
+set columns       18
+set rows          18
+set unit_dx       [expr {$unit_l + 0.68}]
+set unit_dy       [expr {$unit_w + 0.74}]
+set tie_gap       1.5
+set drain_gap     0.6
+set pair_pitch    [expr {2 * $unit_dx + $tie_gap + $drain_gap}]
+set row_pitch     2.2
+set track_step    0.7
+set array_top     [expr {($rows - 1) * $row_pitch + $unit_dy}]
+set array_right   [expr {($columns / 2) * $pair_pitch - $drain_gap}]
 
-set bus_base   [expr {$array_top + 0.9}]
-set bus_step   0.6
-set cascode_top 56.6
-set vcn_y      57.1
-set switch_y   57.8
-set tie_top_y  61.2
-set iout_y     62.4
-set avdd_y     63.6
-set pin_y      64.8
-set tie_bottom_y -1.2
-set vbn_y      -2.2
-set slot_pitch 11.0
-set slot_left  [expr {($array_right - 19 * $slot_pitch) / 2}]
+set bus_base      [expr {$array_top + 0.9}]
+set bus_step      0.6
+set cascode_top   56.6
+set vcn_y         57.1
+set switch_y      57.8
+set tie_top_y     61.2
+set iout_y        62.4
+set avdd_y        63.6
+set pin_y         64.8
+set tie_bottom_y  -1.2
+set vbn_y         -2.2
+set slot_pitch    11.0
+set slot_span     [expr {[llength $edge_order] * $slot_pitch}]
+set slot_left     [expr {($array_right - $slot_span) / 2}]
 
 # ----------------------------------------------------------------------
 # Helpers
@@ -87,13 +88,20 @@ proc via {layer x y} {
     rect $layer [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# Substrate tie, contacts all along
+proc tie {x1 y1 x2 y2} {
+    rect hvpsd $x1 $y1 $x2 $y2
+    rect hvpsc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect m1 $x1 $y1 $x2 $y2
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make
 }
 
-# Place a device with its lower left corner at x y; flip puts D on the right
+# Device with its lower left corner at x y, drain on the right when flipped
 proc device {name w l x y flip {bottom_contact 1}} {
     set p [sg13g2::sg13_hv_nmos_defaults]
     dict set p w $w
@@ -120,11 +128,9 @@ load bontra_array
 # ----------------------------------------------------------------------
 # Unit grid
 # ----------------------------------------------------------------------
-set cells {}
-set table [string map {\n " "} $placement]
 for {set row 0} {$row < $rows} {incr row} {
     for {set column 0} {$column < $columns} {incr column} {
-        set cell [lindex $table [expr {($rows - 1 - $row) * $columns + $column}]]
+        set cell [lindex $placement [expr {($rows - 1 - $row) * $columns + $column}]]
         set flip [expr {$column % 2}]
         set x [expr {($column / 2) * $pair_pitch + $flip * ($unit_dx + $tie_gap)}]
         set y [expr {$row * $row_pitch}]
@@ -132,19 +138,12 @@ for {set row 0} {$row < $rows} {incr row} {
         set center_x($row,$column) [expr {$x + $unit_dx / 2}]
         set center_y($row) [expr {$y + $unit_dy / 2}]
         set owner($row,$column) $cell
-        if {$cell ne "d" && $cell ni $cells} { lappend cells $cell }
     }
 }
 
 # ----------------------------------------------------------------------
 # Ties: a ring and one strap between each pair of source columns
 # ----------------------------------------------------------------------
-proc tie {x1 y1 x2 y2} {
-    rect hvpsd $x1 $y1 $x2 $y2
-    rect hvpsc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    rect m1 $x1 $y1 $x2 $y2
-}
-
 set ring_left  -1.6
 set ring_right [expr {$array_right + 1.0}]
 tie $ring_left $tie_bottom_y [expr {$ring_right + 0.6}] [expr {$tie_bottom_y + 0.6}]
@@ -296,9 +295,9 @@ foreach cell $edge_order {
     incr slot
 }
 
-pin vcn  m2 $slot_left $vcn_y [expr {$slot_left + 19 * $slot_pitch}] [expr {$vcn_y + 0.4}]
-pin iout m4 $slot_left $iout_y [expr {$slot_left + 19 * $slot_pitch}] [expr {$iout_y + 0.6}]
-pin avdd m4 $slot_left $avdd_y [expr {$slot_left + 19 * $slot_pitch}] [expr {$avdd_y + 0.6}]
+pin vcn  m2 $slot_left $vcn_y [expr {$slot_left + $slot_span}] [expr {$vcn_y + 0.4}]
+pin iout m4 $slot_left $iout_y [expr {$slot_left + $slot_span}] [expr {$iout_y + 0.6}]
+pin avdd m4 $slot_left $avdd_y [expr {$slot_left + $slot_span}] [expr {$avdd_y + 0.6}]
 pin vss  m1 $ring_left $tie_bottom_y [expr {$ring_right + 0.6}] [expr {$tie_bottom_y + 0.6}]
 
 # ----------------------------------------------------------------------
