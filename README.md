@@ -38,9 +38,9 @@ mid-scale source and test mux, and `bontra_top` adds the logic.
 ## 2 Results
 
 The table below gives each row of the specification with its worst figure so far. Every figure comes from
-the schematic (no layout is drawn yet) and names the run that made it.
+the schematic (before the array was drawn) and names the run that made it.
 
-Every figure below comes from the schematic (no layout is drawn yet) and from one run: `.ci/run` on a clean
+Every figure below comes from the schematic (before the array was drawn) and from one run: `.ci/run` on a clean
 clone of this design (commit 7c58cfe, 2026-12-20, 65.5 minutes on 8 cores), which runs the whole
 `signoff run`. DNL, INL and the end codes take the worst of ten fixed-seed mismatch samples at each output
 level; the other rows are nominal.
@@ -67,7 +67,43 @@ CMUT node in each 50 ns window of the cancel bench (`signoff sim ... cancel --co
 
 ![Cancel windows](doc/plots/cancel.png)
 
-## 3 Getting started
+## 3 Layout
+
+The drawn block is the unit array `bontra_array`. One Magic script, `layout/bontra_array.tcl`, places the
+kit's sg13_hv_nmos generator cells and draws its own straight wiring, and `make layout` writes
+build/layout/bontra_array.gds. The 255 units are 1u/10u devices of their own in a core of 16 x 16 places,
+with a ring of dummies around it whose terminals all sit on VSS. Every thermometer cell has four units in each
+quadrant, mirrored about both axes, and the binary cells are placed point-symmetric in the centre 4 x 4, where
+the remaining place holds one more dummy. Substrate ties run between each pair of facing unit sources and
+around the block, and the farthest N+ region lies 11.1 um from a tie. The drains of a cell join on a Metal3 track
+over each of its columns and on a Metal2 bus above the core, which leads to the cell's cascode and switch pair
+at the top edge. IOUT and AVDD run on Metal4 above the switch row, and every port is labelled there or on the
+VBN, VCN and VSS rails.
+
+The table below gives the figures of the drawn array from `signoff run signoff/array.toml --only
+lock,drc,lvs,pex` and `signoff extract signoff/array.toml` (commit d690a46). The capacitances are those of the
+extracted netlist, build/extracted/bontra_array.spice.
+
+| Figure | Value |
+|---|---|
+| Size | 214.3 x 67.6 um, 14,485 um2 |
+| DRC errors, KLayout deck | 0 |
+| LVS | match |
+| Unit sources, separate devices in the extracted netlist | 255 |
+| Dummies, every terminal on VSS | 69 |
+| Cascodes and switches | 57 |
+| Wiring capacitance, all nets (bontra_array.wiring_fF) | 1,649 fF |
+| Wiring capacitance on VBN | 865 fF |
+| Wiring capacitance on IOUT | 44 fF |
+| Wiring capacitance on a thermometer cell's source node | 73 to 97 fF |
+
+Every bench of the whole IP simulates the extracted array through its `[[cell]]` entry in signoff/bontra.toml.
+The span bench gave a worst span error of -0.0731 % at tt on the extracted array (commit d690a46), as on the schematic array
+(`signoff sim signoff/bontra.toml span --corner tt`, with and without `--schematic`).
+
+![Array layout](doc/plots/array_layout.png)
+
+## 4 Getting started
 
 Two commands set up a fresh machine and run the work. The first installs what the project uses and runs the
 main job, the cancel bench at the typical corner. The second runs the tests: the Tcl measurement tests, the
@@ -85,9 +121,10 @@ SIGNOFF PASS is signed off. Rows still open are listed with their reasons in `si
 | `make test` | Tcl tests, logic check, power-up check, whole sign-off |
 | `make BENCH CORNER=tt` | one bench (linearity, span, noise, testpin, settling, power, cancel) at one corner |
 | `make main` | the cancel bench at tt |
+| `make layout` | the array's GDS from its Magic script |
 | `make pending` | prints `signoff/pending` |
 
-## 4 Documents
+## 5 Documents
 
 `doc/design_review.rst` holds the review findings with their fixes and the runs that cover them, and
 `doc/design_notes.rst` records the design failures met so far with their causes and fixes.
