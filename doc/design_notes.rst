@@ -138,3 +138,21 @@ and the faults check of the sign-off failed with a rejected hunk (CI
 rehearsal of this landing). The patch was regenerated from the current
 file, and tests/test_faults.tcl now checks that every patch is marked as a
 deliberate test bug and applies to the tree.
+
+14. Edge devices of the array failed DRC
+========================================
+
+The first build of the array (`make layout`, then `signoff run
+signoff/array.toml --only lock,drc`) had clean units but 154 errors at the
+cascodes and switches. The gate strips of the 0.5 um long switches were
+under the Metal2 minimum area (M2.d, 0.144 um2, 78 errors), and the next
+build showed that the source and drain pads that the generator draws for
+W = 0.5 um are too (10 errors). The edge
+devices are now drawn with a top gate contact only, their pads are widened
+on Metal2, and each switch gate strip runs 0.5 um up under the via to its
+pin. Without the bottom contact the generator puts the channel 0.18 um
+above the cell's lower edge, and the script's offsets follow it. The pins
+began at the centre of their via, short of the Metal3 end cap (M3.c1, 38
+errors), and now start 0.2 um below it. A Metal1 wire from the cascode
+drain ran 0.15 um beside the switch source pads (M1.b, 38 errors), so the
+two pads are now joined by one plate as tall as they are.
