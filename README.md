@@ -71,14 +71,14 @@ CMUT node in each 50 ns window of the cancel bench (`signoff sim ... cancel --co
 
 The drawn block is the unit array `bontra_array`. One Magic script, `layout/bontra_array.tcl`, places the
 kit's sg13_hv_nmos generator cells and draws its own straight wiring, and `make layout` writes
-build/layout/bontra_array.gds. The 255 units are 1u/10u devices of their own in a core of 16 x 16 places,
-with a ring of dummies around it whose terminals all sit on VSS. Every thermometer cell has four units in each
+build/layout/bontra_array.gds. The 255 units are 1u/10u devices of their own in a core of 16 x 16 places, with
+a ring of dummies around it whose terminals all sit on VSS. Every thermometer cell has four units in each
 quadrant, mirrored about both axes, and the binary cells are placed point-symmetric in the centre 4 x 4, where
 the remaining place holds one more dummy. Substrate ties run between each pair of facing unit sources and
-around the block, and the farthest N+ region lies 11.1 um from a tie. The drains of a cell join on a Metal3 track
-over each of its columns and on a Metal2 bus above the core, which leads to the cell's cascode and switch pair
-at the top edge. IOUT and AVDD run on Metal4 above the switch row, and every port is labelled there or on the
-VBN, VCN and VSS rails.
+around the block, and the farthest N+ region lies 11.1 um from a tie. The drains of a cell join on a Metal3
+track over each of its columns and on a Metal2 bus above the core, which leads to the cell's cascode and
+switch pair at the top edge. IOUT and AVDD run on Metal4 above the switch row, and every port is labelled
+there or on the VBN, VCN and VSS rails.
 
 The table below gives the figures of the drawn array from `signoff run signoff/array.toml --only
 lock,drc,lvs,pex` and `signoff extract signoff/array.toml` (commit d690a46). The capacitances are those of the
@@ -98,8 +98,12 @@ extracted netlist, build/extracted/bontra_array.spice.
 | Wiring capacitance on a thermometer cell's source node | 73 to 97 fF |
 
 Every bench of the whole IP simulates the extracted array through its `[[cell]]` entry in signoff/bontra.toml.
-The span bench gave a worst span error of -0.0731 % at tt on the extracted array (commit d690a46), as on the schematic array
-(`signoff sim signoff/bontra.toml span --corner tt`, with and without `--schematic`).
+The span bench gave a worst span error of -0.0731 % at tt on the extracted array (commit d690a46), as on the
+schematic array (`signoff sim signoff/bontra.toml span --corner tt`, with and without `--schematic`).
+
+The figure below shows the array as built at commit d690a46 (`tclsh doc/plots/plot_layout.tcl
+build/layout/bontra_array.gds`), with the core at the bottom, the source buses above it, and the cascodes,
+switches and Metal4 buses at the top.
 
 ![Array layout](doc/plots/array_layout.png)
 
