@@ -65,11 +65,11 @@ set bus_base      [expr {$array_top + 0.9}]
 set bus_step      0.6
 set cascode_top   56.6
 set vcn_y         57.1
-set switch_y      57.8
-set tie_top_y     61.2
-set iout_y        62.4
-set avdd_y        63.6
-set pin_y         64.8
+set iout_y        57.9
+set switch_y      58.9
+set tie_top_y     62.0
+set avdd_y        63.2
+set pin_y         64.4
 set tie_bottom_y  -1.2
 set vbn_y         -2.2
 set slot_pitch    11.0
@@ -276,7 +276,10 @@ foreach cell $edge_order {
     rect m2 [expr {[lindex $points 0] - 0.15}] [expr {$bus_y - 0.15}] \
             [expr {[lindex $points end] + 0.15}] [expr {$bus_y + 0.15}]
 
-    # switch drains up to IOUT and AVDD, gates up to their pins
+    # switch drains down to IOUT and up to AVDD, gates up to their pins
+    # IOUT runs below the switches, so that no gate wire crosses it. A
+    # crossing couples every cell's gate line to IOUT alike, and at the
+    # major carry four binary lines fall against one thermometer line.
     foreach {suffix x_drain bus gate_x} [list \
             on  [expr {$left - 0.4}]                      $iout_y [expr {$left + $switch_dx / 2}] \
             off [expr {$joint_x + 0.3 + $switch_dx + 0.4}] $avdd_y [expr {$joint_x + 0.3 + $switch_dx / 2}]] {
@@ -284,8 +287,10 @@ foreach cell $edge_order {
         rect m2 [expr {min($pad_x, $x_drain - 0.15)}] [expr {$switch_cy - 0.15}] \
                 [expr {max($pad_x, $x_drain + 0.15)}] [expr {$switch_cy + 0.15}]
         via via2 $x_drain $switch_cy
-        rect m3 [expr {$x_drain - 0.15}] [expr {$switch_cy - 0.15}] [expr {$x_drain + 0.15}] [expr {$bus + 0.45}]
-        via via3 $x_drain [expr {$bus + 0.3}]
+        set bus_via [expr {$bus + 0.3}]
+        rect m3 [expr {$x_drain - 0.15}] [expr {min($switch_cy, $bus_via) - 0.2}] \
+                [expr {$x_drain + 0.15}] [expr {max($switch_cy, $bus_via) + 0.2}]
+        via via3 $x_drain $bus_via
         set gate_y [expr {$switch_y + $switch_dy - 0.15}]
         rect m2 [expr {$gate_x - $switch_l / 2 + 0.11}] [expr {$gate_y - 0.145}] \
                 [expr {$gate_x + $switch_l / 2 - 0.11}] [expr {$gate_y + 0.5}]
