@@ -156,3 +156,19 @@ began at the centre of their via, short of the Metal3 end cap (M3.c1, 38
 errors), and now start 0.2 um below it. A Metal1 wire from the cascode
 drain ran 0.15 um beside the switch source pads (M1.b, 38 errors), so the
 two pads are now joined by one plate as tall as they are.
+
+15. Switch gate wires crossing IOUT slowed the major carry
+=========================================================
+
+With IOUT and AVDD both on Metal4 above the switch row, every switch gate
+wire crossed IOUT on its way to its pin and ran beside the IOUT riser of
+its own pair, about 0.29 fF from each gate line to IOUT in the extracted
+netlist, whatever the cell's weight. At the major carry four binary on
+lines fall and one thermometer line rises, so about 1.4 fC more charge
+went into OUT than the switches' own overlap gives, and the load current
+overshot the final value by 2.6 LSB and decayed with the 2.5 ns of the
+output load. The settling bench at tt (`signoff sim signoff/bontra.toml
+settling --corner tt`) gave 5.65 ns on the extracted array against
+1.10 ns on the schematic array. IOUT now runs under the switch row, the
+gate wires never cross it, the largest gate line coupling to IOUT is
+0.06 fF, and the same bench gives 1.18 ns (commit fce67fe).

@@ -77,31 +77,34 @@ quadrant, mirrored about both axes, and the binary cells are placed point-symmet
 the remaining place holds one more dummy. Substrate ties run between each pair of facing unit sources and
 around the block, and the farthest N+ region lies 11.1 um from a tie. The drains of a cell join on a Metal3
 track over each of its columns and on a Metal2 bus above the core, which leads to the cell's cascode and
-switch pair at the top edge. IOUT and AVDD run on Metal4 above the switch row, and every port is labelled
-there or on the VBN, VCN and VSS rails.
+switch pair at the top edge. IOUT runs on Metal4 under the switch row and AVDD above it, and every port is
+labelled there or on the VBN, VCN and VSS rails.
 
 The table below gives the figures of the drawn array from `signoff run signoff/array.toml --only
-lock,drc,lvs,pex` and `signoff extract signoff/array.toml` (commit d690a46). The capacitances are those of the
+lock,drc,lvs,pex` and `signoff extract signoff/array.toml` (commit fce67fe). The capacitances are those of the
 extracted netlist, build/extracted/bontra_array.spice.
 
 | Figure | Value |
 |---|---|
-| Size | 214.3 x 67.6 um, 14,485 um2 |
+| Size | 214.3 x 67.2 um, 14,400 um2 |
 | DRC errors, KLayout deck | 0 |
 | LVS | match |
 | Unit sources, separate devices in the extracted netlist | 255 |
 | Dummies, every terminal on VSS | 69 |
 | Cascodes and switches | 57 |
-| Wiring capacitance, all nets (bontra_array.wiring_fF) | 1,649 fF |
+| Wiring capacitance, all nets (bontra_array.wiring_fF) | 1,631 fF |
 | Wiring capacitance on VBN | 865 fF |
-| Wiring capacitance on IOUT | 44 fF |
+| Wiring capacitance on IOUT | 26 fF |
+| Wiring capacitance from a switch gate line to IOUT | 0.06 fF at most |
 | Wiring capacitance on a thermometer cell's source node | 73 to 97 fF |
 
 Every bench of the whole IP simulates the extracted array through its `[[cell]]` entry in signoff/bontra.toml.
-The span bench gave a worst span error of -0.0731 % at tt on the extracted array (commit d690a46), as on the
-schematic array (`signoff sim signoff/bontra.toml span --corner tt`, with and without `--schematic`).
+At tt (commit fce67fe) the span bench gave a worst span error of -0.0731 % on the extracted array, as on the
+schematic array (`signoff sim signoff/bontra.toml span --corner tt`, with and without `--schematic`). The
+settling bench gave 1.18 ns on the extracted array and 1.10 ns on the schematic array, whose wire loads are
+gone (`signoff sim signoff/bontra.toml settling --corner tt`).
 
-The figure below shows the array as built at commit d690a46 (`tclsh doc/plots/plot_layout.tcl
+The figure below shows the array as built at commit fce67fe (`tclsh doc/plots/plot_layout.tcl
 build/layout/bontra_array.gds`), with the core at the bottom, the source buses above it, and the cascodes,
 switches and Metal4 buses at the top.
 
