@@ -164,9 +164,9 @@ With IOUT and AVDD both on Metal4 above the switch row, every switch gate
 wire crossed IOUT on its way to its pin and ran beside the IOUT riser of
 its own pair, about 0.29 fF from each gate line to IOUT in the extracted
 netlist, whatever the cell's weight. At the major carry four binary on
-lines fall and one thermometer line rises, so about 1.4 fC more charge
-went into OUT than the switches' own overlap gives, and the load current
-overshot the final value by 2.6 LSB and decayed with the 2.5 ns of the
+lines fall and one thermometer line rises, so the wiring alone couples
+about 1.4 fC into IOUT (three lines net, 0.29 fF, 1.6 V). The load current
+overshot its final value by 2.6 LSB and decayed with the 2.5 ns of the
 output load. The settling bench at tt (`signoff sim signoff/bontra.toml
 settling --corner tt`) gave 5.65 ns on the extracted array against
 1.10 ns on the schematic array. IOUT now runs under the switch row, the
