@@ -5,6 +5,7 @@
 # ----------------------------------------------------------------------
 # Device sizes (um)
 # ----------------------------------------------------------------------
+# These must equal spice/bontra_array.spice, because LVS compares them.
 # cell     units  cascode w  l    switch w  l
 set sizes {
     t      16     4.0   1.0       2.0   0.5
