@@ -10,7 +10,7 @@ CORNER   ?= tt
 LEAVES   := bias array driver logic midscale testmux
 BENCHES  := linearity span noise testpin settling power cancel
 
-.PHONY: all test tcl-tests logic-check powerup signoff main pending layout $(BENCHES)
+.PHONY: all test tcl-tests logic-check powerup signoff main pending layout signoff-array $(BENCHES)
 
 all: test
 
@@ -55,11 +55,16 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 
 layout: build/layout/bontra_array.gds
 
+# Magic in batch exits 0 after a script error, so the GDS is removed first
+# and must exist afterwards.
 build/layout/bontra_array.gds: layout/bontra_array.tcl
 	mkdir -p $(@D)
-	$(MAGIC) layout/bontra_array.tcl > build/layout/magic.log 2>&1 </dev/null \
-		|| { tail -20 build/layout/magic.log; exit 1; }
-	test -s $@
+	rm -f $@
+	$(MAGIC) layout/bontra_array.tcl > build/layout/magic.log 2>&1 </dev/null; \
+		test -s $@ || { grep -i -A3 error build/layout/magic.log | head -20; exit 1; }
+
+signoff-array: layout
+	signoff run signoff/array.toml
 
 # ----------------------------------------------------------------------
 # One bench at one corner, and the main job (cancel at tt)

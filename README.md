@@ -129,6 +129,7 @@ SIGNOFF PASS is signed off. Rows still open are listed with their reasons in `si
 | `make BENCH CORNER=tt` | one bench (linearity, span, noise, testpin, settling, power, cancel) at one corner |
 | `make main` | the cancel bench at tt |
 | `make layout` | the array's GDS from its Magic script |
+| `make signoff-array` | the array's own sign-off (signoff/array.toml) |
 | `make pending` | prints `signoff/pending` |
 
 ## 5 Documents
