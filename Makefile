@@ -2,14 +2,15 @@
 # Makefile: Bontra benches, tests and sign-off
 # ----------------------------------------------------------------------
 
-SHELL   := /bin/bash
-CONFIG  := signoff/bontra.toml
-RUN     := build/run
-CORNER  ?= tt
-LEAVES  := bias array driver logic midscale testmux
-BENCHES := linearity span noise testpin settling power cancel
+SHELL    := /bin/bash
+PDK_ROOT ?= /opt/pdk
+CONFIG   := signoff/bontra.toml
+RUN      := build/run
+CORNER   ?= tt
+LEAVES   := bias array driver logic midscale testmux
+BENCHES  := linearity span noise testpin settling power cancel
 
-.PHONY: all test tcl-tests logic-check powerup signoff main pending crossed $(BENCHES)
+.PHONY: all test tcl-tests logic-check powerup signoff main pending layout signoff-array crossed $(BENCHES)
 
 all: test
 
@@ -17,7 +18,7 @@ all: test
 # Tests: Tcl measurements, transistor checks, whole sign-off
 # ----------------------------------------------------------------------
 
-test: tcl-tests
+test: tcl-tests layout
 	$(MAKE) --no-print-directory -j3 -Otarget logic-check powerup signoff
 
 tcl-tests:
@@ -47,13 +48,35 @@ pending:
 	@cat signoff/pending
 
 # ----------------------------------------------------------------------
+# Drawn array
+# ----------------------------------------------------------------------
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/bontra_array.gds
+
+# Magic in batch exits 0 after a script error, so the GDS is removed first
+# and must exist afterwards.
+build/layout/bontra_array.gds: layout/bontra_array.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) layout/bontra_array.tcl > build/layout/magic.log 2>&1 </dev/null; \
+		test -s $@ || { grep -i -A3 error build/layout/magic.log | head -20; exit 1; }
+
+signoff-array: layout
+	signoff run signoff/array.toml
+
+# ----------------------------------------------------------------------
 # Block benches at the crossed corners, outside CI
 # ----------------------------------------------------------------------
 
 JOBS    ?= $(shell nproc)
 CROSSED := $(shell tclsh sim/crossed.tcl runs)
 
-crossed:
+build/extracted/bontra_array.spice: build/layout/bontra_array.gds spice/bontra_array.spice
+	signoff extract signoff/array.toml bontra_array
+
+crossed: build/extracted/bontra_array.spice
 	rm -f $(addprefix build/crossed/,$(addsuffix /line.txt,$(CROSSED)))
 	$(MAKE) --no-print-directory -j$(JOBS) $(addprefix build/crossed/,$(addsuffix /line.txt,$(CROSSED)))
 	tclsh sim/crossed.tcl table $(CROSSED) | tee build/crossed/table.txt
@@ -65,8 +88,8 @@ build/crossed/%/line.txt:
 # One bench at one corner, and the main job (cancel at tt)
 # ----------------------------------------------------------------------
 
-$(BENCHES):
+$(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-main:
+main: layout
 	signoff sim $(CONFIG) cancel --corner tt

@@ -5,7 +5,8 @@
 #        tclsh sim/crossed.tcl run CROSSING/BLOCK
 #        tclsh sim/crossed.tcl table CROSSING/BLOCK ...
 # Runs go to build/crossed/CROSSING/BLOCK/, one folder and one ngspice
-# process each.
+# process each. The array is the extracted netlist that `signoff extract`
+# leaves in build/extracted.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build crossed]
@@ -127,9 +128,10 @@ proc run_one {crossing block} {
         write_file [file join $run corner.inc] [corner_lines $crossing]
         file copy [file join $root spice bontra_logic.spice] $run
         set lines [list "* Bontra $block at $crossing" ".include corner.inc"]
-        foreach leaf {bias array driver logic midscale testmux} {
+        foreach leaf {bias driver logic midscale testmux} {
             lappend lines ".include [file join $root spice bontra_$leaf.spice]"
         }
+        lappend lines ".include [file join $root build extracted bontra_array.spice]"
         lappend lines ".option method=gear reltol=1e-4"
         foreach {name value} $params {
             lappend lines ".param $name=$value"
