@@ -77,11 +77,14 @@ build/extracted/bontra_array.spice: build/layout/bontra_array.gds spice/bontra_a
 	signoff extract signoff/array.toml bontra_array
 
 crossed: build/extracted/bontra_array.spice
-	rm -f $(addprefix build/crossed/,$(addsuffix /line.txt,$(CROSSED)))
 	$(MAKE) --no-print-directory -j$(JOBS) $(addprefix build/crossed/,$(addsuffix /line.txt,$(CROSSED)))
 	tclsh sim/crossed.tcl table $(CROSSED) | tee build/crossed/table.txt
 
-build/crossed/%/line.txt:
+# The logic check simulates bontra_logic alone.
+build/crossed/%/logic/line.txt: spice/bontra_logic.spice benches/logic_codes.sp meas/logic_codes.tcl sim/crossed.tcl
+	tclsh sim/crossed.tcl run $*/logic
+
+build/crossed/%/line.txt: $(wildcard spice/*.spice benches/* meas/*.tcl) build/extracted/bontra_array.spice sim/crossed.tcl
 	tclsh sim/crossed.tcl run $*
 
 # ----------------------------------------------------------------------

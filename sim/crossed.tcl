@@ -121,6 +121,7 @@ proc run_one {crossing block} {
     file mkdir $folder
 
     set found {}
+    set notes {}
     set index 0
     foreach params $param_sets {
         set run [file join $folder run$index]
@@ -152,6 +153,21 @@ proc run_one {crossing block} {
         set channel [open $log]
         set text [read $channel]
         close $channel
+
+        # The logic check stops on a time step too small at some crossings
+        # with gear, and at others with trapezoidal integration, so a run
+        # that stops is repeated once with the other method.
+        if {$deck eq "logic_codes.sp" && [regexp {[Tt]imestep too small} $text]} {
+            set channel [open deck.sp]
+            set body [read $channel]
+            close $channel
+            write_file deck.sp [list [regsub -line {^\.option method=gear$} $body {.option method=trap}]]
+            set failed [catch {exec ngspice -b deck.sp > $log 2>@1}]
+            set channel [open $log]
+            set text [read $channel]
+            close $channel
+            lappend notes "trapezoidal"
+        }
         if {$failed || [regexp -line {^(Error|ERROR).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*} $text]} {
             cd $here
             error "ngspice failed at $crossing for $block (see $log)"
@@ -194,8 +210,11 @@ proc run_one {crossing block} {
             lappend misses $name
         }
     }
-    set verdict [expr {[llength $misses] ? "MISS [join $misses ,]" : "ok"}]
-    return [format "%-12s %-9s %-5s %s" $crossing $block [lindex $verdict 0] [join $words "  "]]
+    set verdict [expr {[llength $misses] ? "MISS" : "ok"}]
+    if {[llength $notes]} {
+        lappend words "([join $notes ,])"
+    }
+    return [format "%-12s %-9s %-5s %s" $crossing $block $verdict [join $words "  "]]
 }
 
 # ----------------------------------------------------------------------
