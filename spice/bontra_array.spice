@@ -45,6 +45,10 @@ XW2   src   vss  cparasitic  c=15f    ; 16 units spread over four quadrants
 * ----------------------------------------------------------------------
 * Binary cells, 8, 4, 2 and 1 units
 * ----------------------------------------------------------------------
+* Every switch is the 1u/0.5u device of the 8-unit cell. A longer switch
+* at the thermometer density has a higher Vt and pulls X down, which
+* took the cascode margin at ff, 105 C below 0.03 V, so the lower density
+* lifts X instead. The cascodes keep 0.5 uA per square with W at 1u.
 .subckt bontra_cell8 iout dump on off vbn vcn vss
 XS1   iout  on   x     vss  sg13_hv_nmos  w=1u  l=0.5u
 XS2   dump  off  x     vss  sg13_hv_nmos  w=1u  l=0.5u
@@ -62,9 +66,9 @@ XW2   src   vss  cparasitic  c=8f
 .ends bontra_cell8
 
 .subckt bontra_cell4 iout dump on off vbn vcn vss
-XS1   iout  on   x     vss  sg13_hv_nmos  w=0.5u  l=0.5u
-XS2   dump  off  x     vss  sg13_hv_nmos  w=0.5u  l=0.5u
-XC    x     vcn  src   vss  sg13_hv_nmos  w=1u    l=1u
+XS1   iout  on   x     vss  sg13_hv_nmos  w=1u  l=0.5u
+XS2   dump  off  x     vss  sg13_hv_nmos  w=1u  l=0.5u
+XC    x     vcn  src   vss  sg13_hv_nmos  w=1u  l=1u
 XU1   src  vbn  vss  bontra_unit
 XU2   src  vbn  vss  bontra_unit
 XU3   src  vbn  vss  bontra_unit
@@ -74,9 +78,9 @@ XW2   src   vss  cparasitic  c=5f
 .ends bontra_cell4
 
 .subckt bontra_cell2 iout dump on off vbn vcn vss
-XS1   iout  on   x     vss  sg13_hv_nmos  w=0.5u  l=1u     ; W=0.5u floor, L keeps the density
-XS2   dump  off  x     vss  sg13_hv_nmos  w=0.5u  l=1u
-XC    x     vcn  src   vss  sg13_hv_nmos  w=0.5u  l=1u
+XS1   iout  on   x     vss  sg13_hv_nmos  w=1u  l=0.5u
+XS2   dump  off  x     vss  sg13_hv_nmos  w=1u  l=0.5u
+XC    x     vcn  src   vss  sg13_hv_nmos  w=1u  l=2u
 XU1   src  vbn  vss  bontra_unit
 XU2   src  vbn  vss  bontra_unit
 XW1   x     vss  cparasitic  c=3f
@@ -84,9 +88,9 @@ XW2   src   vss  cparasitic  c=3f
 .ends bontra_cell2
 
 .subckt bontra_cell1 iout dump on off vbn vcn vss
-XS1   iout  on   x     vss  sg13_hv_nmos  w=0.5u  l=2u
-XS2   dump  off  x     vss  sg13_hv_nmos  w=0.5u  l=2u
-XC    x     vcn  src   vss  sg13_hv_nmos  w=0.5u  l=2u
+XS1   iout  on   x     vss  sg13_hv_nmos  w=1u  l=0.5u
+XS2   dump  off  x     vss  sg13_hv_nmos  w=1u  l=0.5u
+XC    x     vcn  src   vss  sg13_hv_nmos  w=1u  l=4u
 XU1   src  vbn  vss  bontra_unit
 XW1   x     vss  cparasitic  c=3f
 XW2   src   vss  cparasitic  c=2f
