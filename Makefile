@@ -7,9 +7,10 @@ CONFIG  := signoff/bontra.toml
 RUN     := build/run
 CORNER  ?= tt
 LEAVES  := bias array driver logic midscale testmux
-BENCHES := linearity span noise testpin settling power cancel
+BENCHES := linearity span noise supply headroom testpin settling power cancel
+POWERUP_CORNERS := tt ss_cold ff_hot
 
-.PHONY: all test tcl-tests logic-check powerup signoff main pending $(BENCHES)
+.PHONY: all test tcl-tests logic-check powerup $(addprefix powerup-,$(POWERUP_CORNERS)) signoff main pending $(BENCHES)
 
 all: test
 
@@ -35,10 +36,19 @@ logic-check: $(RUN)/logic_codes/cells.inc
 		|| { tail -20 $(RUN)/logic_codes/ngspice.log; exit 1; }
 	tclsh meas/logic_codes.tcl $(RUN)/logic_codes/logic_codes.txt
 
-powerup: $(RUN)/powerup/cells.inc
-	cd $(RUN)/powerup && SPICE_USERINIT_DIR=$(CURDIR)/sim ngspice -b $(CURDIR)/benches/powerup.sp > ngspice.log 2>&1 \
-		|| { tail -20 $(RUN)/powerup/ngspice.log; exit 1; }
-	tclsh meas/powerup.tcl $(RUN)/powerup/powerup.txt 195 0
+powerup: $(addprefix powerup-,$(POWERUP_CORNERS))
+
+# Run folder of one corner for the power-up check
+$(RUN)/powerup_%/cells.inc: $(wildcard spice/*.spice) sim/corner_%.inc
+	mkdir -p $(@D)
+	cp sim/corner_$*.inc $(@D)/corner.inc
+	cp spice/bontra_logic.spice $(@D)/
+	( for leaf in $(LEAVES) analog top; do echo ".include $(CURDIR)/spice/bontra_$$leaf.spice"; done ) > $@
+
+$(addprefix powerup-,$(POWERUP_CORNERS)): powerup-%: $(RUN)/powerup_%/cells.inc
+	cd $(RUN)/powerup_$* && SPICE_USERINIT_DIR=$(CURDIR)/sim ngspice -b $(CURDIR)/benches/powerup.sp > ngspice.log 2>&1 \
+		|| { tail -20 $(RUN)/powerup_$*/ngspice.log; exit 1; }
+	tclsh meas/powerup.tcl $(RUN)/powerup_$*/powerup.txt 195 0
 
 signoff:
 	signoff run $(CONFIG)

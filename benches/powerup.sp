@@ -32,17 +32,18 @@ Rd7     d7s    d7    100
 
 * TE: 10 ns after a rising clock edge, 0.2 ns before one (its edge ends
 * 0.1 ns before), and while the clock is low
-* The bias filters settle about 3 us after the supplies, so TE starts
-* switching at 3 us.
-Vteraw  teraw  0  PWL(0 0 3035n 0 3035.2n 1 3335n 1 3335.2n 0
-+                     3624.8n 0 3625n 1 3925n 1 3925.2n 0
-+                     4140n 0 4140.2n 1 4440n 1 4440.2n 0)
+* OUT must settle within 10 us of the supplies, so TE starts switching
+* at 12 us, after the settling window.
+Vteraw  teraw  0  PWL(0 0 12035n 0 12035.2n 1 12335n 1 12335.2n 0
++                     12624.8n 0 12625n 1 12925n 1 12925.2n 0
++                     13140n 0 13140.2n 1 13440n 1 13440.2n 0)
 Bte     tes    0  V = v(dvdd) * v(teraw)
 Rte     tes    te    100
 
 * CMUT and charge amplifier, tester
-Rload   out    vl    500
-Cload   out    vl    5p
+Vsense  out    load  0
+Rload   load   vl    500
+Cload   load   vl    5p
 Vvout   vl     0     1.65
 Rtp     tp     0     1meg
 Ctp     tp     0     10p
@@ -53,13 +54,14 @@ Xdut d0 d1 d2 d3 d4 d5 d6 d7 0 0 0 0 0 0 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(te) v(iref) v(xdut.tes) v(xdut.xcore.vbn) v(xdut.xcore.vcn) v(xdut.xcore.vbp) v(xdut.xcore.vcp)
+save i(vsense) v(clk) v(te) v(iref) v(xdut.tes) v(xdut.xcore.vbn) v(xdut.xcore.vcn) v(xdut.xcore.vbp) v(xdut.xcore.vcp)
 save v(xdut.xcore.vswh) v(xdut.xcore.t1on) v(xdut.xcore.t1off) v(xdut.xcore.t2on) v(xdut.xcore.t2off) v(xdut.xcore.t3on) v(xdut.xcore.t3off) v(xdut.xcore.t4on)
 save v(xdut.xcore.t4off) v(xdut.xcore.t5on) v(xdut.xcore.t5off) v(xdut.xcore.t6on) v(xdut.xcore.t6off) v(xdut.xcore.t7on) v(xdut.xcore.t7off) v(xdut.xcore.t8on)
 save v(xdut.xcore.t8off) v(xdut.xcore.t9on) v(xdut.xcore.t9off) v(xdut.xcore.t10on) v(xdut.xcore.t10off) v(xdut.xcore.t11on) v(xdut.xcore.t11off) v(xdut.xcore.t12on)
 save v(xdut.xcore.t12off) v(xdut.xcore.t13on) v(xdut.xcore.t13off) v(xdut.xcore.t14on) v(xdut.xcore.t14off) v(xdut.xcore.t15on) v(xdut.xcore.t15off) v(xdut.xcore.b3on)
 save v(xdut.xcore.b3off) v(xdut.xcore.b2on) v(xdut.xcore.b2off) v(xdut.xcore.b1on) v(xdut.xcore.b1off) v(xdut.xcore.b0on) v(xdut.xcore.b0off)
-tran 2n 4800n
+tran 2n 13800n
+let iout = -i(vsense)
 let clk = v(clk)
 let tes = v(xdut.tes)
 let iref = v(iref)
@@ -106,6 +108,6 @@ let b1on = v(xdut.xcore.b1on)
 let b1off = v(xdut.xcore.b1off)
 let b0on = v(xdut.xcore.b0on)
 let b0off = v(xdut.xcore.b0off)
-wrdata powerup.txt clk tes iref vbn vcn vbp vcp vswh t1on t1off t2on t2off t3on t3off t4on t4off t5on t5off t6on t6off t7on t7off t8on t8off t9on t9off t10on t10off t11on t11off t12on t12off t13on t13off t14on t14off t15on t15off b3on b3off b2on b2off b1on b1off b0on b0off
+wrdata powerup.txt iout clk tes iref vbn vcn vbp vcp vswh t1on t1off t2on t2off t3on t3off t4on t4off t5on t5off t6on t6off t7on t7off t8on t8off t9on t9off t10on t10off t11on t11off t12on t12off t13on t13off t14on t14off t15on t15off b3on b3off b2on b2off b1on b1off b0on b0off
 .endc
 .end

@@ -1,0 +1,63 @@
+# ----------------------------------------------------------------------
+# test_headroom.tcl: device picking and least margins
+# ----------------------------------------------------------------------
+
+source [file join $root meas headroom.tcl]
+
+proc headroom_run {args} {
+    set files [lmap name $args {case_file $name}]
+    exec tclsh [file join $::root meas headroom.tcl] {*}$files
+}
+
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)$" $output -> value]} {
+        error "no $name in: $output"
+    }
+    return $value
+}
+
+case known_margins {
+    set output [headroom_run headroom_code0.txt headroom_code255.txt]
+    near [figure $output margin_v] 0.11 1e-9 margin_v
+    near [figure $output midscale_margin_v] 0.19 1e-9 midscale_margin_v
+}
+
+case file_order_does_not_matter {
+    set output [headroom_run headroom_code255.txt headroom_code0.txt]
+    near [figure $output margin_v] 0.11 1e-9 margin_v
+    near [figure $output midscale_margin_v] 0.19 1e-9 midscale_margin_v
+}
+
+case one_operating_point {
+    set output [headroom_run headroom_code0.txt]
+    near [figure $output margin_v] 0.13 1e-9 margin_v
+    near [figure $output midscale_margin_v] 0.21 1e-9 midscale_margin_v
+}
+
+# The off switch (-0.08 V), a driver device and XV1 are not judged; PMOS
+# margins use the magnitude of vds.
+case picking_rule {
+    set devices [headroom::read_show [case_file headroom_code0.txt]]
+    same [llength $devices] 14 devices
+    set least [headroom::margins $devices]
+    same [lindex [dict get $least array] 1] n.xdut.xarray.xt1.xc. array_worst
+    near [lindex [dict get $least array] 0] 0.19 1e-9 array
+    near [lindex [dict get $least bias] 0] 0.13 1e-9 bias
+    near [lindex [dict get $least midscale] 0] 0.21 1e-9 midscale
+    same [headroom::group n.xdut.xarray.xt1.xs2 2.7e-20] "" off_switch
+    same [headroom::group n.xdut.xarray.m17.nsg13 1.25e-7] array extracted_unit
+    same [headroom::group n.xdut.xbias.xv1.nsg1 1e-6] "" level_source
+}
+
+case missing_reference_device_fails {
+    fails {headroom_run headroom_no_reference.txt} "*bias device xr2 missing*"
+}
+
+case missing_file_fails {
+    fails {headroom_run headroom_absent.txt} "*no operating point file*"
+    fails {exec tclsh [file join $::root meas headroom.tcl]} "*no operating point file given*"
+}
+
+case file_without_transistors_fails {
+    fails {headroom_run logic_codes_empty.txt} "*no MOS operating points*"
+}
