@@ -48,7 +48,7 @@ $(RUN)/powerup_%/cells.inc: $(wildcard spice/*.spice) sim/corner_%.inc
 $(addprefix powerup-,$(POWERUP_CORNERS)): powerup-%: $(RUN)/powerup_%/cells.inc
 	cd $(RUN)/powerup_$* && SPICE_USERINIT_DIR=$(CURDIR)/sim ngspice -b $(CURDIR)/benches/powerup.sp > ngspice.log 2>&1 \
 		|| { tail -20 $(RUN)/powerup_$*/ngspice.log; exit 1; }
-	tclsh meas/powerup.tcl $(RUN)/powerup_$*/powerup.txt 195 0
+	tclsh meas/powerup.tcl $(RUN)/powerup_$*/powerup.txt 195 0 3e-6 $*
 
 signoff:
 	signoff run $(CONFIG)

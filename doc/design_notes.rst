@@ -138,3 +138,104 @@ and the faults check of the sign-off failed with a rejected hunk (CI
 rehearsal of this landing). The patch was regenerated from the current
 file, and tests/test_faults.tcl now checks that every patch is marked as a
 deliberate test bug and applies to the tree.
+
+14. AVDD ripple reached the mid-scale source
+============================================
+
+Fix 10 returned the VBP filter capacitor to ground, so at 2.5 MHz VBP
+followed AVDD by only about 0.4 and the rest of any AVDD ripple landed on
+the Vsg of the mid-scale slices. A 2.5 MHz AC deck with 1 V on AVDD gave
+47.2 uA/V at OUT at tt with the present sizes (the supply bench's deck run
+by hand with the old capacitor). The capacitor now goes to AVDD, and the
+supply bench gives the figures of section 16.
+
+The capacitor to AVDD holds VBP at AVDD while the supplies ramp, so the
+mid-scale source and VSWH, whose level source hangs on VBP, start off. In
+the first power-up run with it (make powerup at tt, 13.8 us with the
+clock running) the current into OUT took 8.98 us after the supplies to
+come within 0.5 LSB of its final value. Three things were slow:
+
+- VBN was charged to 0.82 V before VCN was up, because the 8u/1u bypass
+  beside the reference cascode needs a large Vgs at 8 uA. It then relaxed
+  to 0.74 V with a time constant of about 1.8 us, since the gates of the
+  255 units and the 64 reference units put some 20 pF beside the 4 pF MIM
+  capacitor of the 60 kohm filter.
+- VBP came down from AVDD with a time constant of about 0.9 us, and VSWH
+  rose only after about 2 us.
+- The array turning on kicked VBN and VCN through the cascode gates.
+
+The bypass device is now 32u/1u, which keeps VBN within 40 mV of its
+final value, and both filter resistors are 15 kohm, so the corners sit
+near 240 kHz (VBN) and 300 kHz (VBP) with the gate capacitance. This gave
+5.02 us at tt and 6.12 us at ss_cold (scratch runs of the power-up deck).
+A start-up device then pulls VBP down while AVDD ramps: SU follows AVDD
+through 150 fF and turns XSU1 on until VCN is up and XSU2 holds SU at VSS.
+That gave 3.57 us at tt. The mid-scale source sources up to 54 uA into
+OUT between 0.3 us and 0.55 us, before VBP has come back up.
+
+The start-up path has no loop, because SU is driven only by AVDD and VCN,
+and VCN comes from VBN through XD1, XD3 and XD4 without VBP. Its only DC
+path is XSU2 to VSS, so SU sits at 0 V and XSU1 is off at every operating
+point. Section 16 gives the operating-point check of both.
+
+15. Cascodes out of saturation at AVDD 3.0 V and 105 C
+=====================================================
+
+Operating-point decks of the whole core at codes 0 and 255 (the headroom
+bench's deck, run by hand at ff, ss and tt with AVDD 3.0 V, -40 C and
+105 C, OUT 1.2 V and 2.1 V) showed the figures in the table below at ff,
+105 C, 3.0 V. The margin is Vds - Vdsat as PSP reports them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Case
+     - Margin before
+     - Margin after
+   * - Reference cascode XR1
+     - either code
+     - -0.031 V
+     - 0.132 V
+   * - Mid-scale cascode
+     - code 0, OUT 2.1 V
+     - -0.034 V
+     - 0.276 V
+   * - Cascode of the 1-unit cell
+     - code 255, OUT 1.2 V
+     - 0.026 V
+     - 0.24 V
+   * - Thermometer cascodes
+     - code 255, OUT 1.2 V
+     - 0.055 V
+     - 0.24 V
+
+Three causes were found. VCN came from a diode in strong inversion, whose
+Vgs rose faster with temperature than the cascodes' Vgs, so the units had
+0.29 V of margin at 105 C and their cascodes 0.055 V. The reference
+cascode XR1 and the 64 reference units sit under one unit Vgs (0.63 V at
+ff, 105 C) and have only about 0.25 V of margin between them, so VCN
+must split that evenly at every corner. The binary cells used 0.5 um wide
+or 2 um long switches, whose higher Vt put X lower than in the
+thermometer cells.
+
+VCN is now the Vgs of a replica of the thermometer cascode at its own
+2 uA, stacked on 2 uA through rppd, so the units see about 0.37 V at tt
+at both temperatures. Lengthening the diode alone (0.5u/2.5u, then
+0.5u/3.5u) left the units 0.037 V at ff, -40 C or XR1 short at 105 C.
+VCP is built the same way from a replica of the mid-scale cascode at
+4 uA on 120 kohm of rppd, which gives the slices 0.48 V at tt. The slices
+are 16u/10u (Vdsat 0.27 V at 105 C) and the mid-scale cascode 64u/1u.
+Every binary switch is now the 1u/0.5u device of the 8-unit cell, and
+the cascodes are 1 um wide at 0.5 uA per square. Keeping the switches at
+the thermometer density with W = 1 um (1u/4u in the 1-unit cell) made it
+worse, 0.013 V.
+
+The rppd resistors spread by +-10 % over the corners. With the bcs
+passives of ff_hot the units keep 0.12 V and XR1 0.13 V, so ff, 105 C
+with wcs passives, where the units gain and XR1 loses about 0.07 V, is
+the case to watch among the crossed corners.
+
+The VSWH level source XV1 stays short at ss, -40 C, 3.0 V (-0.047 V,
+0.94 uA instead of 1 uA), as in section 6. It is not one of the stacks
+that the headroom row judges.

@@ -8,7 +8,8 @@ Bontra design review findings
 The plan was reviewed against the specification before any circuit
 existed, and again in a second reading after the first cut. The table
 below lists every finding with its failing case, its severity, the fix
-and the test or run that covers it. Findings 1 to 5 are serious.
+and the test or run that covers it. Findings 1 to 5 are serious. Findings
+14 and 15 come from the review of the first cut on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -116,3 +117,24 @@ and the test or run that covers it. Findings 1 to 5 are serious.
      - medium
      - The hold is D + 1 clocks (D = 31 holds each code for 32 clocks).
      - pending until the sequencer and its bench exist
+   * - 14
+     - AVDD ripple at 2.5 MHz reaches OUT at 45.9 uA/V at tt (54.2 at
+       ss_cold, 38.0 at ff_hot), because the VBP filter capacitor goes to
+       VSS; OUT then takes about 7 us to settle after power-up.
+     - high
+     - The VBP capacitor returns to AVDD. Power-up is kept short by a
+       32u/1u reference bypass and 15 kohm bias filters (design notes,
+       section 14); no start-up circuit is added, since every bias is
+       forced by IREF.
+     - row supply at every corner; power-up check (make powerup) with the
+       OUT current's settling time at tt, ss_cold and ff_hot
+   * - 15
+     - At AVDD 3.0 V and 105 C the mid-scale cascode (code 0, OUT 2.1 V)
+       and the reference cascode XR1 leave saturation, and the binary
+       cells' cascodes keep 0.026 to 0.039 V at ff (code 255, OUT 1.2 V).
+     - medium
+     - VCN and VCP from cascode replicas stacked on rppd, wider mid-scale
+       slices and cascode, 1u/0.5u switches in every binary cell (design
+       notes, section 15).
+     - rows headroom and headroom_midscale at every corner, both
+       supplies, both temperatures and both output levels

@@ -11,13 +11,14 @@
 * share one unit Vgs (0.63 V at ff, 105 C), which leaves them 0.25 V of
 * margin together, so VCN splits it between them.
 XR1   iref  vcn   nref   vss  sg13_hv_nmos  w=16u  l=1u   m=1   ; 4 x the cell cascode
-XR4   iref  iref  nref   vss  sg13_hv_nmos  w=8u   l=1u         ; carries IREF until VCN is up
+XR4   iref  iref  nref   vss  sg13_hv_nmos  w=32u  l=1u         ; carries IREF until VCN is up
 XR2   nref  iref  vss    vss  sg13_hv_nmos  w=1u   l=10u  m=64  ; 64 units
 
-* VBN filter, corner near 650 kHz
-* The reference adds 1.3 pA/rtHz at OUT unfiltered; 60 kohm and 4 pF
-* take it down four times at 2.5 MHz and settle within 2 us of power-up.
-XRF1  iref  vbn  vss  rhigh  w=0.5u  l=22u
+* VBN filter
+* The unit gates add about 20 pF to the MIM capacitor (from the settling
+* time constant in make powerup), so 15 kohm still puts the corner near
+* 240 kHz. With 60 kohm OUT took 9 us to settle after power-up.
+XRF1  iref  vbn  vss  rhigh  w=0.5u  l=5.5u
 XCF1  vbn   vss  cap_cmim  w=52u  l=52u
 
 * ----------------------------------------------------------------------
@@ -42,11 +43,19 @@ XP1   pref  vcp   pmid   avdd  sg13_hv_pmos  w=16u  l=1u          ; mid-scale ca
 XP2   pmid  pref  avdd   avdd  sg13_hv_pmos  w=32u  l=10u         ; two mid-scale slices
 
 * VBP filter
-* The capacitor goes to ground, not AVDD, so VBP starts low at power-up
-* and the reference diode charges it quickly. Supply noise on AVDD then
-* reaches the mid-scale source unfiltered.
-XRF2  pref  vbp  vss  rhigh  w=0.5u  l=22u
+* The capacitor goes to AVDD, so the slices' Vsg holds still when AVDD
+* moves. It also holds VBP at AVDD while the supplies ramp.
+XRF2  pref  vbp  vss  rhigh  w=0.5u  l=5.5u
 XCF2  vbp   avdd  cap_cmim  w=52u  l=52u
+
+* start-up
+* SU follows AVDD up through XCSU and pulls VBP down until VCN is up,
+* which turns XSU2 on and holds SU at VSS. Nothing else drives SU and
+* VCN does not depend on VBP, so there is no loop and no second
+* operating point, and no current flows once SU is low.
+XSU1  vbp   su    vss    vss   sg13_hv_nmos  w=1u    l=1u
+XSU2  su    vcn   vss    vss   sg13_hv_nmos  w=1u    l=1u
+XCSU  su    avdd  cap_cmim  w=10u  l=10u
 
 * cascode gate VCP, 4 uA
 * The same scheme as VCN gives the mid-scale slices 0.48 V at tt, so at

@@ -4,8 +4,8 @@
 
 source [file join $root meas powerup.tcl]
 
-proc faults_of {name} {
-    catch {exec tclsh [file join $::root meas powerup.tcl] [case_file $name] 195 0 2.9e-6} output
+proc faults_of {name {start 2.9e-6}} {
+    catch {exec tclsh [file join $::root meas powerup.tcl] [case_file $name] 195 0 $start} output
     if {![regexp {powerup_faults = (\d+)} $output -> count]} {
         error "no fault count in: $output"
     }
@@ -19,6 +19,10 @@ case good_record_passes {
         error "no read count in: $output"
     }
     same $reads 14 rising_edges
+    if {![regexp {powerup_settle_us = (\S+)} $output -> settled]} {
+        error "no settling time in: $output"
+    }
+    near $settled 0 1e-9 settle_us
 }
 
 case decoded_codes_follow_the_mode {
@@ -30,6 +34,14 @@ case decoded_codes_follow_the_mode {
 # One fault, named as the pattern says.
 proc one_fault {name pattern} {
     lassign [faults_of $name] count output
+    same $count 1 faults
+    if {![string match $pattern $output]} {
+        error "fault not named: $output"
+    }
+}
+
+proc one_fault_from {name start pattern} {
+    lassign [faults_of $name $start] count output
     same $count 1 faults
     if {![string match $pattern $output]} {
         error "fault not named: $output"
@@ -58,4 +70,44 @@ case missing_test_mode_is_caught {
 
 case missing_record_fails {
     fails {exec tclsh [file join $::root meas powerup.tcl] [case_file powerup_absent.txt] 195 0} "*no table*"
+}
+
+# Settling of the OUT current: the offset ends at the clock edge at
+# 2.575 us, 2.075 us after the supplies, from either side.
+case settles_from_above {
+    lassign [powerup::settle [wave::read_table [case_file powerup_settle_above.txt]]] settled final
+    near $settled 2.075e-6 1e-12 settle
+    near $final 8.33e-6 1e-12 final
+}
+
+case settles_from_below {
+    lassign [powerup::settle [wave::read_table [case_file powerup_settle_below.txt]]] settled final
+    near $settled 2.075e-6 1e-12 settle
+    near $final 8.33e-6 1e-12 final
+}
+
+# The edge kicks of +-1 uA alone stay inside the band.
+case clock_kicks_average_out {
+    lassign [powerup::settle [wave::read_table [case_file powerup_settle_none.txt]]] settled final
+    near $settled 0 1e-12 settle
+    near $final 8.33e-6 1e-12 final
+}
+
+case late_settling_is_measured {
+    lassign [powerup::settle [wave::read_table [case_file powerup_settle_late.txt]]] settled
+    near $settled 10.225e-6 1e-12 settle
+}
+
+# The offset ends at the edge crossing at 12.5725 us.
+case over_budget_is_caught {
+    one_fault_from powerup_slow.txt 12.9e-6 "*OUT settles 12.07 us after the supplies, budget 10 us*"
+}
+
+case corner_windows {
+    fails {exec tclsh [file join $::root meas powerup.tcl] [case_file powerup_good.txt] 195 0 2.9e-6 ss_cold} "*vcp = 1.864 V outside*"
+    fails {exec tclsh [file join $::root meas powerup.tcl] [case_file powerup_good.txt] 195 0 2.9e-6 slow} "*no bias windows for corner slow*"
+}
+
+case missing_current_fails {
+    fails {exec tclsh [file join $::root meas powerup.tcl] [case_file powerup_settle_none.txt] 195 0} "*has no column*"
 }
