@@ -33,7 +33,7 @@ $(RUN)/%/cells.inc: $(wildcard spice/*.spice) sim/corner_tt.inc
 
 logic-check: $(RUN)/logic_codes/cells.inc
 	cd $(RUN)/logic_codes && SPICE_USERINIT_DIR=$(CURDIR)/sim ngspice -b $(CURDIR)/benches/logic_codes.sp > ngspice.log 2>&1 \
-		|| { tail -20 $(RUN)/logic_codes/ngspice.log; exit 1; }
+		|| { tail -20 ngspice.log; exit 1; }
 	tclsh meas/logic_codes.tcl $(RUN)/logic_codes/logic_codes.txt
 
 powerup: $(addprefix powerup-,$(POWERUP_CORNERS))
@@ -47,7 +47,7 @@ $(RUN)/powerup_%/cells.inc: $(wildcard spice/*.spice) sim/corner_%.inc
 
 $(addprefix powerup-,$(POWERUP_CORNERS)): powerup-%: $(RUN)/powerup_%/cells.inc
 	cd $(RUN)/powerup_$* && SPICE_USERINIT_DIR=$(CURDIR)/sim ngspice -b $(CURDIR)/benches/powerup.sp > ngspice.log 2>&1 \
-		|| { tail -20 $(RUN)/powerup_$*/ngspice.log; exit 1; }
+		|| { tail -20 ngspice.log; exit 1; }
 	tclsh meas/powerup.tcl $(RUN)/powerup_$*/powerup.txt 195 0 3e-6 $*
 
 signoff:

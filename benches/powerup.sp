@@ -1,7 +1,7 @@
 * Bontra power-up: supplies ramp with IREF present, TE at three phases
 .include corner.inc
 .include cells.inc
-.option klu method=gear reltol=1e-3
+.option klu reltol=1e-3
 
 * supplies ramp from zero, AVDD first
 Vavdd   avdd   0  PWL(0 0 400n {vdd})
@@ -10,12 +10,12 @@ Iref    0      iref  8u
 Rref    iref   0     100meg
 
 * clock and code follow DVDD, code 195
-* The clock stops low from 1.5 us to 10.6 us, once the input register
+* The clock stops low from 1 us to 10.9 us, once the input register
 * holds the code, so the run takes long steps while the biases settle.
 * With the clock going throughout and 2 ns steps, the same bias waveforms
 * took 14 minutes at tt.
 Vclkraw clkraw 0  PULSE(0 1 24.9n 0.2n 0.2n 24.8n 50n)
-Vclken  clken  0  PWL(0 1 1500n 1 1500.2n 0 10600n 0 10600.2n 1)
+Vclken  clken  0  PWL(0 1 1000n 1 1000.2n 0 10900n 0 10900.2n 1)
 Bclk    clks   0  V = v(dvdd) * v(clkraw) * v(clken)
 Rclk    clks   clk   100
 Bd0     d0s    0  V = v(dvdd)
@@ -65,7 +65,7 @@ save v(xdut.xcore.t4off) v(xdut.xcore.t5on) v(xdut.xcore.t5off) v(xdut.xcore.t6o
 save v(xdut.xcore.t8off) v(xdut.xcore.t9on) v(xdut.xcore.t9off) v(xdut.xcore.t10on) v(xdut.xcore.t10off) v(xdut.xcore.t11on) v(xdut.xcore.t11off) v(xdut.xcore.t12on)
 save v(xdut.xcore.t12off) v(xdut.xcore.t13on) v(xdut.xcore.t13off) v(xdut.xcore.t14on) v(xdut.xcore.t14off) v(xdut.xcore.t15on) v(xdut.xcore.t15off) v(xdut.xcore.b3on)
 save v(xdut.xcore.b3off) v(xdut.xcore.b2on) v(xdut.xcore.b2off) v(xdut.xcore.b1on) v(xdut.xcore.b1off) v(xdut.xcore.b0on) v(xdut.xcore.b0off)
-tran 10n 12800n
+tran 10n 12550n
 let iout = -i(vsense)
 let clk = v(clk)
 let tes = v(xdut.tes)

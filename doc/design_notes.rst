@@ -239,3 +239,80 @@ the case to watch among the crossed corners.
 The VSWH level source XV1 stays short at ss, -40 C, 3.0 V (-0.047 V,
 0.94 uA instead of 1 uA), as in section 6. It is not one of the stacks
 that the headroom row judges.
+
+16. Checks of the reworked bias
+===============================
+
+The operating point of the whole core at code 128 was solved three ways
+at tt, ss_cold and ff_hot: as it comes, from a nodeset with SU at AVDD and
+VBP, VBN and VCN at 0 V, and with the start-up devices removed. The three
+agree within 0.1 mV on VBP, VCN, VBN, VCP and VSWH, and the nodeset moves
+OUT by 0.2 nA, within the solver's tolerance. Removing the start-up
+devices moves OUT by 0.1 pA at tt and by 33 pA at ff_hot, the leakage of
+XSU1. SU sits at 0 V in every case. These are decks run by hand, not kept in the
+project.
+
+The table below gives the rows that the changes can move, each from one
+`signoff sim signoff/bontra.toml BENCH --corner C` run on the schematic,
+and the power-up check (make powerup-C, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - span, worst of AVDD 3.0 and 3.6 V, -40 and 105 C
+     - +-1.5 %
+     - -0.071
+     - -0.081
+     - -0.061
+   * - noise at 2.5 MHz, mid-code (pA/rtHz)
+     - 4
+     - 2.00
+     - 1.84
+     - 2.11
+   * - supply, AVDD to OUT at 2.5 MHz (uA/V)
+     - 10
+     - 1.04
+     - 1.09
+     - 1.04
+   * - headroom, least margin (V)
+     - 0.1
+     - 0.143
+     - 0.142
+     - 0.118
+   * - headroom_midscale, least margin (V)
+     - 0.15
+     - 0.219
+     - 0.176
+     - 0.175
+   * - settling after the 127 to 128 step (ns)
+     - 40
+     - 6.92
+     -
+     -
+   * - OUT within 0.5 LSB after power-up (us)
+     - 10
+     - 3.57
+     - 4.17
+     - 3.22
+
+At tt the noise was 1.81 pA/rtHz before the changes (the CI rehearsal
+at 7c58cfe), 1.92 with the wider
+slices and the 60 kohm filters, and 2.00 with the 15 kohm filters
+(signoff sim noise at tt). The settling figure was 4.9 ns in the CI
+rehearsal; the cause of the rise to 6.92 ns has not been looked into
+yet, but it stays far inside the limit.
+
+17. Power-up transient stopped at IREF
+======================================
+
+With the gear method the power-up deck stopped at ff_hot at 11.375 us,
+at a clock edge during the test-mode phases (timestep too small at IREF).
+A 1 pF capacitor on IREF did not help. The trapezoidal method ran through
+at all three corners, so the deck keeps ngspice's default method. A
+maximum step of 20 ns stopped at ss_cold at 0.39 us, at the end of the
+AVDD ramp, so the step stays at 10 ns.

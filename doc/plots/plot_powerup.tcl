@@ -1,13 +1,13 @@
 # ----------------------------------------------------------------------
 # plot_powerup.tcl: power-up figure of the datasheet, through gnuplot
 # ----------------------------------------------------------------------
-# Usage: tclsh doc/plots/plot_powerup.tcl build/run/powerup/powerup.txt
+# Usage: tclsh doc/plots/plot_powerup.tcl build/run/powerup_tt/powerup.txt
 # Writes doc/plots/powerup.png from the table that `make powerup` leaves.
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root meas wave.tcl]
 
-set table [wave::read_table [lindex $argv 0] {time clk tes iref vbn vcn vbp vcp vswh t1on t8on b0on}]
+set table [wave::read_table [lindex $argv 0] {time iout clk tes iref vbn vcn vbp vcp vswh t1on t8on b0on}]
 
 # thin the record to one row a nanosecond for the figure
 set data [file join [file dirname [lindex $argv 0]] powerup_plot.dat]
@@ -15,9 +15,9 @@ set channel [open $data w]
 set next 0.0
 foreach t [dict get $table time] vbn [dict get $table vbn] vcn [dict get $table vcn] \
         vbp [dict get $table vbp] vcp [dict get $table vcp] vswh [dict get $table vswh] \
-        tes [dict get $table tes] t8on [dict get $table t8on] {
+        tes [dict get $table tes] t8on [dict get $table t8on] iout [dict get $table iout] {
     if {$t < $next} continue
-    puts $channel [format "%.4f %.4f %.4f %.4f %.4f %.4f %.4f %.4f" [expr {$t * 1e6}] $vbn $vcn $vbp $vcp $vswh $tes $t8on]
+    puts $channel [format "%.4f %.4f %.4f %.4f %.4f %.4f %.4f %.4f %.4f" [expr {$t * 1e6}] $vbn $vcn $vbp $vcp $vswh $tes $t8on [expr {$iout * 1e6}]]
     set next [expr {$t + 1e-9}]
 }
 close $channel
@@ -25,10 +25,10 @@ close $channel
 set script [open "|gnuplot" w]
 puts $script "set terminal pngcairo size 900,520 font 'sans,10'"
 puts $script "set output '[file join $root doc plots powerup.png]'"
-puts $script "set multiplot layout 2,1 title 'Power-up at tt: AVDD ramps in 400 ns, DVDD from 100 to 500 ns (schematic, make powerup)'"
-puts $script "set ylabel 'bias (V)'; set xrange \[0:4.8\]; set key outside right; set grid"
+puts $script "set multiplot layout 2,1 title 'Power-up at tt: AVDD ramps in 400 ns, DVDD from 100 to 500 ns (schematic, make powerup-tt)'"
+puts $script "set ylabel 'bias (V)'; set xrange \[0:12.55\]; set key outside right; set grid"
 puts $script "plot '$data' u 1:2 w l t 'VBN', '' u 1:3 w l t 'VCN', '' u 1:4 w l t 'VBP', '' u 1:5 w l t 'VCP', '' u 1:6 w l t 'VSWH'"
-puts $script "set xlabel 'time (us)'; set ylabel 'level (V)'"
-puts $script "plot '$data' u 1:7 w l t 'TE synchronised', '' u 1:8 w l t 'T8 switch gate (on)'"
+puts $script "set xlabel 'time (us)'; set ylabel 'OUT (uA sunk)'; set yrange \[-20:20\]"
+puts $script "plot '$data' u 1:9 w l t 'OUT current', '' u 1:(\$7 * 10) w l t 'TE synchronised (x10)'"
 puts $script "unset multiplot"
 close $script

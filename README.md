@@ -60,7 +60,12 @@ level; the other rows are nominal.
 | VSWH droop at the major carry (printed only) | | 3.5 mV | 2.7 mV | 4.3 mV |
 | Switch-gate crossing level (printed only) | | 1.66 V | 1.77 V | 1.42 V |
 
-The figures below show the power-up of the whole IP (`make powerup`, schematic, tt) and the charge into the
+The bias was reworked after that run for supply rejection, start-up and headroom (doc/design_notes.rst,
+sections 14 to 16). Section 16 gives the rows that this moves, with the new supply and headroom rows, from
+single `signoff sim` runs on the schematic.
+
+The figures below show the power-up of the whole IP (`make powerup`, schematic, tt, before the bias rework of
+design notes section 14) and the charge into the
 CMUT node in each 50 ns window of the cancel bench (`signoff sim ... cancel --corner tt`, schematic).
 
 ![Power-up](doc/plots/powerup.png)
@@ -83,7 +88,8 @@ SIGNOFF PASS is signed off. Rows still open are listed with their reasons in `si
 | Target | What it runs |
 |---|---|
 | `make test` | Tcl tests, logic check, power-up check, whole sign-off |
-| `make BENCH CORNER=tt` | one bench (linearity, span, noise, testpin, settling, power, cancel) at one corner |
+| `make powerup` | power-up check at tt, ss_cold and ff_hot (`make powerup-tt` for one corner) |
+| `make BENCH CORNER=tt` | one bench (linearity, span, noise, supply, headroom, testpin, settling, power, cancel) at one corner |
 | `make main` | the cancel bench at tt |
 | `make pending` | prints `signoff/pending` |
 
