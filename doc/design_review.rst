@@ -122,10 +122,11 @@ and the test or run that covers it. Findings 1 to 5 are serious. Findings
        ss_cold, 38.0 at ff_hot), because the VBP filter capacitor goes to
        VSS; OUT then takes about 7 us to settle after power-up.
      - high
-     - The VBP capacitor returns to AVDD. Power-up is kept short by a
-       32u/1u reference bypass and 15 kohm bias filters (design notes,
-       section 14); no start-up circuit is added, since every bias is
-       forced by IREF.
+     - The VBP capacitor returns to AVDD. A start-up device pulls VBP
+       down while AVDD ramps and lets go once VCN is up, and a 32u/1u
+       reference bypass and 15 kohm bias filters shorten the tails
+       (design notes, sections 14 and 16): 1.04 to 1.09 uA/V, and OUT
+       within 0.5 LSB 3.2 to 4.2 us after the supplies.
      - row supply at every corner; power-up check (make powerup) with the
        OUT current's settling time at tt, ss_cold and ff_hot
    * - 15
@@ -135,6 +136,7 @@ and the test or run that covers it. Findings 1 to 5 are serious. Findings
      - medium
      - VCN and VCP from cascode replicas stacked on rppd, wider mid-scale
        slices and cascode, 1u/0.5u switches in every binary cell (design
-       notes, section 15).
+       notes, section 15): least margins 0.118 V and, in the mid-scale
+       source, 0.175 V.
      - rows headroom and headroom_midscale at every corner, both
        supplies, both temperatures and both output levels
