@@ -166,12 +166,13 @@ come within 0.5 LSB of its final value. Three things were slow:
 
 The bypass device is now 32u/1u, which keeps VBN within 40 mV of its
 final value, and both filter resistors are 15 kohm, so the corners sit
-near 240 kHz (VBN) and 300 kHz (VBP) with the gate capacitance. This gave
-5.02 us at tt and 6.12 us at ss_cold (scratch runs of the power-up deck).
+near 240 kHz (VBN) and 300 kHz (VBP) with the gate capacitance (estimated
+from the time constants above). This gave 5.02 us at tt and 6.12 us at
+ss_cold (scratch runs of the power-up deck).
 A start-up device then pulls VBP down while AVDD ramps: SU follows AVDD
 through 150 fF and turns XSU1 on until VCN is up and XSU2 holds SU at VSS.
 That gave 3.57 us at tt. The mid-scale source sources up to 54 uA into
-OUT between 0.3 us and 0.55 us, before VBP has come back up.
+OUT between 0.3 us and 0.6 us, before VBP has come back up.
 
 The start-up path has no loop, because SU is driven only by AVDD and VCN,
 and VCN comes from VBN through XD1, XD3 and XD4 without VBP. Its only DC
@@ -179,12 +180,14 @@ path is XSU2 to VSS, so SU sits at 0 V and XSU1 is off at every operating
 point. Section 16 gives the operating-point check of both.
 
 15. Cascodes out of saturation at AVDD 3.0 V and 105 C
-=====================================================
+======================================================
 
 Operating-point decks of the whole core at codes 0 and 255 (the headroom
 bench's deck, run by hand at ff, ss and tt with AVDD 3.0 V, -40 C and
 105 C, OUT 1.2 V and 2.1 V) showed the figures in the table below at ff,
-105 C, 3.0 V. The margin is Vds - Vdsat as PSP reports them.
+105 C, 3.0 V. The margin is Vds - Vdsat as PSP reports them. The
+figures after the change come from the headroom bench's ff_hot run at
+105 C, 3.0 V (`signoff sim ... headroom --corner ff_hot`).
 
 .. list-table::
    :header-rows: 1
@@ -204,11 +207,15 @@ bench's deck, run by hand at ff, ss and tt with AVDD 3.0 V, -40 C and
    * - Cascode of the 1-unit cell
      - code 255, OUT 1.2 V
      - 0.026 V
-     - 0.24 V
+     - 0.277 V
+   * - Cascode of the 8-unit cell
+     - code 255, OUT 1.2 V
+     - 0.051 V
+     - 0.215 V
    * - Thermometer cascodes
      - code 255, OUT 1.2 V
      - 0.055 V
-     - 0.24 V
+     - 0.218 V
 
 Three causes were found. VCN came from a diode in strong inversion, whose
 Vgs rose faster with temperature than the cascodes' Vgs, so the units had
