@@ -239,9 +239,14 @@ the thermometer density with W = 1 um (1u/4u in the 1-unit cell) made it
 worse, 0.013 V.
 
 The rppd resistors spread by +-10 % over the corners. With the bcs
-passives of ff_hot the units keep 0.12 V and XR1 0.13 V, so ff, 105 C
-with wcs passives, where the units gain and XR1 loses about 0.07 V, is
-the case to watch among the crossed corners.
+passives of ff_hot the units keep 0.12 V and XR1 0.13 V. A crossed deck
+at ff, 105 C, 3.0 V with wcs passives (run by hand, OUT 2.1 V) leaves XR1
+only 0.060 V, and tt at 105 C with wcs passives 0.109 V, so the headroom
+row will fail there when the crossed corners are run. XR1 and the
+reference units share about 0.25 V at ff, 105 C, less than the 0.2 V of
+the two limits plus the 0.07 V that the resistor spread moves between
+them, so a VCN whose drop does not follow the sheet resistance is needed
+to close it.
 
 The VSWH level source XV1 stays short at ss, -40 C, 3.0 V (-0.047 V,
 0.94 uA instead of 1 uA), as in section 6. It is not one of the stacks
