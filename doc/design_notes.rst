@@ -319,11 +319,10 @@ and the power-up check (make powerup-C, schematic).
 
 The VCP branch now carries 4 uA instead of 1 uA, which with the rest
 raised the power at tt from 0.184 mW to 0.195 mW. At tt the noise was
-1.81 pA/rtHz before the changes (the CI rehearsal
-at 7c58cfe), 1.92 with the wider
-slices and the 60 kohm filters, and 2.00 with the 15 kohm filters
-(signoff sim noise at tt). The settling figure was 4.9 ns in the CI
-rehearsal; the cause of the rise to 6.92 ns has not been looked into
+1.81 pA/rtHz before the changes (the CI rehearsal at 7c58cfe), 1.92 with
+the wider slices and the 60 kohm filters, and 2.00 with the 15 kohm
+filters (signoff sim noise at tt). The settling figure was 4.9 ns in the
+CI rehearsal; the cause of the rise to 6.92 ns has not been looked into
 yet, but it stays far inside the limit.
 
 17. Power-up transient stopped at IREF
