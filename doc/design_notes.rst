@@ -139,7 +139,203 @@ rehearsal of this landing). The patch was regenerated from the current
 file, and tests/test_faults.tcl now checks that every patch is marked as a
 deliberate test bug and applies to the tree.
 
-14. Edge devices of the array failed DRC
+14. AVDD ripple reached the mid-scale source
+============================================
+
+Fix 10 returned the VBP filter capacitor to ground, so at 2.5 MHz VBP
+followed AVDD by only about 0.4 and the rest of any AVDD ripple landed on
+the Vsg of the mid-scale slices. A 2.5 MHz AC deck with 1 V on AVDD gave
+47.2 uA/V at OUT at tt with the present sizes (the supply bench's deck run
+by hand with the old capacitor). The capacitor now goes to AVDD, and the
+supply bench gives the figures of section 16.
+
+The capacitor to AVDD holds VBP at AVDD while the supplies ramp, so the
+mid-scale source and VSWH, whose level source hangs on VBP, start off. In
+the first power-up run with it (make powerup at tt, 13.8 us with the
+clock running) the current into OUT took 8.98 us after the supplies to
+come within 0.5 LSB of its final value. Three things were slow:
+
+- VBN was charged to 0.82 V before VCN was up, because the 8u/1u bypass
+  beside the reference cascode needs a large Vgs at 8 uA. It then relaxed
+  to 0.74 V with a time constant of about 1.8 us, since the gates of the
+  255 units and the 64 reference units put some 20 pF beside the 4 pF MIM
+  capacitor of the 60 kohm filter.
+- VBP came down from AVDD with a time constant of about 0.9 us, and VSWH
+  rose only after about 2 us.
+- The array turning on kicked VBN and VCN through the cascode gates.
+
+The bypass device is now 32u/1u, which keeps VBN within 40 mV of its
+final value, and both filter resistors are 15 kohm, so the corners sit
+near 240 kHz (VBN) and 300 kHz (VBP) with the gate capacitance (estimated
+from the time constants above). This gave 5.02 us at tt and 6.12 us at
+ss_cold (scratch runs of the power-up deck).
+A start-up device then pulls VBP down while AVDD ramps: SU follows AVDD
+through 150 fF and turns XSU1 on until VCN is up and XSU2 holds SU at VSS.
+That gave 3.57 us at tt. The mid-scale source sources up to 54 uA into
+OUT between 0.3 us and 0.6 us, before VBP has come back up.
+
+The start-up path has no loop, because SU is driven only by AVDD and VCN,
+and VCN comes from VBN through XD1, XD3 and XD4 without VBP. Its only DC
+path is XSU2 to VSS, so SU sits at 0 V and XSU1 is off at every operating
+point. Section 16 gives the operating-point check of both.
+
+15. Cascodes out of saturation at AVDD 3.0 V and 105 C
+======================================================
+
+Operating-point decks of the whole core at codes 0 and 255 (the headroom
+bench's deck, run by hand at ff, ss and tt with AVDD 3.0 V, -40 C and
+105 C, OUT 1.2 V and 2.1 V) showed the figures in the table below at ff,
+105 C, 3.0 V. The margin is Vds - Vdsat as PSP reports them. The
+figures after the change come from the headroom bench's ff_hot run at
+105 C, 3.0 V (`signoff sim ... headroom --corner ff_hot`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Case
+     - Margin before
+     - Margin after
+   * - Reference cascode XR1
+     - either code
+     - -0.031 V
+     - 0.132 V
+   * - Mid-scale cascode
+     - code 0, OUT 2.1 V
+     - -0.034 V
+     - 0.276 V
+   * - Cascode of the 1-unit cell
+     - code 255, OUT 1.2 V
+     - 0.026 V
+     - 0.277 V
+   * - Cascode of the 8-unit cell
+     - code 255, OUT 1.2 V
+     - 0.051 V
+     - 0.215 V
+   * - Thermometer cascodes
+     - code 255, OUT 1.2 V
+     - 0.055 V
+     - 0.218 V
+
+Three causes were found. VCN came from a diode in strong inversion, whose
+Vgs rose faster with temperature than the cascodes' Vgs, so the units had
+0.29 V of margin at 105 C and their cascodes 0.055 V. The reference
+cascode XR1 and the 64 reference units sit under one unit Vgs (0.63 V at
+ff, 105 C) and have only about 0.25 V of margin between them, so VCN
+must split that evenly at every corner. The binary cells used 0.5 um wide
+or 2 um long switches, whose higher Vt put X lower than in the
+thermometer cells.
+
+VCN is now the Vgs of a replica of the thermometer cascode at its own
+2 uA, stacked on 2 uA through rppd, so the units see about 0.37 V at tt
+at both temperatures. Lengthening the diode alone (0.5u/2.5u, then
+0.5u/3.5u) left the units 0.037 V at ff, -40 C or XR1 short at 105 C.
+VCP is built the same way from a replica of the mid-scale cascode at
+4 uA on 120 kohm of rppd, which gives the slices 0.48 V at tt. The slices
+are 16u/10u (Vdsat 0.27 V at 105 C) and the mid-scale cascode 64u/1u.
+Every binary switch is now the 1u/0.5u device of the 8-unit cell, and
+the cascodes are 1 um wide at 0.5 uA per square. Keeping the switches at
+the thermometer density with W = 1 um (1u/4u in the 1-unit cell) made it
+worse, 0.013 V.
+
+The rppd resistors spread by +-10 % over the corners. With the bcs
+passives of ff_hot the units keep 0.12 V and XR1 0.13 V. A crossed deck
+at ff, 105 C, 3.0 V with wcs passives (run by hand, OUT 2.1 V) leaves XR1
+only 0.060 V, and tt at 105 C with wcs passives 0.109 V, so the headroom
+row will fail there when the crossed corners are run. XR1 and the
+reference units share about 0.25 V at ff, 105 C, less than the 0.2 V of
+the two limits plus the 0.07 V that the resistor spread moves between
+them, so a VCN whose drop does not follow the sheet resistance is needed
+to close it.
+
+The VSWH level source XV1 stays short at ss, -40 C, 3.0 V (-0.047 V,
+0.94 uA instead of 1 uA), as in section 6. It is not one of the stacks
+that the headroom row judges.
+
+16. Checks of the reworked bias
+===============================
+
+The operating point of the whole core at code 128 was solved three ways
+at tt, ss_cold and ff_hot: as it comes, from a nodeset with SU at AVDD and
+VBP, VBN and VCN at 0 V, and with the start-up devices removed. The three
+agree within 0.1 mV on VBP, VCN, VBN, VCP and VSWH, and the nodeset moves
+OUT by 0.2 nA, within the solver's tolerance. Removing the start-up
+devices moves OUT by 0.1 pA at tt and by 33 pA at ff_hot, the leakage of
+XSU1. SU sits at 0 V in every case. These are decks run by hand, not kept in the
+project.
+
+The table below gives the rows that the changes can move, each from one
+`signoff sim signoff/bontra.toml BENCH --corner C` run on the schematic,
+and the power-up check (make powerup-C, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - span, worst of AVDD 3.0 and 3.6 V, -40 and 105 C
+     - +-1.5 %
+     - -0.071
+     - -0.081
+     - -0.061
+   * - noise at 2.5 MHz, mid-code (pA/rtHz)
+     - 4
+     - 2.00
+     - 1.84
+     - 2.11
+   * - supply, AVDD to OUT at 2.5 MHz (uA/V)
+     - 10
+     - 1.04
+     - 1.09
+     - 1.04
+   * - headroom, least margin (V)
+     - 0.1
+     - 0.143
+     - 0.142
+     - 0.118
+   * - headroom_midscale, least margin (V)
+     - 0.15
+     - 0.219
+     - 0.176
+     - 0.175
+   * - settling after the 127 to 128 step (ns)
+     - 40
+     - 6.92
+     -
+     -
+   * - OUT within 0.5 LSB after power-up (us)
+     - 10
+     - 3.57
+     - 4.17
+     - 3.22
+   * - power at 20 MS/s (mW)
+     - 0.5
+     - 0.195
+     -
+     -
+
+The VCP branch now carries 4 uA instead of 1 uA, which with the rest
+raised the power at tt from 0.184 mW to 0.195 mW. At tt the noise was
+1.81 pA/rtHz before the changes (the CI rehearsal at 7c58cfe), 1.92 with
+the wider slices and the 60 kohm filters, and 2.00 with the 15 kohm
+filters (signoff sim noise at tt). The settling figure was 4.9 ns in the
+CI rehearsal; the cause of the rise to 6.92 ns has not been looked into
+yet, but it stays far inside the limit.
+
+17. Power-up transient stopped at IREF
+======================================
+
+With the gear method the power-up deck stopped at ff_hot at 11.375 us,
+at a clock edge during the test-mode phases (timestep too small at IREF).
+A 1 pF capacitor on IREF did not help. The trapezoidal method ran through
+at all three corners, so the deck keeps ngspice's default method. A
+maximum step of 20 ns stopped at ss_cold at 0.39 us, at the end of the
+AVDD ramp, so the step stays at 10 ns.
+
+18. Edge devices of the array failed DRC
 ========================================
 
 The first build of the array (`make layout`, then `signoff run
@@ -157,7 +353,7 @@ errors), and now start 0.2 um below it. A Metal1 wire from the cascode
 drain ran 0.15 um beside the switch source pads (M1.b, 38 errors), so the
 two pads are now joined by one plate as tall as they are.
 
-15. Switch gate wires crossing IOUT slowed the major carry
+19. Switch gate wires crossing IOUT slowed the major carry
 =========================================================
 
 With IOUT and AVDD both on Metal4 above the switch row, every switch gate
