@@ -1,15 +1,38 @@
-* Bontra linearity: 256 codes as one warm-started DC sweep
+* Bontra linearity: each cell alone as one warm-started DC sweep
 .include ../spice/bontra_analog.spice
 .param vout=1.65
 .include dc_fixture.inc
-.include dc_walk.inc
+.include dc_cells.inc
+
+* OUT clamp on half steps
+* Each half step turns the next cell on with OUT clamped to vout through
+* 1 ohm, which keeps Newton's IOUT iterate near its answer while two
+* drivers flip. On the whole step the clamp carries no current and the
+* point is solved again. Only whole steps are written.
+.func half_step(x) {abs(x - floor(x) - 0.5) < 0.25 ? 1 : 0}
+Bclamp  out  vl  I = (v(out) - v(vl)) / 1 * half_step(v(cell))
 
 .control
 set wr_singlescale
 set wr_vecnames
-dc vindex 0 255 1
-let code = v(code)
-let isunk = -i(vsense)
-wrdata linearity.txt code isunk
+save cell vsense#branch
+dc vcell 0 19 0.5
+set sweep = $curplot
+let index_whole = vector(20)
+let cell_whole = vector(20)
+let isunk_whole = vector(20)
+let step = 0
+while step < 20
+  let index_whole[step] = step
+  let cell_whole[step] = v(cell)[2 * step]
+  let isunk_whole[step] = -i(vsense)[2 * step]
+  let step = step + 1
+end
+setplot new
+let index = {$sweep}.index_whole
+let cell = {$sweep}.cell_whole
+let isunk = {$sweep}.isunk_whole
+setscale index
+wrdata linearity.txt cell isunk
 .endc
 .end

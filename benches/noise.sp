@@ -2,6 +2,7 @@
 .include ../spice/bontra_analog.spice
 .param vout=1.65
 .include dc_fixture.inc
+.include dc_codes.inc
 
 Vcode  code  0  0
 

@@ -2,6 +2,7 @@
 # linearity.tcl: DNL, endpoint INL and end-code error of a sweep
 # ----------------------------------------------------------------------
 # Usage: tclsh meas/linearity.tcl TABLE
+#        tclsh meas/linearity.tcl --cells TABLE
 
 source [file join [file dirname [info script]] wave.tcl]
 
@@ -9,6 +10,7 @@ namespace eval linearity {
     variable lsb_nominal 125e-9
     variable zero_nominal -16e-6
     variable full_nominal 15.875e-6
+    variable cell_count 20
 }
 
 # Values of codes 0 to 255 in code order, from columns code and a
@@ -36,6 +38,68 @@ proc linearity::by_code {table column} {
             error "code $code missing from the sweep"
         }
         lappend result [dict get $found $code]
+    }
+    return $result
+}
+
+# Values of cell indices 0 to 19 in index order, from columns cell and
+# a value. Index 0 is all cells off; the order is that of
+# benches/cell_order.inc.
+proc linearity::by_cell {table column} {
+    variable cell_count
+    set indices [dict get $table cell]
+    set values [dict get $table $column]
+    if {[llength $indices] != $cell_count} {
+        error "expected $cell_count cell steps, found [llength $indices]"
+    }
+    set found [dict create]
+    foreach index $indices value $values {
+        set whole [expr {round($index)}]
+        if {abs($index - $whole) > 0.01 || $whole < 0 || $whole >= $cell_count} {
+            error "cell $index is not a cell index"
+        }
+        if {[dict exists $found $whole]} {
+            error "cell $whole appears twice in the sweep"
+        }
+        dict set found $whole $value
+    }
+    set result {}
+    for {set index 0} {$index < $cell_count} {incr index} {
+        if {![dict exists $found $index]} {
+            error "cell $index missing from the sweep"
+        }
+        lappend result [dict get $found $index]
+    }
+    return $result
+}
+
+# Cell indices that a code turns on: t1 to t15 (1 to 15) as a
+# thermometer of the upper nibble, b3 to b0 (16 to 19) from the lower.
+proc linearity::cells_of {code} {
+    set cells {}
+    for {set cell 1} {$cell <= $code / 16} {incr cell} {
+        lappend cells $cell
+    }
+    foreach cell {16 17 18 19} weight {8 4 2 1} {
+        if {$code & $weight} {
+            lappend cells $cell
+        }
+    }
+    return $cells
+}
+
+# Transfer of codes 0 to 255 from the cell values in index order: the
+# all-off value plus, for each cell that the code turns on, its value
+# alone less the all-off value.
+proc linearity::sum_cells {cell_values} {
+    set off [lindex $cell_values 0]
+    set result {}
+    for {set code 0} {$code < 256} {incr code} {
+        set value $off
+        foreach cell [linearity::cells_of $code] {
+            set value [expr {$value + [lindex $cell_values $cell] - $off}]
+        }
+        lappend result $value
     }
     return $result
 }
@@ -84,20 +148,27 @@ proc linearity::end_error {currents} {
     return [expr {max($low, $high)}]
 }
 
-proc linearity::main {path} {
-    set table [wave::read_table $path {code isunk}]
-    set currents [linearity::by_code $table isunk]
+proc linearity::main {args} {
+    if {[lindex $args 0] eq "--cells" && [llength $args] == 2} {
+        set table [wave::read_table [lindex $args 1] {cell isunk}]
+        set currents [linearity::sum_cells [linearity::by_cell $table isunk]]
+    } elseif {[llength $args] == 1} {
+        set table [wave::read_table [lindex $args 0] {code isunk}]
+        set currents [linearity::by_code $table isunk]
+    } else {
+        error "usage: tclsh meas/linearity.tcl \[--cells\] TABLE"
+    }
     puts [format "dnl_lsb = %.5f" [wave::max_abs [linearity::dnl $currents]]]
     puts [format "inl_lsb = %.5f" [wave::max_abs [linearity::inl $currents]]]
     puts [format "end_error_lsb = %.4f" [linearity::end_error $currents]]
 }
 
 if {[info exists ::argv0] && [file tail [info script]] eq [file tail $::argv0]} {
-    if {[llength $::argv] != 1} {
-        puts stderr "usage: tclsh meas/linearity.tcl TABLE"
+    if {[llength $::argv] < 1 || [llength $::argv] > 2} {
+        puts stderr "usage: tclsh meas/linearity.tcl \[--cells\] TABLE"
         exit 2
     }
-    if {[catch {linearity::main [lindex $::argv 0]} message]} {
+    if {[catch {linearity::main {*}$::argv} message]} {
         puts stderr "linearity: $message"
         exit 1
     }
