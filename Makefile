@@ -9,7 +9,7 @@ CORNER  ?= tt
 LEAVES  := bias array driver logic midscale testmux
 BENCHES := linearity span noise testpin settling power cancel
 
-.PHONY: all test tcl-tests logic-check powerup signoff main pending $(BENCHES)
+.PHONY: all test tcl-tests logic-check powerup signoff main pending testpin-ends $(BENCHES)
 
 all: test
 
@@ -55,3 +55,7 @@ $(BENCHES):
 
 main:
 	signoff sim $(CONFIG) cancel --corner tt
+
+# Test pin with OUT at the tester's ends, 1.65 V +- 0.15 V
+testpin-ends:
+	signoff sim $(CONFIG) testpin --corner tt,ss_cold,ff_hot --at vout=1.5,1.8 --out build/signoff/testpin_ends

@@ -34,8 +34,11 @@ let isunk = -i(vsense)
 wrdata testpin_cells.txt cell isunk
 
 * test mode, every code in half steps
+* TP's LSB is only 1.9 mV, and reltol 1e-4 let a released point stop up
+* to 42 uV (0.02 LSB) short, so this sweep runs at reltol 1e-6.
 let te_high = @vdvdd[dc]
 alter vte dc = $&te_high
+option reltol=1e-6
 dc vindex 0 255 0.5
 set sweep = $curplot
 let index_whole = vector(256)

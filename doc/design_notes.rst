@@ -121,13 +121,27 @@ solver (KLU breaks .noise) and reltol 1e-4.
 12. Test-mode DC sweep falls back to gmin stepping
 ==================================================
 
-With TE high, most points of the test-pin bench's DC sweep need gmin
-stepping (242 of 512 points at tt with the first latch), so one run took
-about 18 minutes at tt. With the transmission-gate latch it takes 10
-minutes at tt and 16 at ss_cold (CI rehearsal of this landing), the
-longest single run of the sign-off. The cause was not found: more Newton
-iterations, a larger gmin and KLU did not remove it. The bench is given
-45 minutes.
+With TE high, most points of the test-pin bench's DC sweep needed gmin
+stepping (199 of 256 test-mode points at tt with the transmission-gate
+latch), so one run took 19 minutes at tt (``signoff sim ... testpin
+--corner tt``, schematic, two runs sharing the machine). The rppd model,
+the TP gate and the TE level shifter are not the cause. In 16-code
+test-mode sweeps at tt (plain ngspice, schematic) the test mux replaced by
+an ideal 15 kohm resistor and a 100 ohm TP switch still fell back at 8 of
+16 points, a 1 ohm resistor in its place at 2, and IOUT driven through
+1 ohm to the level that 15 kohm would give at each code at 3. With the
+ideal 15 kohm resistor, an ideal bias block still left 5. The cause is that IOUT sees only the sense resistor in
+test mode. While a driver flips, Newton's intermediate switch-gate
+iterates change the cell currents by far more than a cell carries, and
+15 kohm turns that into volts on IOUT. The node is a real one, so the
+circuit is left as it is and the bench takes the flip in two steps: on a
+half step of the sweep the new code is solved with TP clamped to vout
+through 100 ohm, and on the next whole step the clamp carries no current
+and the point is solved again. A 48-code test-mode sweep (plain ngspice,
+tt) went from 36 fallbacks and 18,405 Newton iterations to one fallback
+(the first point) and 2,449 iterations over its 95 half and whole steps,
+and the whole deck from 169 s to 25 s. The written points agree with the
+unclamped sweep within 0.14 uV (with the reltol of section 14).
 
 13. Planted fault patch went stale
 ==================================
@@ -138,3 +152,29 @@ and the faults check of the sign-off failed with a rejected hunk (CI
 rehearsal of this landing). The patch was regenerated from the current
 file, and tests/test_faults.tcl now checks that every patch is marked as a
 deliberate test bug and applies to the tree.
+
+14. Released test-mode points stopped short
+===========================================
+
+The first clamped test-pin run at tt gave an INL difference of 0.0217
+LSB against 0.0019 from the unclamped sweep of the same circuit. At code
+224 the unclamped sweep and an operating point at reltol 1e-7 agreed
+within 2 nV, while the clamped point was 42 uV low. reltol 1e-4 allows
+about 180 uV at 1.8 V, which is 0.1 LSB at TP (1.9 mV a code), and the
+point released from the clamp stopped inside that band. The test-mode
+sweep now runs at reltol 1e-6, which costs no extra iterations.
+
+15. One-cell sweep needs gmin stepping at driver flips
+======================================================
+
+The linearity bench sweeps the cells one at a time, so every step flips
+two drivers. With mismatch, 4 to 11 of its 20 points fell back to gmin
+stepping, and one run took 36 to 117 s at tt (``signoff sim ...
+linearity --corner tt``, ten samples at OUT 1.2 V and seven at 2.1 V,
+two runs sharing the machine). Each half step of the sweep now turns the
+next cell on with OUT clamped to vout through 1 ohm, and the whole step
+solves the point again with the clamp carrying no current. For sample 3
+at tt and OUT 1.2 V this cut the fallbacks from 11 to 5 and the run from
+64 s to 41 s (plain ngspice on the same deck), and the currents agree
+within 0.00003 LSB. Runs still exceed the 0.5 minute budget with
+mismatch, most at ss_cold, because the driver flips themselves fall back.

@@ -106,6 +106,7 @@ write_table cells_worst_first.txt "cell isunk" [cell_sweep {4 0.3 12 -0.2}]
 write_table cells_worst_last.txt  "cell isunk" [cell_sweep {4 0.2 12 -0.3}]
 write_table cells_offset.txt      "cell isunk" [cell_sweep {} [expr {-2 * $lsb}]]
 write_table cells_inverted.txt    "cell isunk" [cell_sweep {} 0.0 -1.0]
+write_table cells_array.txt       "cell isunk" [cell_sweep {16 0.4} 16e-6]
 
 set rows [cell_sweep]
 write_table cells_reversed.txt  "cell isunk" [lreverse $rows]

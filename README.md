@@ -85,6 +85,7 @@ SIGNOFF PASS is signed off. Rows still open are listed with their reasons in `si
 | `make test` | Tcl tests, logic check, power-up check, whole sign-off |
 | `make BENCH CORNER=tt` | one bench (linearity, span, noise, testpin, settling, power, cancel) at one corner |
 | `make main` | the cancel bench at tt |
+| `make testpin-ends` | the test-pin bench with OUT at 1.5 V and 1.8 V, at every corner |
 | `make pending` | prints `signoff/pending` |
 
 ## 4 Documents
