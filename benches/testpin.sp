@@ -6,15 +6,19 @@
 .include dc_walk.inc
 .include dc_cells.inc
 
-* TP clamp for the test-mode sweep
-* In test mode IOUT sees only the 15 kohm sense resistor, and a driver
-* flip then threw Newton's IOUT iterate by volts, so most points fell
-* back to gmin stepping. The sweep takes half steps: on each half step
-* the new code is solved with TP clamped to vout through 100 ohm, and on
-* the next whole step the clamp carries no current and the code is
-* solved again from there. Only whole steps are written.
+* Clamps on half steps
+* Every sweep takes half steps. On a half step the next code or cell is
+* solved with OUT clamped to vout through 1 ohm, and in test mode TP
+* through 100 ohm as well. On the whole step the clamps carry no current
+* and the point is solved again. Only whole steps are written. In test
+* mode IOUT sees only the 15 kohm sense resistor, and without the clamp a
+* driver flip threw Newton's IOUT iterate by volts, so most points fell
+* back to gmin stepping. In normal mode TP stays free, because a released
+* TP creeps back through 1 Mohm and left IOUT up to 0.005 LSB off.
 .func half_step(x) {abs(x - floor(x) - 0.5) < 0.25 ? 1 : 0}
-Bclamp  tp  vl  I = (v(tp) - v(vl)) / 100 * half_step(v(index))
+.func clamped() {half_step(v(index)) + half_step(v(cell))}
+Bclout  out  vl  I = (v(out) - v(vl)) / 1 * clamped()
+Bcltp   tp   vl  I = (v(tp) - v(vl)) / 100 * clamped() * (v(te) > {dvdd} / 2 ? 1 : 0)
 
 .control
 set wr_singlescale
@@ -22,20 +26,50 @@ set wr_vecnames
 save index code cell tp vsense#branch
 
 * normal mode, every code
-dc vindex 0 255 1
-let code = v(code)
-let isunk = -i(vsense)
+dc vindex 0 255 0.5
+set sweep = $curplot
+let index_whole = vector(256)
+let code_whole = vector(256)
+let isunk_whole = vector(256)
+let step = 0
+while step < 256
+  let index_whole[step] = step
+  let code_whole[step] = v(code)[2 * step]
+  let isunk_whole[step] = -i(vsense)[2 * step]
+  let step = step + 1
+end
+setplot new
+let index = {$sweep}.index_whole
+let code = {$sweep}.code_whole
+let isunk = {$sweep}.isunk_whole
+setscale index
 wrdata testpin_normal.txt code isunk
 
 * normal mode, each cell alone
-dc vcell 0 19 1
-let cell = v(cell)
-let isunk = -i(vsense)
+setplot $sweep
+dc vcell 0 19 0.5
+set sweep = $curplot
+let index_whole = vector(20)
+let cell_whole = vector(20)
+let isunk_whole = vector(20)
+let step = 0
+while step < 20
+  let index_whole[step] = step
+  let cell_whole[step] = v(cell)[2 * step]
+  let isunk_whole[step] = -i(vsense)[2 * step]
+  let step = step + 1
+end
+setplot new
+let index = {$sweep}.index_whole
+let cell = {$sweep}.cell_whole
+let isunk = {$sweep}.isunk_whole
+setscale index
 wrdata testpin_cells.txt cell isunk
 
-* test mode, every code in half steps
+* test mode, every code
 * TP's LSB is only 1.9 mV, and reltol 1e-4 let a released point stop up
 * to 42 uV (0.02 LSB) short, so this sweep runs at reltol 1e-6.
+setplot $sweep
 let te_high = @vdvdd[dc]
 alter vte dc = $&te_high
 option reltol=1e-6
@@ -46,7 +80,7 @@ let code_whole = vector(256)
 let vtp_whole = vector(256)
 let step = 0
 while step < 256
-  let index_whole[step] = v(index)[2 * step]
+  let index_whole[step] = step
   let code_whole[step] = v(code)[2 * step]
   let vtp_whole[step] = v(tp)[2 * step]
   let step = step + 1

@@ -130,8 +130,8 @@ test-mode sweeps at tt (plain ngspice, schematic) the test mux replaced by
 an ideal 15 kohm resistor and a 100 ohm TP switch still fell back at 8 of
 16 points, a 1 ohm resistor in its place at 2, and IOUT driven through
 1 ohm to the level that 15 kohm would give at each code at 3. With the
-ideal 15 kohm resistor, an ideal bias block still left 5. The cause is that IOUT sees only the sense resistor in
-test mode. While a driver flips, Newton's intermediate switch-gate
+ideal 15 kohm resistor, an ideal bias block still left 5. The cause is
+that IOUT sees only the sense resistor in test mode. While a driver flips, Newton's intermediate switch-gate
 iterates change the cell currents by far more than a cell carries, and
 15 kohm turns that into volts on IOUT. The node is a real one, so the
 circuit is left as it is and the bench takes the flip in two steps: on a
@@ -141,7 +141,12 @@ and the point is solved again. A 48-code test-mode sweep (plain ngspice,
 tt) went from 36 fallbacks and 18,405 Newton iterations to one fallback
 (the first point) and 2,449 iterations over its 95 half and whole steps,
 and the whole deck from 169 s to 25 s. The written points agree with the
-unclamped sweep within 0.14 uV (with the reltol of section 14).
+unclamped sweep within 0.14 uV (with the reltol of section 14). The same
+half steps with OUT clamped through 1 ohm help the normal-mode walk as
+well: over all 256 codes at tt its fallbacks went from 20 to one (the
+first point), its Newton iterations from 23,108 to 11,210 and its time
+from 214 s to 107 s (plain ngspice, schematic), with the currents within
+0.2 pA of the unclamped sweep.
 
 13. Planted fault patch went stale
 ==================================
@@ -162,7 +167,17 @@ LSB against 0.0019 from the unclamped sweep of the same circuit. At code
 within 2 nV, while the clamped point was 42 uV low. reltol 1e-4 allows
 about 180 uV at 1.8 V, which is 0.1 LSB at TP (1.9 mV a code), and the
 point released from the clamp stopped inside that band. The test-mode
-sweep now runs at reltol 1e-6, which costs no extra iterations.
+sweep now runs at reltol 1e-6, which costs no extra iterations. With TP
+alone clamped, two of the 256 codes at tt still differed from the
+unclamped sweep by more than 1 uV, the worst by 9.7 uV (0.005 LSB) at
+code 82 (``signoff sim ... testpin --corner tt --at vout=1.65,1.5,1.8``),
+and the INL difference came out 0.0034 LSB. A clamp on TP in normal mode
+moved the normal-mode currents by up to 0.005 LSB, because the released
+TP creeps back through 1 Mohm, so TP is now clamped in test mode only,
+while OUT is clamped in both. The run at tt (``signoff sim ... testpin
+--corner tt``, schematic) then gave an INL difference of 0.00185 LSB
+against 0.00186 from the unclamped sweeps, a summation error of 0.00003
+LSB, and took 4.1 minutes against 19.
 
 15. One-cell sweep needs gmin stepping at driver flips
 ======================================================
@@ -178,3 +193,25 @@ at tt and OUT 1.2 V this cut the fallbacks from 11 to 5 and the run from
 64 s to 41 s (plain ngspice on the same deck), and the currents agree
 within 0.00003 LSB. Runs still exceed the 0.5 minute budget with
 mismatch, most at ss_cold, because the driver flips themselves fall back.
+
+16. Test pin at the tester's ends
+=================================
+
+The tester may hold OUT anywhere from 1.5 V to 1.8 V, while the testpin
+row runs at 1.65 V. One test-pin run takes 5 to 15 minutes, too long for
+a row at two more output levels, so ``make testpin-ends`` runs the bench
+at 1.5 V and 1.8 V on every corner. The table below gives the INL
+difference from ``signoff sim signoff/bontra.toml testpin --corner tt
+--at vout=1.65,1.5,1.8`` and the same at ss_cold (schematic, bench of
+commit fdcfdaf). ff_hot has not been run at the ends.
+
+=========  ==========  ==========  ==========
+Corner     OUT 1.5 V   OUT 1.65 V  OUT 1.8 V
+=========  ==========  ==========  ==========
+tt         0.0008      0.0034      0.0028
+ss_cold    0.0038      0.0038      0.0178
+=========  ==========  ==========  ==========
+
+The 0.018 LSB at ss_cold and 1.8 V is a smooth bow that peaks near code
+70, not an error at single codes. At that level the sense resistor lifts
+IOUT to about 2.05 V at code 0 in test mode. The limit is 0.2 LSB.
