@@ -7,14 +7,15 @@
 .include dc_cells.inc
 
 * Clamps on half steps
-* Every sweep takes half steps. On a half step the next code or cell is
-* solved with OUT clamped to vout through 1 ohm, and in test mode TP
-* through 100 ohm as well. On the whole step the clamps carry no current
-* and the point is solved again. Only whole steps are written. In test
-* mode IOUT sees only the 15 kohm sense resistor, and without the clamp a
-* driver flip threw Newton's IOUT iterate by volts, so most points fell
-* back to gmin stepping. In normal mode TP stays free, because a released
-* TP creeps back through 1 Mohm and left IOUT up to 0.005 LSB off.
+* The cell sweep and the test-mode sweep take half steps. On a half step
+* the next cell or code is solved with OUT clamped to vout through 1 ohm,
+* and in test mode TP through 100 ohm as well. On the whole step the
+* clamps carry no current and the point is solved again. Only whole steps
+* are written. In test mode IOUT sees only the 15 kohm sense resistor,
+* and without the clamps a driver flip threw Newton's IOUT iterate by
+* volts, so most points fell back to gmin stepping. The normal-mode walk
+* keeps whole steps, because released points there stopped up to
+* 0.006 LSB short at ss_cold.
 .func half_step(x) {abs(x - floor(x) - 0.5) < 0.25 ? 1 : 0}
 .func clamped() {half_step(v(index)) + half_step(v(cell))}
 Bclout  out  vl  I = (v(out) - v(vl)) / 1 * clamped()
@@ -26,27 +27,12 @@ set wr_vecnames
 save index code cell tp vsense#branch
 
 * normal mode, every code
-dc vindex 0 255 0.5
-set sweep = $curplot
-let index_whole = vector(256)
-let code_whole = vector(256)
-let isunk_whole = vector(256)
-let step = 0
-while step < 256
-  let index_whole[step] = step
-  let code_whole[step] = v(code)[2 * step]
-  let isunk_whole[step] = -i(vsense)[2 * step]
-  let step = step + 1
-end
-setplot new
-let index = {$sweep}.index_whole
-let code = {$sweep}.code_whole
-let isunk = {$sweep}.isunk_whole
-setscale index
+dc vindex 0 255 1
+let code = v(code)
+let isunk = -i(vsense)
 wrdata testpin_normal.txt code isunk
 
 * normal mode, each cell alone
-setplot $sweep
 dc vcell 0 19 0.5
 set sweep = $curplot
 let index_whole = vector(20)

@@ -146,7 +146,10 @@ half steps with OUT clamped through 1 ohm help the normal-mode walk as
 well: over all 256 codes at tt its fallbacks went from 20 to one (the
 first point), its Newton iterations from 23,108 to 11,210 and its time
 from 214 s to 107 s (plain ngspice, schematic), with the currents within
-0.2 pA of the unclamped sweep.
+0.2 pA of the unclamped sweep. In the test-pin bench at ss_cold, though,
+seven released codes of the clamped walk stopped up to 0.006 LSB short
+and the run took longer (``signoff sim ... testpin --corner ss_cold``,
+commit 76df919), so the bench's normal-mode walk keeps whole steps.
 
 13. Planted fault patch went stale
 ==================================
@@ -173,11 +176,12 @@ unclamped sweep by more than 1 uV, the worst by 9.7 uV (0.005 LSB) at
 code 82 (``signoff sim ... testpin --corner tt --at vout=1.65,1.5,1.8``),
 and the INL difference came out 0.0034 LSB. A clamp on TP in normal mode
 moved the normal-mode currents by up to 0.005 LSB, because the released
-TP creeps back through 1 Mohm, so TP is now clamped in test mode only,
-while OUT is clamped in both. The run at tt (``signoff sim ... testpin
---corner tt``, schematic) then gave an INL difference of 0.00185 LSB
-against 0.00186 from the unclamped sweeps, a summation error of 0.00003
-LSB, and took 4.1 minutes against 19.
+TP creeps back through 1 Mohm, so TP is clamped in test mode only, and
+OUT is clamped in the test-mode sweep too. With the bench as it stands
+(``signoff sim signoff/bontra.toml testpin``, schematic) the INL
+difference is 0.00185 LSB at tt and 0.00383 at ss_cold, against 0.00186
+and 0.00383 from the unclamped sweeps, the summation error is 0.00018
+and 0.00002 LSB, and a run takes 5.6 and 9.5 minutes against 19 and 16.
 
 15. One-cell sweep needs gmin stepping at driver flips
 ======================================================
@@ -191,19 +195,32 @@ next cell on with OUT clamped to vout through 1 ohm, and the whole step
 solves the point again with the clamp carrying no current. For sample 3
 at tt and OUT 1.2 V this cut the fallbacks from 11 to 5 and the run from
 64 s to 41 s (plain ngspice on the same deck), and the currents agree
-within 0.00003 LSB. Runs still exceed the 0.5 minute budget with
-mismatch, most at ss_cold, because the driver flips themselves fall back.
+within 0.00003 LSB. Runs still exceed the 0.5 minute budget at ss_cold,
+because the driver flips themselves fall back. The table below gives the
+times of single runs with the clamp (``signoff sim signoff/bontra.toml
+linearity``, schematic, one run at a time).
+
+=========  =============================  ==========  ===========
+Corner     Run                            Fallbacks   Time
+=========  =============================  ==========  ===========
+tt         nominal (``--samples 0``)      1           30 s
+tt         samples 1 and 2, OUT 1.2 V     3, 6        34 s, 39 s
+ss_cold    nominal (``--samples 0``)      4           56 s
+ss_cold    samples 1 and 2, OUT 2.1 V     7, 11       60 s, 94 s
+=========  =============================  ==========  ===========
 
 16. Test pin at the tester's ends
 =================================
 
 The tester may hold OUT anywhere from 1.5 V to 1.8 V, while the testpin
-row runs at 1.65 V. One test-pin run takes 5 to 15 minutes, too long for
+row runs at 1.65 V. One test-pin run takes 4 to 10 minutes, too long for
 a row at two more output levels, so ``make testpin-ends`` runs the bench
 at 1.5 V and 1.8 V on every corner. The table below gives the INL
 difference from ``signoff sim signoff/bontra.toml testpin --corner tt
 --at vout=1.65,1.5,1.8`` and the same at ss_cold (schematic, bench of
-commit fdcfdaf). ff_hot has not been run at the ends.
+commit fdcfdaf). A rerun at tt with the test-mode sweep that the bench
+now uses (commit 76df919) gave 0.0008 and 0.0028 at the ends again. ff_hot
+has not been run at the ends.
 
 =========  ==========  ==========  ==========
 Corner     OUT 1.5 V   OUT 1.65 V  OUT 1.8 V
