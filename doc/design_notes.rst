@@ -197,9 +197,9 @@ at tt and OUT 1.2 V this cut the fallbacks from 11 to 5 and the run from
 64 s to 41 s (plain ngspice on the same deck), and the currents agree
 within 0.00003 LSB. The test-pin bench's cell sweep, clamped the same
 way, agreed with the unclamped one within 0.000004 LSB at tt and ss_cold
-(the bench of commit e616737 against that of fdcfdaf). Runs still exceed the 0.5 minute budget at ss_cold,
-because the driver flips themselves fall back. The table below gives the
-times of single runs with the clamp (``signoff sim signoff/bontra.toml
+(the bench of commit e616737 against that of fdcfdaf). Runs still exceed
+the 0.5 minute budget at ss_cold, because the driver flips themselves
+fall back. The table below gives the times of single runs with the clamp (``signoff sim signoff/bontra.toml
 linearity``, schematic, one run at a time).
 
 =========  =============================  ==========  ===========
