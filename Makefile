@@ -11,7 +11,7 @@ LEAVES   := bias array driver logic midscale testmux
 BENCHES  := linearity span noise supply headroom testpin settling power cancel
 POWERUP_CORNERS := tt ss_cold ff_hot
 
-.PHONY: all test tcl-tests logic-check powerup $(addprefix powerup-,$(POWERUP_CORNERS)) signoff main pending layout signoff-array crossed $(BENCHES)
+.PHONY: all test tcl-tests logic-check powerup $(addprefix powerup-,$(POWERUP_CORNERS)) signoff main pending layout signoff-array crossed testpin-ends $(BENCHES)
 
 all: test
 
@@ -106,3 +106,7 @@ $(BENCHES): layout
 
 main: layout
 	signoff sim $(CONFIG) cancel --corner tt
+
+# Test pin with OUT at the tester's ends, 1.65 V +- 0.15 V
+testpin-ends:
+	signoff sim $(CONFIG) testpin --corner tt,ss_cold,ff_hot --at vout=1.5,1.8 --out build/signoff/testpin_ends

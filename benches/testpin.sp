@@ -2,21 +2,80 @@
 .include ../spice/bontra_analog.spice
 .param vout=1.65
 .include dc_fixture.inc
+.include dc_codes.inc
 .include dc_walk.inc
+.include dc_cells.inc
+
+* Clamps on half steps
+* The cell sweep and the test-mode sweep take half steps. On a half step
+* the next cell or code is solved with OUT clamped to vout through 1 ohm,
+* and in test mode TP through 100 ohm as well. On the whole step the
+* clamps carry no current and the point is solved again. Only whole steps
+* are written. In test mode IOUT sees only the 15 kohm sense resistor,
+* and without the clamps a driver flip threw Newton's IOUT iterate by
+* volts, so most points fell back to gmin stepping. The normal-mode walk
+* keeps whole steps, because released points there stopped up to
+* 0.006 LSB short at ss_cold.
+.func half_step(x) {abs(x - floor(x) - 0.5) < 0.25 ? 1 : 0}
+.func clamped() {half_step(v(index)) + half_step(v(cell))}
+Bclout  out  vl  I = (v(out) - v(vl)) / 1 * clamped()
+Bcltp   tp   vl  I = (v(tp) - v(vl)) / 100 * clamped() * (v(te) > {dvdd} / 2 ? 1 : 0)
 
 .control
 set wr_singlescale
 set wr_vecnames
+save index code cell tp vsense#branch
+
+* normal mode, every code
 dc vindex 0 255 1
 let code = v(code)
 let isunk = -i(vsense)
 wrdata testpin_normal.txt code isunk
 
+* normal mode, each cell alone
+dc vcell 0 19 0.5
+set sweep = $curplot
+let index_whole = vector(20)
+let cell_whole = vector(20)
+let isunk_whole = vector(20)
+let step = 0
+while step < 20
+  let index_whole[step] = step
+  let cell_whole[step] = v(cell)[2 * step]
+  let isunk_whole[step] = -i(vsense)[2 * step]
+  let step = step + 1
+end
+setplot new
+let index = {$sweep}.index_whole
+let cell = {$sweep}.cell_whole
+let isunk = {$sweep}.isunk_whole
+setscale index
+wrdata testpin_cells.txt cell isunk
+
+* test mode, every code
+* TP's LSB is only 1.9 mV, and reltol 1e-4 let a released point stop up
+* to 42 uV (0.02 LSB) short, so this sweep runs at reltol 1e-6.
+setplot $sweep
 let te_high = @vdvdd[dc]
 alter vte dc = $&te_high
-dc vindex 0 255 1
-let code = v(code)
-let vtp = v(tp)
+option reltol=1e-6
+dc vindex 0 255 0.5
+set sweep = $curplot
+let index_whole = vector(256)
+let code_whole = vector(256)
+let vtp_whole = vector(256)
+let step = 0
+while step < 256
+  let index_whole[step] = step
+  let code_whole[step] = v(code)[2 * step]
+  let vtp_whole[step] = v(tp)[2 * step]
+  let step = step + 1
+end
+setplot new
+let index = {$sweep}.index_whole
+let code = {$sweep}.code_whole
+let vtp = {$sweep}.vtp_whole
+setscale index
 wrdata testpin_test.txt code vtp
 .endc
 .end

@@ -121,13 +121,35 @@ solver (KLU breaks .noise) and reltol 1e-4.
 12. Test-mode DC sweep falls back to gmin stepping
 ==================================================
 
-With TE high, most points of the test-pin bench's DC sweep need gmin
-stepping (242 of 512 points at tt with the first latch), so one run took
-about 18 minutes at tt. With the transmission-gate latch it takes 10
-minutes at tt and 16 at ss_cold (CI rehearsal of this landing), the
-longest single run of the sign-off. The cause was not found: more Newton
-iterations, a larger gmin and KLU did not remove it. The bench is given
-45 minutes.
+With TE high, most points of the test-pin bench's DC sweep needed gmin
+stepping (199 of 256 test-mode points at tt with the transmission-gate
+latch), so one run took 19 minutes at tt (``signoff sim ... testpin
+--corner tt``, schematic, two runs sharing the machine). The rppd model,
+the TP gate and the TE level shifter are not the cause. In 16-code
+test-mode sweeps at tt (plain ngspice, schematic) the test mux replaced by
+an ideal 15 kohm resistor and a 100 ohm TP switch still fell back at 8 of
+16 points, a 1 ohm resistor in its place at 2, and IOUT driven through
+1 ohm to the level that 15 kohm would give at each code at 3. With the
+ideal 15 kohm resistor, an ideal bias block still left 5. The cause is
+that IOUT sees only the sense resistor in test mode. While a driver flips, Newton's intermediate switch-gate
+iterates change the cell currents by far more than a cell carries, and
+15 kohm turns that into volts on IOUT. The node is a real one, so the
+circuit is left as it is and the bench takes the flip in two steps: on a
+half step of the sweep the new code is solved with TP clamped to vout
+through 100 ohm, and on the next whole step the clamp carries no current
+and the point is solved again. A 48-code test-mode sweep (plain ngspice,
+tt) went from 36 fallbacks and 18,405 Newton iterations to one fallback
+(the first point) and 2,449 iterations over its 95 half and whole steps,
+and the whole deck from 169 s to 25 s. The written points agree with the
+unclamped sweep within 0.14 uV (with the reltol of section 20). The same
+half steps with OUT clamped through 1 ohm help the normal-mode walk as
+well: over all 256 codes at tt its fallbacks went from 20 to one (the
+first point), its Newton iterations from 23,108 to 11,210 and its time
+from 214 s to 107 s (plain ngspice, schematic), with the currents within
+0.2 pA of the unclamped sweep. In the test-pin bench at ss_cold, though,
+seven released codes of the clamped walk stopped up to 0.006 LSB short
+and the run took longer (``signoff sim ... testpin --corner ss_cold``,
+commit 76df919), so the bench's normal-mode walk keeps whole steps.
 
 13. Planted fault patch went stale
 ==================================
@@ -368,3 +390,77 @@ settling --corner tt`) gave 5.65 ns on the extracted array against
 1.10 ns on the schematic array. IOUT now runs under the switch row, the
 gate wires never cross it, the largest gate line coupling to IOUT is
 0.06 fF, and the same bench gives 1.18 ns (commit fce67fe).
+
+20. Released test-mode points stopped short
+===========================================
+
+The first clamped test-pin run at tt gave an INL difference of 0.0217
+LSB against 0.0019 from the unclamped sweep of the same circuit. At code
+224 the unclamped sweep and an operating point at reltol 1e-7 agreed
+within 2 nV, while the clamped point was 42 uV low. reltol 1e-4 allows
+about 180 uV at 1.8 V, which is 0.1 LSB at TP (1.9 mV a code), and the
+point released from the clamp stopped inside that band. The test-mode
+sweep now runs at reltol 1e-6, which costs no extra iterations. With TP
+alone clamped, two of the 256 codes at tt still differed from the
+unclamped sweep by more than 1 uV, the worst by 9.7 uV (0.005 LSB) at
+code 82 (``signoff sim ... testpin --corner tt --at vout=1.65,1.5,1.8``),
+and the INL difference came out 0.0034 LSB. A clamp on TP in normal mode
+moved the normal-mode currents by up to 0.005 LSB, because the released
+TP creeps back through 1 Mohm, so TP is clamped in test mode only, and
+OUT is clamped in the test-mode sweep too. With the bench as it stands
+(``signoff sim signoff/bontra.toml testpin``, schematic) the INL
+difference is 0.00185 LSB at tt and 0.00383 at ss_cold, against 0.00186
+and 0.00383 from the unclamped sweeps, the summation error is 0.00018
+and 0.00002 LSB, and a run takes 5.6 and 9.5 minutes against 19 and 16.
+
+21. One-cell sweep needs gmin stepping at driver flips
+======================================================
+
+The linearity bench sweeps the cells one at a time, so every step flips
+two drivers. With mismatch, 4 to 11 of its 20 points fell back to gmin
+stepping, and one run took 36 to 117 s at tt (``signoff sim ...
+linearity --corner tt``, ten samples at OUT 1.2 V and seven at 2.1 V,
+two runs sharing the machine). Each half step of the sweep now turns the
+next cell on with OUT clamped to vout through 1 ohm, and the whole step
+solves the point again with the clamp carrying no current. For sample 3
+at tt and OUT 1.2 V this cut the fallbacks from 11 to 5 and the run from
+64 s to 41 s (plain ngspice on the same deck), and the currents agree
+within 0.00003 LSB. The test-pin bench's cell sweep, clamped the same
+way, agreed with the unclamped one within 0.000004 LSB at tt and ss_cold
+(the bench of commit e616737 against that of fdcfdaf). Runs still exceed
+the 0.5 minute budget at ss_cold, because the driver flips themselves
+fall back. The table below gives the times of single runs with the clamp (``signoff sim signoff/bontra.toml
+linearity``, schematic, one run at a time).
+
+=========  =============================  ==========  ===========
+Corner     Run                            Fallbacks   Time
+=========  =============================  ==========  ===========
+tt         nominal (``--samples 0``)      1           30 s
+tt         samples 1 and 2, OUT 1.2 V     3, 6        34 s, 39 s
+ss_cold    nominal (``--samples 0``)      4           56 s
+ss_cold    samples 1 and 2, OUT 2.1 V     7, 11       60 s, 94 s
+=========  =============================  ==========  ===========
+
+22. Test pin at the tester's ends
+=================================
+
+The tester may hold OUT anywhere from 1.5 V to 1.8 V, while the testpin
+row runs at 1.65 V. One test-pin run takes 4 to 10 minutes, too long for
+a row at two more output levels, so ``make testpin-ends`` runs the bench
+at 1.5 V and 1.8 V on every corner. The table below gives the INL
+difference from ``signoff sim signoff/bontra.toml testpin --corner tt
+--at vout=1.65,1.5,1.8`` and the same at ss_cold (schematic, bench of
+commit fdcfdaf). A rerun at tt with the test-mode sweep that the bench
+now uses (commit 76df919) gave 0.0008 and 0.0028 at the ends again. ff_hot
+has not been run at the ends.
+
+=========  ==========  ==========  ==========
+Corner     OUT 1.5 V   OUT 1.65 V  OUT 1.8 V
+=========  ==========  ==========  ==========
+tt         0.0008      0.0034      0.0028
+ss_cold    0.0038      0.0038      0.0178
+=========  ==========  ==========  ==========
+
+The 0.018 LSB at ss_cold and 1.8 V is a smooth bow that peaks near code
+70, not an error at single codes. At that level the sense resistor lifts
+IOUT to about 2.05 V at code 0 in test mode. The limit is 0.2 LSB.

@@ -136,6 +136,7 @@ SIGNOFF PASS is signed off. Rows still open are listed with their reasons in `si
 | `make main` | the cancel bench at tt |
 | `make layout` | the array's GDS from its Magic script |
 | `make signoff-array` | the array's own sign-off (signoff/array.toml) |
+| `make testpin-ends` | the test-pin bench with OUT at 1.5 V and 1.8 V, at every corner |
 | `make pending` | prints `signoff/pending` |
 
 ## 5 Documents
