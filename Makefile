@@ -39,12 +39,13 @@ logic-check: $(RUN)/logic_codes/cells.inc
 
 powerup: $(addprefix powerup-,$(POWERUP_CORNERS))
 
-# Run folder of one corner for the power-up check
-$(RUN)/powerup_%/cells.inc: $(wildcard spice/*.spice) sim/corner_%.inc
+# Run folder of one corner for the power-up check, with the extracted array
+$(RUN)/powerup_%/cells.inc: $(wildcard spice/*.spice) sim/corner_%.inc build/extracted/bontra_array.spice
 	mkdir -p $(@D)
 	cp sim/corner_$*.inc $(@D)/corner.inc
 	cp spice/bontra_logic.spice $(@D)/
-	( for leaf in $(LEAVES) analog top; do echo ".include $(CURDIR)/spice/bontra_$$leaf.spice"; done ) > $@
+	( for leaf in $(filter-out array,$(LEAVES)) analog top; do echo ".include $(CURDIR)/spice/bontra_$$leaf.spice"; done; \
+	  echo ".include $(CURDIR)/build/extracted/bontra_array.spice" ) > $@
 
 $(addprefix powerup-,$(POWERUP_CORNERS)): powerup-%: $(RUN)/powerup_%/cells.inc
 	cd $(RUN)/powerup_$* && SPICE_USERINIT_DIR=$(CURDIR)/sim ngspice -b $(CURDIR)/benches/powerup.sp > ngspice.log 2>&1 \

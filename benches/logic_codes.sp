@@ -99,11 +99,13 @@ XLTES  tes_n  tes  dvdd  0  sg13g2_inv_1
 * ----------------------------------------------------------------------
 * Gear at the default reltol: trapezoidal integration stopped on a time
 * step too small at ss_cold, and reltol 1e-4 ran about twice as long.
+* Steps are held to 5 ns, because with 50 ns steps the input register at
+* ff, -40 C took SEQ on the same edge that raised tes (0.35 ns of hold).
 .option method=gear
 .control
 save dvdd te tes d0 d1 d2 d3 d4 d5 d6 d7 seq0 seq1 seq2 seq3 seq4 seq5 seq6 seq7
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3
-tran 50n 25.7u
+tran 50n 25.7u 0 5n
 linearize
 set wr_singlescale
 set wr_vecnames
