@@ -42,7 +42,7 @@ set blocks {
               {{gm_ua_per_v - 10}}}
     array    {span.sp      -            {{vout 1.65}}
               {{span_error_pct -1.5 1.5}}}
-    midscale {headroom.sp  {tclsh meas/headroom.tcl headroom.txt}  {{vout 1.2} {vout 2.1}}
+    midscale {headroom.sp  {tclsh meas/headroom.tcl headroom_code0.txt headroom_code255.txt}  {{vout 1.2} {vout 2.1}}
               {{midscale_margin_v 0.15 -} {margin_v 0.1 -}}}
     driver   {settling.sp  {tclsh meas/settling.tcl settling.txt}  {{vout 1.65}}
               {{settle_ns - 40} {gate_cross_v - -} {vswh_droop_mv - -}}}
