@@ -16,7 +16,7 @@
 
 namespace eval headroom {
     variable carrying 10e-9
-    variable bias {xr1 xr2 xa1 xa2 xp1 xp2}
+    variable bias {xr1 xr2 xa1 xa2 xp1 xp2 xd1 xd4 xb2 xf2 xv1 xl1}
 }
 
 # Device records {name ids vds vdss} of the PSP sections of one file.

@@ -24,15 +24,17 @@ XCF1  vbn   vss  cap_cmim  w=52u  l=52u
 * ----------------------------------------------------------------------
 * Cascode gate VCN
 * ----------------------------------------------------------------------
-* A replica of the thermometer cascode sits on 2 uA through rppd, so
-* the units see 0.37 V at tt at both -40 C and 105 C, while their Vdsat
-* goes from 0.17 V to 0.21 V. A diode in strong inversion gave the units
-* 0.1 V more at 105 C than at -40 C, which XR1 could not take.
+* A replica of the thermometer cascode stands on a long device whose
+* gate is also on VCN, so the pair acts as one long diode. The lower
+* device runs near triode and gives the units about 0.12 V over Vdsat at
+* every corner, with no resistor spread. On 354 kohm of rppd the +-10 %
+* sheet spread moved 0.07 V between XR1 and the reference units, which
+* share only 0.25 V at ff, 105 C.
 XD1   dref  vbn   vss    vss   sg13_hv_nmos  w=1u   l=10u  m=16   ; 2 uA, no cascode needed
 XD3   dref  dref  avdd   avdd  sg13_hv_pmos  w=2u   l=10u
 XD4   vcn   dref  avdd   avdd  sg13_hv_pmos  w=2u   l=10u
-XMN   vcn   vcn   vrn    vss   sg13_hv_nmos  w=4u    l=1u          ; thermometer cascode at its 2 uA
-XRN   vrn   vss   vss    rppd  w=0.5u  l=354u                ; +-10 % over the corners
+XMN   vcn   vcn   vrn    vss   sg13_hv_nmos  w=4u   l=1u          ; thermometer cascode at its 2 uA
+XRN   vrn   vcn   vss    vss   sg13_hv_nmos  w=1u   l=5u          ; 4.5u and 5.5u left XR1 or the units short
 
 * ----------------------------------------------------------------------
 * PMOS reference, 4 uA = 1/4 of the mid-scale source
@@ -71,14 +73,18 @@ XB2   vcp   vbn   vss    vss   sg13_hv_nmos  w=1u    l=10u  m=32
 * replica of the thermometer switch at half its current, and a replica
 * of the follower at a quarter of its current. The follower then sets
 * VSWH one switch Vgs above X, tracking the switch threshold.
-XV1   ngate  vbp    avdd  avdd  sg13_hv_pmos  w=8u  l=10u          ; 1 uA, half a mid-scale slice
-XV2   ngate  ngate  nsw   vss   sg13_hv_nmos  w=10u  l=0.5u         ; follower replica
-XV3   nsw    nsw    nx    vss   sg13_hv_nmos  w=1u  l=0.5u         ; switch replica
-XV4   nx     nx     vss   vss   sg13_hv_nmos  w=2u  l=5u           ; X level
+* The stack puts ngate at 2.84 V at ss, -40 C, so the source gets its own
+* mirror in weak inversion (Vdsat near 85 mV) instead of hanging on VBP.
+XL1   lref   vbn    vss   vss   sg13_hv_nmos  w=1u   l=10u  m=8   ; 1 uA
+XL2   lref   lref   avdd  avdd  sg13_hv_pmos  w=40u  l=1u
+XV1   ngate  lref   avdd  avdd  sg13_hv_pmos  w=40u  l=1u          ; 1 uA, weak inversion
+XV2   ngate  ngate  nsw   vss   sg13_hv_nmos  w=40u  l=0.5u        ; follower replica
+XV3   nsw    nsw    nx    vss   sg13_hv_nmos  w=1u   l=0.5u        ; switch replica
+XV4   nx     nx     vss   vss   sg13_hv_nmos  w=3u   l=5u          ; X level, cascodes keep 0.15 V at ff, 105 C
 XCV1  ngate  vss    cap_cmim  w=20u  l=20u
 
 * follower, 4 uA
-XF1   avdd  ngate  vswh  vss  sg13_hv_nmos  w=40u  l=0.5u
+XF1   avdd  ngate  vswh  vss  sg13_hv_nmos  w=160u  l=0.5u        ; low density for a low ngate
 XF2   vswh  vbn    vss   vss  sg13_hv_nmos  w=1u  l=10u  m=32
 XCV2  vswh  vss    cap_cmim  w=82u  l=82u                        ; 10 pF, carries the gate charge
 

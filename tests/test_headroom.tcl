@@ -34,11 +34,11 @@ case one_operating_point {
     near [figure $output midscale_margin_v] 0.21 1e-9 midscale_margin_v
 }
 
-# The off switch (-0.08 V), a driver device and XV1 are not judged; PMOS
+# The off switch (-0.08 V) and a driver device are not judged; PMOS
 # margins use the magnitude of vds.
 case picking_rule {
     set devices [headroom::read_show [case_file headroom_code0.txt]]
-    same [llength $devices] 14 devices
+    same [llength $devices] 19 devices
     set least [headroom::margins $devices]
     same [lindex [dict get $least array] 1] n.xdut.xarray.xt1.xc. array_worst
     near [lindex [dict get $least array] 0] 0.19 1e-9 array
@@ -46,11 +46,44 @@ case picking_rule {
     near [lindex [dict get $least midscale] 0] 0.21 1e-9 midscale
     same [headroom::group n.xdut.xarray.xt1.xs2 2.7e-20] "" off_switch
     same [headroom::group n.xdut.xarray.m17.nsg13 1.25e-7] array extracted_unit
-    same [headroom::group n.xdut.xbias.xv1.nsg1 1e-6] "" level_source
+    same [headroom::group n.xdut.xbias.xv1.nsg1 1e-6] bias level_source
+    same [headroom::group n.xdut.xbias.xv2.nsg1 1e-6] "" level_diode
+}
+
+# XV1 at 0.94 uA, 0.14 V short of saturation
+case level_source_short {
+    set output [headroom_run headroom_level_short.txt headroom_code255.txt]
+    near [figure $output margin_v] -0.14 1e-9 margin_v
+    near [figure $output midscale_margin_v] 0.19 1e-9 midscale_margin_v
+    if {![string match "*bias*-0.1400 V*xbias.xv1*" $output]} {
+        error "short level source not named: $output"
+    }
+}
+
+case level_source_short_last {
+    set output [headroom_run headroom_code255.txt headroom_level_short.txt]
+    near [figure $output margin_v] -0.14 1e-9 margin_v
+}
+
+case stacked_sink_judged {
+    set devices [headroom::read_show [case_file headroom_code0.txt]]
+    set least [headroom::margins [lmap record $devices {
+        if {[lindex $record 0] eq "n.xdut.xbias.xf2.nsg1"} {
+            lset record 2 0.25
+        }
+        set record
+    }]]
+    near [lindex [dict get $least bias] 0] 0.04 1e-9 sink
+    same [lindex [dict get $least bias] 1] n.xdut.xbias.xf2.nsg1 sink_name
 }
 
 case missing_reference_device_fails {
     fails {headroom_run headroom_no_reference.txt} "*bias device xr2 missing*"
+}
+
+case missing_level_mirror_fails {
+    fails {headroom_run headroom_no_level.txt} "*bias device xl1 missing*"
+    fails {headroom_run headroom_code255.txt headroom_no_level.txt} "*bias device xl1 missing*"
 }
 
 case missing_file_fails {
