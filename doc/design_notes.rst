@@ -464,3 +464,154 @@ ss_cold    0.0038      0.0038      0.0178
 The 0.018 LSB at ss_cold and 1.8 V is a smooth bow that peaks near code
 70, not an error at single codes. At that level the sense resistor lifts
 IOUT to about 2.05 V at code 0 in test mode. The limit is 0.2 LSB.
+
+23. VSWH level source out of saturation
+=======================================
+
+The headroom row judged only the reference stacks of the bias. With every
+stacked source of the bias added to meas/headroom.tcl (XD1, XD4, XB2,
+XF2, XV1 and the new XL1), the headroom bench at ss_cold gave -0.047 V
+at -40 C and AVDD 3.0 V, for XV1 (``signoff sim signoff/bontra.toml
+headroom --corner ss_cold``, extracted array, bias of commit 2895898).
+The three diodes under XV1 put ngate at 2.85 V there, and XV1, a copy
+of a mid-scale slice on VBP, needs a Vdsat of about 0.3 V.
+
+XV1 now has a mirror of its own, 40u/1u PMOS devices in weak inversion
+fed by a 1 uA VBN sink (XL1), whose Vdsat is about 85 mV at -40 C. That
+alone gave 0.050 V, so ngate was brought down as well. The follower and
+its replica are four times wider at the same current density (160u/0.5u
+and 40u/0.5u), which lowered ngate by 22 mV, and the X level device is
+3u/5u instead of 2u/5u. That lowers X by 48 mV and ngate by 63 mV at ss,
+-40 C, 3.0 V, since the switch replica above X then sees less body
+effect. At ff, 105 C X drops by 59 mV, and the cell cascodes keep
+0.152 V instead of 0.207 V. These sizes were chosen with an
+operating-point deck of the bias and three cells over every crossing of
+section 24, run by hand. XV1 now
+keeps 0.135 V at ss_cold, -40 C, 3.0 V in the headroom bench. The extra
+branch adds 1 uA from AVDD.
+
+24. Reference cascode and units across the resistor spread
+==========================================================
+
+VCN was the Vgs of a cascode replica on 184 kohm of rppd. XR1 and the 64
+reference units share about 0.25 V at ff, 105 C, and the +-10 % sheet
+spread moved 0.07 V between them, so XR1 kept 0.060 V at ff, 105 C,
+3.0 V with wcs passives (section 15). The resistor is now a 1u/5u NMOS
+whose gate is on VCN with that of the replica, so the pair acts as one
+long diode and the lower device runs near triode. Its drop follows the
+units' Vdsat with process and rises only about 20 mV from -40 C to
+105 C. With 4.5 um the units kept 0.094 V at ff, -40 C, and with
+5.5 um XR1 kept 0.100 V at ff, 105 C.
+
+An operating-point deck of the bias and one thermometer, the 8-unit and
+the 1-unit cell (schematic, OUT 1.2 V, run by hand) was solved at every
+crossing of tt, ss, ff, sf and fs transistors with typical, wcs and bcs
+passives, -40, 27 and 105 C, and AVDD 3.0 and 3.6 V, 90 points. The
+table below gives the least margin of each group over those points.
+
+=============================  ===========  =========
+Device                         Least        Before
+=============================  ===========  =========
+Reference cascode XR1          0.119 V      0.060 V
+Reference units XR2            0.112 V
+Units of the cells             0.116 V
+Cell cascodes                  0.152 V
+On switches                    0.205 V
+Mid-scale reference XP1        0.136 V
+VSWH level source XV1          0.135 V      -0.047 V
+=============================  ===========  =========
+
+The units now sit about 0.12 V above Vdsat instead of 0.19 V to 0.23 V,
+which the cascodes make up for. The table below gives the rows from
+single runs of ``signoff sim signoff/bontra.toml BENCH --corner C`` on the
+extracted array at commit f20acfb, and the power-up check (make
+powerup-tt, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - headroom, least margin (V)
+     - 0.1
+     - 0.116
+     - 0.119
+     - 0.112
+   * - headroom_midscale, least margin (V)
+     - 0.15
+     - 0.220
+     - 0.175
+     - 0.175
+   * - span, worst of AVDD 3.0 and 3.6 V, -40 and 105 C (%)
+     - +-1.5
+     - -0.070
+     -
+     -
+   * - noise at 2.5 MHz, mid-code (pA/rtHz)
+     - 4
+     - 1.97
+     -
+     -
+   * - supply, AVDD to OUT at 2.5 MHz (uA/V)
+     - 10
+     - 1.23
+     -
+     -
+   * - settling after the 127 to 128 step (ns)
+     - 40
+     - 4.72
+     -
+     -
+   * - OUT within 0.5 LSB after power-up (us)
+     - 10
+     - 3.62
+     -
+     -
+
+The least headroom margin is now that of the reference units at -40 C in
+every corner, and XR1 at ff_hot, 105 C (0.120 V).
+
+25. Settling after the bias rework
+==================================
+
+The settling figure rose from 4.9 ns to 6.92 ns at tt when the bias
+rework landed (section 16). The same bench was run on copies of the
+settling deck of ``signoff sim signoff/bontra.toml settling --corner tt``
+with blocks from older commits swapped in and more nodes saved, run by
+hand with ngspice. The table below gives the settling time after the 128
+to 127 step, the slower one, and the load current 2 ns after the clock
+edge against its final value.
+
+=======================  =====================  ========  =========
+Array                    Bias and mid-scale     Settling  At 2 ns
+=======================  =====================  ========  =========
+schematic of 12c1506     e8e6855 (reworked)     4.92 ns   -160 nA
+schematic of e8e6855     e8e6855 (reworked)     6.92 ns   -367 nA
+same, three switches     e8e6855 (reworked)     4.92 ns   -161 nA
+as in 12c1506
+extracted, this commit   12c1506 (old)          4.56 ns   -150 nA
+extracted, this commit   2895898 (reworked)     4.56 ns   -150 nA
+extracted, this commit   this commit            4.72 ns   -148 nA
+=======================  =====================  ========  =========
+
+The bias is not the cause. With either array, the old and the reworked
+bias gave the same load current within 2 nA, the same VSWH droop
+(3.5 mV, back within 0.7 mV after 100 ns), a VCN kick of 1 to 2 mV that
+has decayed to 0.3 mV after 20 ns, and no VBN kick above 0.01 mV. The X
+nodes of the switched cells step by about 30 mV and stay there, since
+the on switch then has IOUT on its drain instead of AVDD. The rise came
+with the binary cells of the same landing (section 15), whose switches
+in the 4-, 2- and 1-unit cells went from 0.5u/0.5u, 0.5u/1u and 0.5u/2u
+to 1u/0.5u. With only those three switches put back, the schematic of
+e8e6855 gave 4.92 ns again. After the major carry the load current then
+starts more than twice as far from its final value and decays with the
+same time constant, about 2.9 ns, close to the 2.5 ns of the output
+load. From -367 nA at 2 ns that gives 7.1 ns to the 62.5 nA band, and
+from -160 nA 4.7 ns, as the bench measured. The drawn array, whose IOUT
+runs clear of the gate wires (section 19), settles in 4.56 ns with the
+same switches. The new bias adds 0.16 ns there, at a slightly different
+last exit from the band, and settles the 127 to 128 step in 1.65 ns
+instead of 2.21 ns.
