@@ -486,9 +486,8 @@ and 40u/0.5u), which lowered ngate by 22 mV, and the X level device is
 effect. At ff, 105 C X drops by 59 mV, and the cell cascodes keep
 0.152 V instead of 0.207 V. These sizes were chosen with an
 operating-point deck of the bias and three cells over every crossing of
-section 24, run by hand. XV1 now
-keeps 0.135 V at ss_cold, -40 C, 3.0 V in the headroom bench. The extra
-branch adds 1 uA from AVDD.
+section 24, run by hand. XV1 now keeps 0.135 V at ss_cold, -40 C, 3.0 V
+in the headroom bench. The extra branch adds 1 uA from AVDD.
 
 24. Reference cascode and units across the resistor spread
 ==========================================================
@@ -499,8 +498,8 @@ spread moved 0.07 V between them, so XR1 kept 0.060 V at ff, 105 C,
 3.0 V with wcs passives (section 15). The resistor is now a 1u/5u NMOS
 whose gate is on VCN with that of the replica, so the pair acts as one
 long diode and the lower device runs near triode. Its drop follows the
-units' Vdsat with process and rises only about 20 mV from -40 C to
-105 C. With 4.5 um the units kept 0.094 V at ff, -40 C, and with
+units' Vdsat with process, and the units' margin rises only about 20 mV
+from -40 C to 105 C. With 4.5 um the units kept 0.094 V at ff, -40 C, and with
 5.5 um XR1 kept 0.100 V at ff, 105 C.
 
 An operating-point deck of the bias and one thermometer, the 8-unit and
@@ -521,8 +520,8 @@ Mid-scale reference XP1        0.136 V
 VSWH level source XV1          0.135 V      -0.047 V
 =============================  ===========  =========
 
-The units now sit about 0.12 V above Vdsat instead of 0.19 V to 0.23 V,
-which the cascodes make up for. The table below gives the rows from
+The units now sit 0.11 V to 0.17 V above Vdsat instead of 0.12 V to
+0.24 V. The table below gives the rows from
 single runs of ``signoff sim signoff/bontra.toml BENCH --corner C`` on the
 extracted array at commit f20acfb, and the power-up check (make
 powerup-tt, schematic).
@@ -610,7 +609,7 @@ e8e6855 gave 4.92 ns again. After the major carry the load current then
 starts more than twice as far from its final value and decays with the
 same time constant, about 2.9 ns, close to the 2.5 ns of the output
 load. From -367 nA at 2 ns that gives 7.1 ns to the 62.5 nA band, and
-from -160 nA 4.7 ns, as the bench measured. The drawn array, whose IOUT
+from -160 nA 4.7 ns, close to what the bench measured. The drawn array, whose IOUT
 runs clear of the gate wires (section 19), settles in 4.56 ns with the
 same switches. The new bias adds 0.16 ns there, at a slightly different
 last exit from the band, and settles the 127 to 128 step in 1.65 ns

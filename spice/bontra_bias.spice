@@ -26,10 +26,10 @@ XCF1  vbn   vss  cap_cmim  w=52u  l=52u
 * ----------------------------------------------------------------------
 * A replica of the thermometer cascode stands on a long device whose
 * gate is also on VCN, so the pair acts as one long diode. The lower
-* device runs near triode and gives the units about 0.12 V over Vdsat at
-* every corner, with no resistor spread. On 354 kohm of rppd the +-10 %
-* sheet spread moved 0.07 V between XR1 and the reference units, which
-* share only 0.25 V at ff, 105 C.
+* device runs near triode and leaves the units 0.11 V to 0.17 V over
+* Vdsat at every corner. On 184 kohm of rppd the +-10 % sheet spread
+* moved 0.07 V between XR1 and the reference units, which share only
+* 0.25 V at ff, 105 C.
 XD1   dref  vbn   vss    vss   sg13_hv_nmos  w=1u   l=10u  m=16   ; 2 uA, no cascode needed
 XD3   dref  dref  avdd   avdd  sg13_hv_pmos  w=2u   l=10u
 XD4   vcn   dref  avdd   avdd  sg13_hv_pmos  w=2u   l=10u
