@@ -525,8 +525,7 @@ The units now sit 0.11 V to 0.17 V above Vdsat instead of 0.12 V to
 signoff/bontra.toml BENCH --corner C`` on the extracted array at commit
 f20acfb, and the power-up check (make powerup-tt, schematic). The supply
 deck of that run gave 1.221 uA/V with the bias of 2895898 swapped in, so
-the rise from the 1.04 uA/V of section 16 comes with the extracted
-array, not with the bias.
+the rise from the 1.04 uA/V of section 16 did not come with this bias.
 
 .. list-table::
    :header-rows: 1
