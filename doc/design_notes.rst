@@ -2,9 +2,11 @@
 Bontra design failures and their fixes
 ========================================
 
-Each section records one failure met while building the first cut, what
-caused it and how it was fixed. Every figure is from the schematic, at the
-corner named. Where a section names no run, the figure comes from an
+Each section records one failure met while building the design, what
+caused it and how it was fixed. Sections 1 to 13 come from the first cut,
+whose figures are all from the schematic. Later sections say for each
+figure whether the array was simulated from its schematic or from its
+extracted layout. Where a section names no run, the figure comes from an
 operating-point or short DC-sweep deck of the blocks concerned, run by hand
 with plain ngspice while sizing and not kept in the project.
 
@@ -27,7 +29,7 @@ Its sigma is 2.1 % at tt and 2.3 % at ss_cold against the 2 % budget, so
 the major-carry DNL sigma is about 0.12 LSB instead of 0.11.
 
 3. Driver flips cost hundreds of Newton iterations in DC sweeps
-================================================================
+===============================================================
 
 Every code step of a DC sweep flips at least one latch and level shifter.
 With the first driver (clocked-inverter latch, 30 devices) a flip took 35
@@ -376,7 +378,7 @@ drain ran 0.15 um beside the switch source pads (M1.b, 38 errors), so the
 two pads are now joined by one plate as tall as they are.
 
 19. Switch gate wires crossing IOUT slowed the major carry
-=========================================================
+==========================================================
 
 With IOUT and AVDD both on Metal4 above the switch row, every switch gate
 wire crossed IOUT on its way to its pin and ran beside the IOUT riser of
@@ -615,3 +617,54 @@ runs clear of the gate wires (section 19), settles in 4.56 ns with the
 same switches. The new bias adds 0.16 ns there, at a slightly different
 last exit from the band, and settles the 127 to 128 step in 1.65 ns
 instead of 2.21 ns.
+
+26. Transient benches at reltol 1e-4
+====================================
+
+The transient benches run at reltol 1e-3 with KLU (section 11). Both
+transient rows were run once at tt with reltol 1e-4 on the first-cut
+circuit (commit 12c1506, schematic, ``signoff sim signoff/bontra.toml
+BENCH --corner tt`` on a copy whose transient fixture held reltol 1e-4),
+against the same benches at 1e-3. The table below gives both.
+
+=====================================  ============  ============
+Figure                                 reltol 1e-3   reltol 1e-4
+=====================================  ============  ============
+settle_ns, step up and step down       3.90, 4.92    3.41, 4.13
+vswh_droop_mv                          3.46          3.54
+cancel open_loop_db                    31.9          31.77
+cancel suppression_db                  46.7          46.68
+=====================================  ============  ============
+
+The settling times differ by 0.8 ns at most and the cancel figures by
+0.15 dB, under the 1 ns and 1 dB that would call for the tighter
+tolerance, so the transient benches keep 1e-3. The cancel run took 25.7
+minutes at 1e-4 against about 11 at 1e-3. The 1e-3 cancel figures are
+those of the first cut's CI rehearsal (commit 7c58cfe, whose circuit
+files differ from 12c1506 in comments only).
+
+27. Logic check stopped at sf, -40 C
+====================================
+
+At the crossing sf, -40 C, DVDD 1.08 V, AVDD 3.6 V the logic check
+stopped at 16.38 us with a time step too small at the CLK node (gear,
+default reltol). KLU and gear of order 2 stopped at the same point, and
+reltol 1e-4 had not finished after 25 minutes. Trapezoidal integration
+ran through with no mismatch. Trapezoidal integration had stopped at
+ss_cold in the first cut, so neither method serves every corner. The
+crossed-corner runs (``make crossed``) repeat a logic check that stops
+once with the other method and say so in their line.
+
+28. Input register took SEQ one edge early at ff, -40 C
+=======================================================
+
+At the crossing ff, -40 C, DVDD 1.32 V, AVDD 3.6 V the logic check found
+19 mismatches, all at one sample: the input register took SEQ on the
+same rising edge that raised the synchronised TE, one clock early. The
+mux output follows that edge by 0.35 ns (clock to Q of the second
+synchroniser flop, the buffer and the mux), which is the register's
+hold margin on that path. A deck of the logic alone at the same corner
+with steps of 0.01 ns or 6 ns, and the same logic check stopped at
+12.9 us (which caps its steps at 6 ns), all kept the register on D at
+that edge. The 50 ns step cap of the 25.7 us transient let the solver
+step across the race. The logic check now caps its steps at 5 ns.

@@ -9,7 +9,8 @@ The plan was reviewed against the specification before any circuit
 existed, and again in a second reading after the first cut. The table
 below lists every finding with its failing case, its severity, the fix
 and the test or run that covers it. Findings 1 to 5 are serious. Findings
-14 and 15 come from the review of the first cut on the schematic.
+14, 15 and 16 come from the review of the first cut on the schematic,
+where they were numbered 9, 11 and 10.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +119,7 @@ and the test or run that covers it. Findings 1 to 5 are serious. Findings
      - The hold is D + 1 clocks (D = 31 holds each code for 32 clocks).
      - pending until the sequencer and its bench exist
    * - 14
-     - AVDD ripple at 2.5 MHz reaches OUT at 45.9 uA/V at tt (54.2 at
+     - Review of the first cut, finding 9. AVDD ripple at 2.5 MHz reaches OUT at 45.9 uA/V at tt (54.2 at
        ss_cold, 38.0 at ff_hot), because the VBP filter capacitor goes to
        VSS; OUT then takes about 7 us to settle after power-up.
      - high
@@ -130,13 +131,67 @@ and the test or run that covers it. Findings 1 to 5 are serious. Findings
      - row supply at every corner; power-up check (make powerup) with the
        OUT current's settling time at tt, ss_cold and ff_hot
    * - 15
-     - At AVDD 3.0 V and 105 C the mid-scale cascode (code 0, OUT 2.1 V)
+     - Review of the first cut, finding 11. At AVDD 3.0 V and 105 C the mid-scale cascode (code 0, OUT 2.1 V)
        and the reference cascode XR1 leave saturation, and the binary
        cells' cascodes keep 0.026 to 0.039 V at ff (code 255, OUT 1.2 V).
      - medium
-     - VCN and VCP from cascode replicas stacked on rppd, wider mid-scale
-       slices and cascode, 1u/0.5u switches in every binary cell (design
-       notes, section 15): least margins 0.118 V and, in the mid-scale
-       source, 0.175 V.
+     - VCN from a cascode replica on a long diode, VCP from a cascode
+       replica on rppd, wider mid-scale slices and cascode, 1u/0.5u
+       switches in every binary cell, and the VSWH level source on a
+       mirror of its own (design notes, sections 15, 23 and 24). The
+       headroom row also judges every stacked current source of the bias.
      - rows headroom and headroom_midscale at every corner, both
        supplies, both temperatures and both output levels
+   * - 16
+     - Review of the first cut, finding 10. Sixty 256-code DC sweeps, with
+       driver flips falling back to gmin stepping, made the first cut's CI
+       take 65.5 to 90 minutes on 8 cores and about 600 CPU minutes.
+     - high
+     - The linearity bench sweeps 20 steps (all cells off, then each cell
+       alone) and sums the cell currents; the test-pin bench's full
+       normal-mode sweep bounds the sum (sum_error_lsb). The test-mode
+       sweep takes each code in a half step with OUT and TP clamped and a
+       whole step without, which removed its gmin fallbacks (design notes,
+       sections 12, 20 and 21).
+     - the CI time and CPU time that `.ci/run` prints, and the table of CPU
+       minutes by bench in the design notes
+
+2. Lesser points of the review of the first cut
+================================================
+
+The review of the first cut also raised the points in the table below,
+each settled as stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Point
+     - Settlement
+   * - The transient benches run at reltol 1e-3, and the cancel and
+       settling figures were not shown at 1e-4.
+     - Both benches were run once at tt with reltol 1e-4. They differ from
+       1e-3 by at most 0.8 ns and 0.15 dB, so the transient benches keep
+       1e-3 (design notes, section 26).
+   * - The README's noise figure does not say what it is.
+     - The README states that the noise row is a static .noise estimate
+       without switching noise.
+   * - The test-pin row runs only at OUT 1.65 V, while the tester
+       procedure allows 1.5 to 1.8 V.
+     - A run takes 4 to 10 minutes, so `make testpin-ends` runs the bench
+       at 1.5 V and 1.8 V on every corner, and its figures are recorded
+       in the design notes, section 22.
+   * - The span row is held against the nominal 31.875 uA rather than the
+       typical span.
+     - The row is locked as written. The typical span at tt lies 0.07 %
+       below nominal, so the two differ by 5 % of the limit.
+   * - The cancel rows judge window charge, while the continuous current
+       at the CMUT node keeps a 2.6 MHz component about 26.5 dB below the
+       clutter.
+     - Left to the datasheet, which is still to be written (listed in
+       signoff/pending).
+   * - The hold margin at the rising edge of CLK, between the input
+       register and decoder and the driver latches closing, was not run.
+     - benches/hold.sp runs it at the fastest crossing (ff, -40 C, DVDD
+       1.32 V, AVDD 3.6 V) from `make crossed`: no latch passes the next
+       code before CLK falls (design notes, section 29).

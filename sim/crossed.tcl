@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------
 # Usage: tclsh sim/crossed.tcl runs
 #        tclsh sim/crossed.tcl run CROSSING/BLOCK
+#        tclsh sim/crossed.tcl post CROSSING/BLOCK
 #        tclsh sim/crossed.tcl table CROSSING/BLOCK ...
+# post measures again from the logs and tables of an earlier run.
 # Runs go to build/crossed/CROSSING/BLOCK/, one folder and one ngspice
 # process each. The array is the extracted netlist that `signoff extract`
 # leaves in build/extracted.
@@ -48,7 +50,7 @@ set blocks {
               {{settle_ns - 40} {gate_cross_v - -} {vswh_droop_mv - -}}}
     logic    {logic_codes.sp {tclsh meas/logic_codes.tcl logic_codes.txt}  {{}}
               {{logic_mismatches - 0}}}
-    testmux  {testpin.sp   {tclsh meas/testpin.tcl testpin_normal.txt testpin_test.txt}  {{vout 1.65}}
+    testmux  {testpin.sp   {tclsh meas/testpin.tcl testpin_normal.txt testpin_test.txt testpin_cells.txt}  {{vout 1.65}}
               {{inl_delta_lsb - 0.2}}}
     hold     {hold.sp      {tclsh meas/hold.tcl hold.txt}  {{vout 1.65}}
               {{hold_margin_ns 0 -} {early_passes - 0}}}
@@ -110,14 +112,16 @@ proc figures_in {text} {
     return $found
 }
 
-proc run_one {crossing block} {
+proc run_one {crossing block {reuse 0}} {
     global root build blocks env
     if {![dict exists $blocks $block]} {
         error "unknown block $block"
     }
     lassign [dict get $blocks $block] deck post param_sets checks
     set folder [file join $build $crossing $block]
-    file delete -force $folder
+    if {!$reuse} {
+        file delete -force $folder
+    }
     file mkdir $folder
 
     set found {}
@@ -127,7 +131,7 @@ proc run_one {crossing block} {
         set run [file join $folder run$index]
         file mkdir $run
         write_file [file join $run corner.inc] [corner_lines $crossing]
-        file copy [file join $root spice bontra_logic.spice] $run
+        file copy -force [file join $root spice bontra_logic.spice] $run
         set lines [list "* Bontra $block at $crossing" ".include corner.inc"]
         foreach leaf {bias driver logic midscale testmux} {
             lappend lines ".include [file join $root spice bontra_$leaf.spice]"
@@ -149,7 +153,11 @@ proc run_one {crossing block} {
         set here [pwd]
         cd $run
         set env(SPICE_USERINIT_DIR) [file join $root sim]
-        set failed [catch {exec ngspice -b deck.sp > $log 2>@1}]
+        if {$reuse && [file exists $log]} {
+            set failed 0
+        } else {
+            set failed [catch {exec ngspice -b deck.sp > $log 2>@1}]
+        }
         set channel [open $log]
         set text [read $channel]
         close $channel
@@ -224,9 +232,9 @@ switch -- [lindex $argv 0] {
     runs {
         puts [join [runs] \n]
     }
-    run {
+    run - post {
         lassign [split [lindex $argv 1] /] crossing block
-        if {[catch {run_one $crossing $block} line]} {
+        if {[catch {run_one $crossing $block [expr {[lindex $argv 0] eq "post"}]} line]} {
             set line [format "%-12s %-9s %-5s %s" $crossing $block FAIL $line]
         }
         write_file [file join $build $crossing $block line.txt] [list $line]
@@ -252,7 +260,7 @@ switch -- [lindex $argv 0] {
         exit $status
     }
     default {
-        puts stderr "usage: tclsh sim/crossed.tcl runs | run CROSSING/BLOCK | table CROSSING/BLOCK ..."
+        puts stderr "usage: tclsh sim/crossed.tcl runs | run CROSSING/BLOCK | post CROSSING/BLOCK | table CROSSING/BLOCK ..."
         exit 2
     }
 }
