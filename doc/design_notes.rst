@@ -668,3 +668,31 @@ with steps of 0.01 ns or 6 ns, and the same logic check stopped at
 12.9 us (which caps its steps at 6 ns), all kept the register on D at
 that edge. The 50 ns step cap of the 25.7 us transient let the solver
 step across the race. The logic check now caps its steps at 5 ns.
+
+29. DNL of the drawn array alone above 0.5 LSB in one sample
+============================================================
+
+The array bench of the drawn array (signoff/array.toml, extracted array
+with the bias block, 10 samples, OUT 1.2 V and 2.1 V) gave a worst DNL of
+0.512 LSB at ss_cold, 0.470 at tt and 0.416 at ff_hot, all in sample 2,
+against the 0.5 LSB limit (CI rehearsal of commit fa56dc9). In that
+sample thermometer cell 11 carries 1.9 % less than the mean cell and the
+four binary cells together 1.5 % more than 15/16 of it, so the step from
+code 175 to 176 is 0.49 LSB short. The other 57 runs stayed below 0.45
+LSB.
+
+The spread of the cells comes from the unit source alone. Over the 150
+thermometer cells of the ten samples, each taken against its own
+sample's mean, a cell's sigma is 0.58 % at tt, 0.62 % at ss_cold and
+0.51 % at ff_hot, which is a unit sigma of 2.3 %, 2.5 % and 2.05 %
+against the 2 % of the plan's budget (section 2 chose one 1u/10u device,
+the longest the kit models). The DNL at a carry into a thermometer cell
+then has a sigma of about 0.14 LSB at ss_cold, so 0.5 LSB lies 3.6 sigma
+out, and one of 150 carries at a corner reaching it is no surprise. The
+mean of each cell over the ten samples lies within 0.42 % of the mean,
+as a random spread gives, so no gradient or layout effect shows.
+
+The row stays open in signoff/pending. A unit of lower sigma needs more
+gate area at the same gm/I, which the kit gives only as two devices in
+series (section 2: about 1 % at gm/I near 5 /V). That costs a node a unit
+in every DC sweep and a strap between the two devices in the layout.

@@ -194,4 +194,4 @@ each settled as stated.
        register and decoder and the driver latches closing, was not run.
      - benches/hold.sp runs it at the fastest crossing (ff, -40 C, DVDD
        1.32 V, AVDD 3.6 V) from `make crossed`: no latch passes the next
-       code before CLK falls (design notes, section 29).
+       code before CLK falls (design notes, section 30).
