@@ -20,7 +20,7 @@ all: test
 # ----------------------------------------------------------------------
 
 test: tcl-tests layout
-	$(MAKE) --no-print-directory -j3 -Otarget logic-check powerup signoff signoff-array
+	$(MAKE) --no-print-directory -j3 -Otarget signoff signoff-array logic-check powerup
 
 tcl-tests:
 	tclsh tests/run.tcl
