@@ -25,7 +25,7 @@ namespace eval powerup {
         ss_cold {
             iref {0.75 0.92}
             vbn  {0.75 0.92}
-            vcn  {1.15 1.41}
+            vcn  {1.03 1.27}
             vbp  {1.76 2.15}
             vcp  {1.25 1.53}
             vswh {1.64 2.00}

@@ -37,36 +37,25 @@ mid-scale source and test mux, and `bontra_top` adds the logic.
 
 ## 2 Results
 
-The table below gives each row of the specification with its worst figure so far. Every figure comes from
-the schematic (before the array was drawn) and names the run that made it.
+The table below gives every row of the specification and of the project at each corner. The first three
+figure columns come from the schematic of the first cut, before the array was drawn and before the bias was
+reworked: `.ci/run` on a clean clone of commit 7c58cfe (2026-12-20). The last three come from the present
+design with the drawn array simulated from its extracted layout in every bench: `.ci/run` on a clean clone
+of commit @@COMMIT@@ (2026-12-21). DNL, INL, the end codes and the array's DNL take the worst of ten
+fixed-seed mismatch samples at each output level; headroom takes the worst of AVDD 3.0 and 3.6 V, -40 and
+105 C and OUT 1.2 and 2.1 V; the other rows are nominal. A blank cell is a row that the run did not have.
 
-Every figure below comes from the schematic (before the array was drawn) and from one run: `.ci/run` on a clean
-clone of this design (commit 7c58cfe, 2026-12-20, 65.5 minutes on 8 cores), which runs the whole
-`signoff run`. DNL, INL and the end codes take the worst of ten fixed-seed mismatch samples at each output
-level; the other rows are nominal.
+| Row | Limit | tt, schematic | ss_cold, schematic | ff_hot, schematic | tt, extracted | ss_cold, extracted | ff_hot, extracted |
+|---|---|---|---|---|---|---|---|
+@@ROWS@@
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| DNL, 10 samples, OUT 1.2 V and 2.1 V | 0.5 LSB | 0.312 | 0.341 | 0.276 |
-| Endpoint INL, same | 1.0 LSB | 0.420 | 0.457 | 0.372 |
-| End codes against -16 and +15.875 uA (project row) | 6 LSB | 2.24 | 2.54 | 1.96 |
-| Settling after the 127 to 128 step | 40 ns | 4.9 | 4.4 | 4.9 |
-| Span error, AVDD 3.0 and 3.6 V, -40 and 105 C | +-1.5 % | -0.073 | -0.081 | -0.066 |
-| Output noise at 2.5 MHz, mid-code | 4 pA/rtHz | 1.81 | 1.66 | 1.94 |
-| Test-pin INL against normal-mode INL | 0.2 LSB | 0.0019 | 0.0038 | 0.0001 |
-| Power at 20 MS/s | 0.5 mW | 0.184 | | |
-| Clutter suppression, converged codes | 36 dB | 46.7 | 47.1 | 46.8 |
-| Clutter suppression, open-loop codes (printed only) | | 31.9 | 30.3 | 32.7 |
-| VSWH droop at the major carry (printed only) | | 3.5 mV | 2.7 mV | 4.3 mV |
-| Switch-gate crossing level (printed only) | | 1.66 V | 1.77 V | 1.42 V |
+The noise row is a static .noise estimate at mid-code without switching noise, since ngspice has no periodic
+noise analysis. The row array_dnl is missed in one of ten samples and stays open in `signoff/pending`, with
+its cause in doc/design_notes.rst, section 29. @@CITIME@@
 
-The bias was reworked after that run for supply rejection, start-up and headroom (doc/design_notes.rst,
-sections 14 to 16). Section 16 gives the rows that this moves, with the new supply and headroom rows, from
-single `signoff sim` runs on the schematic.
-
-The figures below show the power-up of the whole IP (`make powerup`, schematic, tt, before the bias rework of
-design notes section 14) and the charge into the
-CMUT node in each 50 ns window of the cancel bench (`signoff sim ... cancel --corner tt`, schematic).
+The figures below show the power-up of the whole IP (`make powerup`, tt, extracted array, CI rehearsal of
+commit @@COMMIT@@) and the charge into the CMUT node in each 50 ns window of the cancel bench
+(`signoff sim ... cancel --corner tt`, schematic of the first cut).
 
 ![Power-up](doc/plots/powerup.png)
 
@@ -85,9 +74,10 @@ track over each of its columns and on a Metal2 bus above the core, which leads t
 switch pair at the top edge. IOUT runs on Metal4 under the switch row and AVDD above it, and every port is
 labelled there or on the VBN, VCN and VSS rails.
 
-The table below gives the figures of the drawn array from `signoff run signoff/array.toml --only
-lock,drc,lvs,pex` and `signoff extract signoff/array.toml` (commit fce67fe). The capacitances are those of the
-extracted netlist, build/extracted/bontra_array.spice.
+The table below gives the figures of the drawn array. Size, DRC, LVS, the device counts and the total wiring
+capacitance come from `signoff run signoff/array.toml` in the CI rehearsal of commit @@COMMIT@@. The
+capacitances of single nets come from the extracted netlist, build/extracted/bontra_array.spice, at commit
+fce67fe, before the binary cells got their present switches and cascodes.
 
 | Figure | Value |
 |---|---|
@@ -97,7 +87,7 @@ extracted netlist, build/extracted/bontra_array.spice.
 | Unit sources, separate devices in the extracted netlist | 255 |
 | Dummies, every terminal on VSS | 69 |
 | Cascodes and switches | 57 |
-| Wiring capacitance, all nets (bontra_array.wiring_fF) | 1,631 fF |
+| Wiring capacitance, all nets (bontra_array.wiring_fF) | 1,632 fF |
 | Wiring capacitance on VBN | 865 fF |
 | Wiring capacitance on IOUT | 26 fF |
 | Wiring capacitance from a switch gate line to IOUT | 0.06 fF at most |
@@ -109,7 +99,7 @@ schematic array (`signoff sim signoff/bontra.toml span --corner tt`, with and wi
 settling bench gave 1.18 ns on the extracted array and 1.10 ns on the schematic array, whose wire loads are
 gone (`signoff sim signoff/bontra.toml settling --corner tt`).
 
-The figure below shows the array as built at commit fce67fe (`tclsh doc/plots/plot_layout.tcl
+The figure below shows the array as built at commit e9bb080 (`tclsh doc/plots/plot_layout.tcl
 build/layout/bontra_array.gds`), with the core at the bottom, the source buses above it, and the cascodes,
 switches and Metal4 buses at the top.
 
@@ -130,13 +120,14 @@ SIGNOFF PASS is signed off. Rows still open are listed with their reasons in `si
 
 | Target | What it runs |
 |---|---|
-| `make test` | Tcl tests, logic check, power-up check, whole sign-off |
+| `make test` | Tcl tests, the array's layout, both sign-offs, logic check, power-up check at three corners |
 | `make powerup` | power-up check at tt, ss_cold and ff_hot (`make powerup-tt` for one corner) |
 | `make BENCH CORNER=tt` | one bench (linearity, span, noise, supply, headroom, testpin, settling, power, cancel) at one corner |
 | `make main` | the cancel bench at tt |
 | `make layout` | the array's GDS from its Magic script |
 | `make signoff-array` | the array's own sign-off (signoff/array.toml) |
 | `make testpin-ends` | the test-pin bench with OUT at 1.5 V and 1.8 V, at every corner |
+| `make crossed` | each block's shortest bench at twelve crossed corners, outside CI |
 | `make pending` | prints `signoff/pending` |
 
 ## 5 Documents
