@@ -22,7 +22,7 @@ all: test
 # ----------------------------------------------------------------------
 
 test: tcl-tests layout
-	$(MAKE) --no-print-directory -j3 -Otarget signoff signoff-array logic-check $(addprefix powerup-,$(POWERUP_CHECKED))
+	$(MAKE) --no-print-directory -j2 -Otarget signoff logic-check signoff-array $(addprefix powerup-,$(POWERUP_CHECKED))
 
 tcl-tests:
 	tclsh tests/run.tcl
