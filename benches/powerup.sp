@@ -6,10 +6,7 @@
 * supplies ramp from zero, AVDD first
 Vavdd   avdd   0  PWL(0 0 400n {vdd})
 Vdvdd   dvdd   0  PWL(0 0 100n 0 500n {dvdd})
-* IREF comes up with AVDD, as from a reference on the same supply. With
-* 8 uA forced into the pin from time zero the run stopped at 0.32 us at
-* ss_cold (time step too small at IREF).
-Iref    0      iref  PWL(0 0 400n 8u)
+Iref    0      iref  8u
 Rref    iref   0     100meg
 
 * clock and code follow DVDD, code 195

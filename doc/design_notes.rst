@@ -696,3 +696,173 @@ The row stays open in signoff/pending. A unit of lower sigma needs more
 gate area at the same gm/I, which the kit gives only as two devices in
 series (section 2: about 1 % at gm/I near 5 /V). That costs a node a unit
 in every DC sweep and a strap between the two devices in the layout.
+
+30. Crossed corners
+===================
+
+Each block's shortest bench was run once at twelve crossings of process,
+passives, supply and temperature that the specification's ranges allow,
+outside CI, with ``make crossed`` (sim/crossed.tcl, which writes one line
+for each block and crossing into build/crossed/table.txt). The runs wrap
+the project's benches with the kit's corner libraries and use the
+extracted array. The blocks and their benches are: bias, the supply
+bench; array, the span bench; mid-scale source, the headroom bench at
+OUT 1.2 V and 2.1 V (mid-scale margin and the least margin of the other
+stacks); driver, the settling bench; logic, the logic check; test mux,
+the test-pin bench. The hold-margin transient (benches/hold.sp,
+meas/hold.tcl) runs at the fastest crossing, ff, -40 C, DVDD 1.32 V, AVDD
+3.6 V. Every figure below is from such a run on the circuit of commit
+eae5677 (bias of section 24; no circuit file has changed since), except
+the logic lines, which ran the logic check with 50 ns steps, before
+section 28, at every crossing but ff_cold_3v6 and tt_rc_bcs. The table
+below gives the worst of each figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Corner
+     - Supply (uA/V)
+     - Span (%)
+     - Headroom mid-scale / stacks (V)
+     - Settling (ns) / gate crossing (V)
+     - Logic mismatches
+     - Test-pin INL difference (LSB)
+   * - ss_hot_3v0
+     - ss, wcs, 3.0 V, 105 C, 1.08 V
+     - 1.28
+     - -0.077
+     - 0.265 / 0.141
+     - 3.27 / 1.57
+     - 0
+     - 0.00526
+   * - ss_cold_3v6
+     - ss, wcs, 3.6 V, -40 C, 1.08 V
+     - 1.2
+     - -0.071
+     - 0.332 / 0.12
+     - 5.81 / 1.17
+     - 0
+     - not run
+   * - ff_hot_3v0
+     - ff, bcs, 3.0 V, 105 C, 1.32 V
+     - 1.26
+     - -0.062
+     - 0.175 / 0.12
+     - 3.6 / 1.37
+     - 0
+     - 0.00064
+   * - ff_cold_3v6
+     - ff, bcs, 3.6 V, -40 C, 1.32 V
+     - 1.19
+     - -0.0554
+     - 0.242 / 0.113
+     - 4.83 / 1.43
+     - 0
+     - not run
+   * - sf_cold_3v6
+     - sf, typ, 3.6 V, -40 C, 1.08 V
+     - 1.18
+     - -0.0672
+     - 0.288 / 0.119
+     - 5.76 / 1.2
+     - 0 (trap)
+     - not run
+   * - fs_cold_3v6
+     - fs, typ, 3.6 V, -40 C, 1.08 V
+     - 1.21
+     - -0.0593
+     - 0.286 / 0.115
+     - 5.33 / 1.32
+     - 0 (trap)
+     - not run
+   * - sf_hot_3v0
+     - sf, typ, 3.0 V, 105 C, 1.32 V
+     - 1.25
+     - -0.0734
+     - 0.222 / 0.139
+     - 3.11 / 1.57
+     - 0
+     - 0.00096
+   * - fs_hot_3v0
+     - fs, typ, 3.0 V, 105 C, 1.32 V
+     - 1.29
+     - -0.0659
+     - 0.219 / 0.133
+     - 3.19 / 1.42
+     - 0
+     - not run
+   * - ss_rc_bcs
+     - ss, bcs, 3.0 V, -40 C, 1.08 V
+     - 1.28
+     - -0.0716
+     - 0.233 / 0.119
+     - 5.29 / 1.66
+     - 0
+     - not run
+   * - ff_rc_wcs
+     - ff, wcs, 3.6 V, 105 C, 1.32 V
+     - 1.19
+     - -0.0614
+     - 0.275 / 0.119
+     - 4.87 / 1.34
+     - 0
+     - not run
+   * - tt_rc_bcs
+     - tt, bcs, 3.3 V, 27 C, 1.2 V
+     - 1.23
+     - -0.0691
+     - 0.207 / 0.123
+     - 5.05 / 1.56
+     - 0
+     - stopped
+   * - tt_rc_wcs
+     - tt, wcs, 3.3 V, 27 C, 1.2 V
+     - 1.22
+     - -0.0691
+     - 0.303 / 0.123
+     - 5.04 / 1.56
+     - 0
+     - not run
+
+The hold-margin transient at ff_cold_3v6 gave the first latch input
+change 0.20 ns after the rising CLK edge, and no latch output moved while
+CLK was high (0.31 ns at tt). Every row that ran was met at every
+crossing. The following did not give a figure:
+
+- The test-pin bench at tt_rc_bcs stopped on its test-mode sweep at the
+  half step to code 3, when gmin and source stepping and the transient
+  operating point all failed at the IREF node.
+- The test-pin bench did not run at the other eight crossings marked
+  "not run". At the cold crossings with AVDD 3.6 V its normal-mode sweep
+  fell back to gmin stepping at over 100 points and a run took over 25
+  minutes on the shared machine, and the runs were stopped to free the
+  machine for the CI rehearsal.
+- The logic check at sf_cold_3v6 and fs_cold_3v6 ran only with
+  trapezoidal integration (section 27).
+
+The corner libraries at the crossings pair sf and fs transistors with the
+typical diode models, since the kit has no sf or fs diode corner.
+
+31. Power-up transient stopped at IREF
+======================================
+
+With the array simulated from its extracted layout and the bias of
+section 24, the power-up check at ss_cold stopped with a time step too
+small at the IREF node at 0.32 us (CI rehearsal of commit 4b1dca6). Two
+changes were each run once at ss_cold and ff_hot (plain ngspice on the
+power-up deck): gear integration stopped at ss_cold at 0.32 us again,
+and IREF ramped up with AVDD over 400 ns got ss_cold to 11.7 us, where it
+stopped in the same way while TE toggled, and passed at ff_hot (OUT
+within 0.5 LSB 5.12 us after the supplies). With the ramp the tt run then
+stopped at 12.2 us (CI rehearsal of commit 8f3ace0), although with 8 uA
+from time zero it had passed at tt (3.67 us, CI rehearsal of commit
+4b1dca6), so the deck keeps the constant reference. With it, make
+powerup-tt and make powerup-ff_hot gave OUT within 0.5 LSB 3.67 us and
+3.17 us after the supplies, with no fault (extracted array, the present
+design). Before it stopped,
+the ss_cold run with the ramp had OUT within 0.5 LSB 6.42 us after the
+supplies, and its VCN had settled at 1.149 V, below the window of the
+bias rework, which now follows the present bias. The ss_cold run stays
+open in signoff/pending, and make test checks power-up at the other
+corners.

@@ -25,7 +25,7 @@ close $channel
 set script [open "|gnuplot" w]
 puts $script "set terminal pngcairo size 900,520 font 'sans,10'"
 puts $script "set output '[file join $root doc plots powerup.png]'"
-puts $script "set multiplot layout 2,1 title 'Power-up at tt: AVDD ramps in 400 ns, DVDD from 100 to 500 ns (schematic, make powerup-tt)'"
+puts $script "set multiplot layout 2,1 title 'Power-up at tt: AVDD ramps in 400 ns, DVDD from 100 to 500 ns (extracted array, make powerup-tt)'"
 puts $script "set ylabel 'bias (V)'; set xrange \[0:12.55\]; set key outside right; set grid"
 puts $script "plot '$data' u 1:2 w l t 'VBN', '' u 1:3 w l t 'VCN', '' u 1:4 w l t 'VBP', '' u 1:5 w l t 'VCP', '' u 1:6 w l t 'VSWH'"
 puts $script "set xlabel 'time (us)'; set ylabel 'OUT (uA sunk)'; set yrange \[-20:20\]"

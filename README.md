@@ -41,7 +41,7 @@ The table below gives every row of the specification and of the project at each 
 figure columns come from the schematic of the first cut, before the array was drawn and before the bias was
 reworked: `.ci/run` on a clean clone of commit 7c58cfe (2026-12-20). The last three come from the present
 design with the drawn array simulated from its extracted layout in every bench: `.ci/run` on a clean clone
-of commit @@COMMIT@@ (2026-12-21). DNL, INL, the end codes and the array's DNL take the worst of ten
+of commit 8f3ace0 (2026-12-21). DNL, INL, the end codes and the array's DNL take the worst of ten
 fixed-seed mismatch samples at each output level; headroom takes the worst of AVDD 3.0 and 3.6 V, -40 and
 105 C and OUT 1.2 and 2.1 V; the other rows are nominal. A blank cell is a row that the run did not have.
 
@@ -54,7 +54,7 @@ noise analysis. The row array_dnl is missed in one of ten samples and stays open
 its cause in doc/design_notes.rst, section 29. @@CITIME@@
 
 The figures below show the power-up of the whole IP (`make powerup`, tt, extracted array, CI rehearsal of
-commit @@COMMIT@@) and the charge into the CMUT node in each 50 ns window of the cancel bench
+commit 8f3ace0) and the charge into the CMUT node in each 50 ns window of the cancel bench
 (`signoff sim ... cancel --corner tt`, schematic of the first cut).
 
 ![Power-up](doc/plots/powerup.png)
@@ -75,7 +75,7 @@ switch pair at the top edge. IOUT runs on Metal4 under the switch row and AVDD a
 labelled there or on the VBN, VCN and VSS rails.
 
 The table below gives the figures of the drawn array. Size, DRC, LVS, the device counts and the total wiring
-capacitance come from `signoff run signoff/array.toml` in the CI rehearsal of commit @@COMMIT@@. The
+capacitance come from `signoff run signoff/array.toml` in the CI rehearsal of commit 8f3ace0. The
 capacitances of single nets come from the extracted netlist, build/extracted/bontra_array.spice, at commit
 fce67fe, before the binary cells got their present switches and cascodes.
 
@@ -133,4 +133,6 @@ SIGNOFF PASS is signed off. Rows still open are listed with their reasons in `si
 ## 5 Documents
 
 `doc/design_review.rst` holds the review findings with their fixes and the runs that cover them, and
-`doc/design_notes.rst` records the design failures met so far with their causes and fixes.
+`doc/design_notes.rst` records the design failures met so far with their causes and fixes. Its section 30
+gives the table of the crossed-corner runs (`make crossed`), and section 32 the CPU time of the CI run by
+bench.
