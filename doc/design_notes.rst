@@ -866,3 +866,55 @@ supplies, and its VCN had settled at 1.149 V, below the window of the
 bias rework, which now follows the present bias. The ss_cold run stays
 open in signoff/pending, and make test checks power-up at the other
 corners.
+
+32. CI time by bench
+====================
+
+The table below gives the run-minutes of each bench in the CI rehearsal
+of commit 8f3ace0 on 8 cores (the sum over its runs of the time from a
+run's deck to its last output file, from the run folders). Each run is
+one single-threaded ngspice process and the machine ran eight to ten of
+them at once, so a run-minute is close to a CPU minute.
+
+=============================  =====  ============  ============
+Bench                          Runs   Run-minutes   Longest run
+=============================  =====  ============  ============
+linearity (20-step sweep)      60     87.9          2.6
+array (drawn array alone)      60     15.7          0.6
+testpin                        3      80.5      29.2 
+cancel (two transients)        3      38.8          13.8
+power                          1      6.8           6.8
+settling                       3      6.4           2.3
+headroom                       24     5.3           0.3
+span                           12     3.3           0.4
+noise, supply                  6      0.8           0.2
+logic check (make test)        1      21.1          21.1
+power-up, tt (make test)       1      about 6       about 6
+=============================  =====  ============  ============
+
+Against the plan's budget (section 6 of the plan: linearity 30 CPU
+minutes, test pin 15, no run over 15 minutes), the linearity runs take
+three times their share, because a one-cell sweep still falls back to
+gmin stepping at most driver flips (section 21), and the test-pin runs
+and the logic check run past 15 minutes. The test-pin bench's test-mode
+sweep fell back to gmin stepping at 78 to 163 points with the extracted
+array and the present bias, against one before (section 12), and the
+logic check's 5 ns step cap (section 28) doubled its time. These three
+are the work that the CPU budget still needs.
+
+33. Test-pin sweep stopped at IREF
+==================================
+
+In the CI rehearsal of commit 8f3ace0 the test-pin bench at tt stopped
+on its test-mode sweep at the half step to code 24: dynamic and true gmin
+stepping, source stepping and the transient operating point all failed,
+with a time step too small at the IREF node. The run gives no figure, so
+the testpin row, met in every earlier run, fails the sign-off there. The
+same bench stopped the same way at the crossing tt_rc_bcs (section 30),
+at the half step to code 3. At ss_cold and ff_hot it ran through (0.0038
+and 0.0006 LSB), with 78 and 91 gmin fallbacks against one in section 12.
+Both the extracted array and the bias of sections 23 and 24 entered after
+the last run of this bench that converged everywhere, and which of them
+makes the IREF node hard to solve at a clamped half step has not been run
+apart. Until that is found and mended the sign-off of the whole IP fails.
+
