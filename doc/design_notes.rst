@@ -881,7 +881,7 @@ Bench                          Runs   Run-minutes   Longest run
 =============================  =====  ============  ============
 linearity (20-step sweep)      60     87.9          2.6
 array (drawn array alone)      60     15.7          0.6
-testpin                        3      80.5      29.2 
+testpin                        3      80.5          29.2
 cancel (two transients)        3      38.8          13.8
 power                          1      6.8           6.8
 settling                       3      6.4           2.3
@@ -892,8 +892,8 @@ logic check (make test)        1      21.1          21.1
 power-up, tt (make test)       1      about 6       about 6
 =============================  =====  ============  ============
 
-Against the plan's budget (section 6 of the plan: linearity 30 CPU
-minutes, test pin 15, no run over 15 minutes), the linearity runs take
+Against the CPU budget (linearity 30 minutes, test pin 15, 180 in all,
+and no run over 15 minutes), the linearity runs take
 three times their share, because a one-cell sweep still falls back to
 gmin stepping at most driver flips (section 21), and the test-pin runs
 and the logic check run past 15 minutes. The test-pin bench's test-mode

@@ -75,7 +75,7 @@ ff_hot, from a 2.5 MHz AC deck of the review of the first cut. In that run the t
 a half step), so the testpin row has no figure at tt and the sign-off of signoff/bontra.toml ended with
 SIGNOFF FAIL (design notes, section 33).
 
-That CI rehearsal took 42.2 minutes of wall time and 241 minutes of CPU time on 8 cores, against the plan's 30 minutes
+That CI rehearsal took 42.2 minutes of wall time and 241 minutes of CPU time on 8 cores, against the budget of 30 minutes
 and 180 CPU minutes. The linearity runs summed 88 run-minutes, the test-pin runs 81, the cancel runs 39 and
 the logic check 21 minutes alone (design notes, section 32).
 
