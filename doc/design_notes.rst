@@ -685,7 +685,7 @@ The spread of the cells comes from the unit source alone. Over the 150
 thermometer cells of the ten samples, each taken against its own
 sample's mean, a cell's sigma is 0.58 % at tt, 0.62 % at ss_cold and
 0.51 % at ff_hot, which is a unit sigma of 2.3 %, 2.5 % and 2.05 %
-against the 2 % of the plan's budget (section 2 chose one 1u/10u device,
+against the 2 % budget (section 2 chose one 1u/10u device,
 the longest the kit models). The DNL at a carry into a thermometer cell
 then has a sigma of about 0.14 LSB at ss_cold, so 0.5 LSB lies 3.6 sigma
 out, and one of 150 carries at a corner reaching it is no surprise. The
