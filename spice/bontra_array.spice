@@ -50,7 +50,7 @@ XU16  src  vbn  vss  bontra_unit
 .subckt bontra_cell8 iout dump on off vbn vcn vss
 XS1   iout  on   x     vss  sg13_hv_nmos  w=1u  l=0.5u
 XS2   dump  off  x     vss  sg13_hv_nmos  w=1u  l=0.5u
-XC    x     vcn  src   vss  sg13_hv_nmos  w=2u  l=1u
+XC    x     vcn  src   vss  sg13_hv_nmos  w=2u  l=1u     ; 1 uA at 0.5 uA per square
 XU1   src  vbn  vss  bontra_unit
 XU2   src  vbn  vss  bontra_unit
 XU3   src  vbn  vss  bontra_unit
@@ -64,7 +64,7 @@ XU8   src  vbn  vss  bontra_unit
 .subckt bontra_cell4 iout dump on off vbn vcn vss
 XS1   iout  on   x     vss  sg13_hv_nmos  w=1u  l=0.5u
 XS2   dump  off  x     vss  sg13_hv_nmos  w=1u  l=0.5u
-XC    x     vcn  src   vss  sg13_hv_nmos  w=1u  l=1u
+XC    x     vcn  src   vss  sg13_hv_nmos  w=1u  l=1u     ; 0.5 uA at 0.5 uA per square
 XU1   src  vbn  vss  bontra_unit
 XU2   src  vbn  vss  bontra_unit
 XU3   src  vbn  vss  bontra_unit
@@ -74,7 +74,7 @@ XU4   src  vbn  vss  bontra_unit
 .subckt bontra_cell2 iout dump on off vbn vcn vss
 XS1   iout  on   x     vss  sg13_hv_nmos  w=1u  l=0.5u
 XS2   dump  off  x     vss  sg13_hv_nmos  w=1u  l=0.5u
-XC    x     vcn  src   vss  sg13_hv_nmos  w=1u  l=2u
+XC    x     vcn  src   vss  sg13_hv_nmos  w=1u  l=2u     ; 0.25 uA at 0.5 uA per square
 XU1   src  vbn  vss  bontra_unit
 XU2   src  vbn  vss  bontra_unit
 .ends bontra_cell2
@@ -82,7 +82,7 @@ XU2   src  vbn  vss  bontra_unit
 .subckt bontra_cell1 iout dump on off vbn vcn vss
 XS1   iout  on   x     vss  sg13_hv_nmos  w=1u  l=0.5u
 XS2   dump  off  x     vss  sg13_hv_nmos  w=1u  l=0.5u
-XC    x     vcn  src   vss  sg13_hv_nmos  w=1u  l=4u
+XC    x     vcn  src   vss  sg13_hv_nmos  w=1u  l=4u     ; 0.125 uA at 0.5 uA per square
 XU1   src  vbn  vss  bontra_unit
 .ends bontra_cell1
 

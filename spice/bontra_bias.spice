@@ -18,7 +18,7 @@ XR2   nref  iref  vss    vss  sg13_hv_nmos  w=1u   l=10u  m=64  ; 64 units
 * The unit gates add about 20 pF to the MIM capacitor (from the settling
 * time constant in make powerup), so 15 kohm still puts the corner near
 * 240 kHz. With 60 kohm OUT took 9 us to settle after power-up.
-XRF1  iref  vbn  vss  rhigh  w=0.5u  l=5.5u
+XRF1  iref  vbn  vss  rhigh  w=0.5u  l=5.5u                    ; 15 kohm
 XCF1  vbn   vss  cap_cmim  w=52u  l=52u
 
 * ----------------------------------------------------------------------
@@ -47,7 +47,7 @@ XP2   pmid  pref  avdd   avdd  sg13_hv_pmos  w=32u  l=10u         ; two mid-scal
 * VBP filter
 * The capacitor goes to AVDD, so the slices' Vsg holds still when AVDD
 * moves. It also holds VBP at AVDD while the supplies ramp.
-XRF2  pref  vbp  vss  rhigh  w=0.5u  l=5.5u
+XRF2  pref  vbp  vss  rhigh  w=0.5u  l=5.5u                    ; 15 kohm
 XCF2  vbp   avdd  cap_cmim  w=52u  l=52u
 
 * start-up
@@ -55,16 +55,16 @@ XCF2  vbp   avdd  cap_cmim  w=52u  l=52u
 * which turns XSU2 on and holds SU at VSS. Nothing else drives SU and
 * VCN does not depend on VBP, so there is no loop and no second
 * operating point, and no current flows once SU is low.
-XSU1  vbp   su    vss    vss   sg13_hv_nmos  w=1u    l=1u
-XSU2  su    vcn   vss    vss   sg13_hv_nmos  w=1u    l=1u
-XCSU  su    avdd  cap_cmim  w=10u  l=10u
+XSU1  vbp   su    vss    vss   sg13_hv_nmos  w=1u    l=1u          ; sinks tens of uA from the VBP filter
+XSU2  su    vcn   vss    vss   sg13_hv_nmos  w=1u    l=1u          ; outpulls XCSU once VCN is up
+XCSU  su    avdd  cap_cmim  w=10u  l=10u                      ; 150 fF
 
 * cascode gate VCP, 4 uA
 * The same scheme as VCN gives the mid-scale slices 0.48 V at tt, so at
 * AVDD 3.0 V and OUT 2.1 V slices and cascode each keep 0.17 V or more.
 XB1   vcp   vcp   vpr    avdd  sg13_hv_pmos  w=16u   l=1u         ; mid-scale cascode at 4 uA
 XRP   avdd  vpr   vss    rppd  w=0.5u  l=231u                ; 120 kohm
-XB2   vcp   vbn   vss    vss   sg13_hv_nmos  w=1u    l=10u  m=32
+XB2   vcp   vbn   vss    vss   sg13_hv_nmos  w=1u    l=10u  m=32  ; 4 uA, 32 units
 
 * ----------------------------------------------------------------------
 * Switch level VSWH
@@ -76,7 +76,7 @@ XB2   vcp   vbn   vss    vss   sg13_hv_nmos  w=1u    l=10u  m=32
 * The stack puts ngate at 2.84 V at ss, -40 C, so the source gets its own
 * mirror in weak inversion (Vdsat near 85 mV) instead of hanging on VBP.
 XL1   lref   vbn    vss   vss   sg13_hv_nmos  w=1u   l=10u  m=8   ; 1 uA
-XL2   lref   lref   avdd  avdd  sg13_hv_pmos  w=40u  l=1u
+XL2   lref   lref   avdd  avdd  sg13_hv_pmos  w=40u  l=1u          ; matches XV1
 XV1   ngate  lref   avdd  avdd  sg13_hv_pmos  w=40u  l=1u          ; 1 uA, weak inversion
 XV2   ngate  ngate  nsw   vss   sg13_hv_nmos  w=40u  l=0.5u        ; follower replica
 XV3   nsw    nsw    nx    vss   sg13_hv_nmos  w=1u   l=0.5u        ; switch replica

@@ -79,8 +79,8 @@ That CI rehearsal took 42.2 minutes of wall time and 241 minutes of CPU time on 
 and 180 CPU minutes. The linearity runs summed 88 run-minutes, the test-pin runs 81, the cancel runs 39 and
 the logic check 21 minutes alone (design notes, section 32).
 
-The figures below show the power-up of the whole IP (`make powerup`, tt, extracted array, CI rehearsal of
-commit 8f3ace0) and the charge into the CMUT node in each 50 ns window of the cancel bench
+The figures below show the power-up of the whole IP (`make powerup-tt`, extracted array, run on commit 4e19344
+with the constant reference) and the charge into the CMUT node in each 50 ns window of the cancel bench
 (`signoff sim ... cancel --corner tt`, schematic of the first cut).
 
 ![Power-up](doc/plots/powerup.png)
