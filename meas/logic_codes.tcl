@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------
 # logic_codes.tcl: checks the sampled outputs of bontra_logic
 # ----------------------------------------------------------------------
-# Usage: tclsh meas/logic_codes.tcl [logic_codes.txt]
+# Usage: tclsh meas/logic_codes.tcl [logic_codes.txt ...]
 
 set logic_data_inputs {d0 d1 d2 d3 d4 d5 d6 d7 seq0 seq1 seq2 seq3 seq4 seq5 seq6 seq7}
 set logic_outputs {tes t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3}
@@ -125,7 +125,9 @@ proc logic_compare {samples} {
     set mismatches {}
     set cycles 0
     set covered [dict create d {} seq {}]
+    set events [dict create tes_rise 0 tes_clear 0 to_seq 0 to_d 0]
     set previous {}
+    set previous_path ""
 
     set index 0
     foreach sample $samples {
@@ -148,6 +150,12 @@ proc logic_compare {samples} {
         }
         if {$previous ne ""} {
             lassign $previous previous_tes previous_d previous_seq
+            if {$previous_tes eq "0" && $tes eq "1"} {
+                dict incr events tes_rise
+            }
+            if {$previous_tes eq "1" && $tes eq "0"} {
+                dict incr events tes_clear
+            }
             if {$previous_tes ne ""} {
                 if {$previous_tes} {
                     set path seq
@@ -161,6 +169,10 @@ proc logic_compare {samples} {
                 if {$previous_d != $previous_seq} {
                     dict set covered $path $code 1
                 }
+                if {$previous_path ne "" && $path ne $previous_path} {
+                    dict incr events to_$path
+                }
+                set previous_path $path
             }
         }
 
@@ -186,39 +198,98 @@ proc logic_compare {samples} {
         cycles     $cycles \
         codes_d    [dict size [dict get $covered d]] \
         codes_seq  [dict size [dict get $covered seq]] \
+        covered    $covered \
+        events     $events \
         mismatches $mismatches]
 }
 
 proc logic_format_mismatch {mismatch} {
-    lassign $mismatch index time port got want origin
-    format "sample %d (%.4g us): %s = %s, expected %s (%s)" \
-        $index [expr {$time * 1e6}] $port $got $want $origin
+    lassign $mismatch index time port got want origin record
+    set where [expr {$record eq "" ? "" : "$record, "}]
+    format "%ssample %d (%.4g us): %s = %s, expected %s (%s)" \
+        $where $index [expr {$time * 1e6}] $port $got $want $origin
 }
 
-# Full check of one record. Returns the result dict and raises an error
-# when the record cannot be read or covers fewer than min_codes codes on
-# either path.
-proc logic_check {path {min_codes 256}} {
-    set result [logic_compare [logic_read $path]]
+# ----------------------------------------------------------------------
+# check over one or more records
+# ----------------------------------------------------------------------
+# Each record is compared in full on its own, and the coverage is taken
+# over their union. Besides min_codes codes on each path, the union must
+# show tes rising, tes clearing as TE falls and a switch of path each way,
+# so that a run cut short after its codes cannot drop those edges unseen.
+# Mismatches carry the record's path as a seventh field.
+set logic_events {
+    tes_rise   "tes rising"
+    tes_clear  "tes clearing as TE falls"
+    to_seq     "a code through SEQ after one through D"
+    to_d       "a code through D after one through SEQ"
+}
+
+proc logic_check {paths {min_codes 256}} {
+    if {![llength $paths]} {
+        error "no record given"
+    }
+
+    set records {}
+    set covered [dict create d {} seq {}]
+    set events {}
+    set cycles 0
+    set samples 0
+    set mismatches {}
+    foreach path $paths {
+        set result [logic_compare [logic_read $path]]
+        lappend records $path $result
+        incr samples [dict get $result samples]
+        incr cycles [dict get $result cycles]
+        foreach path_name {d seq} {
+            dict set covered $path_name [dict merge [dict get $covered $path_name] [dict get $result covered $path_name]]
+        }
+        dict for {event count} [dict get $result events] {
+            dict incr events $event $count
+        }
+        foreach mismatch [dict get $result mismatches] {
+            lappend mismatches [linsert $mismatch end $path]
+        }
+    }
+
     foreach path_name {d seq} {
-        set count [dict get $result codes_$path_name]
+        set count [dict size [dict get $covered $path_name]]
         if {$count < $min_codes} {
             error "coverage: $count of $min_codes codes through [string toupper $path_name]"
         }
     }
-    return $result
+    foreach {event label} $::logic_events {
+        if {![dict get $events $event]} {
+            error "coverage: no sample shows $label"
+        }
+    }
+
+    return [dict create \
+        samples    $samples \
+        cycles     $cycles \
+        codes_d    [dict size [dict get $covered d]] \
+        codes_seq  [dict size [dict get $covered seq]] \
+        events     $events \
+        records    $records \
+        mismatches $mismatches]
 }
 
 # ----------------------------------------------------------------------
 # main
 # ----------------------------------------------------------------------
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
-    set path [expr {[llength $argv] ? [lindex $argv 0] : "logic_codes.txt"}]
-    if {[catch {logic_check $path} result]} {
+    set paths [expr {[llength $argv] ? $argv : {logic_codes.txt}}]
+    if {[catch {logic_check $paths} result]} {
         puts stderr "logic_codes: $result"
         exit 1
     }
+
     set mismatches [dict get $result mismatches]
+    foreach {path record} [dict get $result records] {
+        puts [format "%s: %d cycles, %d codes through D, %d through SEQ, %d mismatches" \
+            $path [dict get $record cycles] [dict get $record codes_d] [dict get $record codes_seq] \
+            [llength [dict get $record mismatches]]]
+    }
     puts "logic_cycles = [dict get $result cycles]"
     puts "logic_codes_d = [dict get $result codes_d]"
     puts "logic_codes_seq = [dict get $result codes_seq]"

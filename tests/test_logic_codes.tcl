@@ -9,6 +9,13 @@ proc logic_case {name {min_codes 8}} {
     logic_check [case_file logic_codes_$name.txt] $min_codes
 }
 
+# The split pair counts D modulo 16. Record split_d has TE high from
+# sample 14 to its end at sample 20, and split_seq has TE high from
+# sample 2 to 19, with four samples after.
+proc logic_split {names} {
+    logic_check [lmap name $names {case_file logic_codes_$name.txt}] 16
+}
+
 proc logic_ports {result} {
     lsort -unique [lmap mismatch [dict get $result mismatches] {lindex $mismatch 2}]
 }
@@ -113,4 +120,78 @@ case empty_record_fails {
 case main_exits_nonzero_on_missing_record {
     set script [file join $::root meas logic_codes.tcl]
     fails {exec [info nameofexecutable] $script [case_file logic_codes_absent.txt]} "*missing*"
+}
+
+# ----------------------------------------------------------------------
+# two records
+# ----------------------------------------------------------------------
+case split_pair_passes {
+    set result [logic_split {split_d split_seq}]
+    same [llength [dict get $result mismatches]] 0 mismatches
+    same [dict get $result cycles] 43 cycles
+    same [dict get $result codes_d] 16 "codes through D"
+    same [dict get $result codes_seq] 16 "codes through SEQ"
+    same [dict get $result events] {tes_rise 2 tes_clear 1 to_seq 2 to_d 1} events
+}
+
+case split_pair_in_either_order {
+    set result [logic_split {split_seq split_d}]
+    same [dict get $result codes_d] 16 "codes through D"
+    same [dict get $result codes_seq] 16 "codes through SEQ"
+}
+
+case split_records_counted_apart {
+    set records [dict get [logic_split {split_d split_seq}] records]
+    same [dict get $records [case_file logic_codes_split_d.txt] codes_seq] 4 "SEQ codes of split_d"
+    same [dict get $records [case_file logic_codes_split_seq.txt] codes_d] 7 "D codes of split_seq"
+}
+
+case split_d_alone_fails_coverage {
+    fails {logic_split split_d} "coverage: 4 of 16 codes through SEQ"
+}
+
+case split_seq_alone_fails_coverage {
+    fails {logic_split split_seq} "coverage: 7 of 16 codes through D"
+}
+
+case split_wrong_bit_names_its_record {
+    set mismatches [dict get [logic_split {split_d split_seq_one_bit}] mismatches]
+    same [llength $mismatches] 1 mismatches
+    same [lrange [lindex $mismatches 0] 2 4] {b2 0 1} "wrong bit"
+    same [lindex $mismatches 0 6] [case_file logic_codes_split_seq_one_bit.txt] record
+    same [string match "*split_seq_one_bit.txt, sample 12 *" [logic_format_mismatch [lindex $mismatches 0]]] 1 "printed record"
+}
+
+case split_events_counted_per_record {
+    set result [logic_split {split_d split_seq}]
+    set records [dict get $result records]
+    same [dict get $records [case_file logic_codes_split_seq.txt] events tes_rise] 1 "tes rise in split_seq"
+    same [dict get $records [case_file logic_codes_split_d.txt] events tes_clear] 0 "tes clear in split_d"
+}
+
+case split_seq_stopped_before_te_falls_fails {
+    fails {logic_split {split_d split_seq_stopped}} "coverage: no sample shows tes clearing as TE falls"
+}
+
+case split_second_record_missing_fails {
+    fails {logic_split {split_d absent}} "*logic_codes_absent.txt is missing"
+}
+
+case split_second_record_garbled_fails {
+    fails {logic_split {split_d garbled}} "*garbled at line 24*"
+}
+
+case split_second_record_of_aborted_run_fails {
+    fails {logic_split {split_seq cut_short}} "sample 19: DVDD is 0.0000000000e+00 V*"
+}
+
+case main_exits_nonzero_on_missing_second_record {
+    set script [file join $::root meas logic_codes.tcl]
+    fails {exec [info nameofexecutable] $script [case_file logic_codes_split_d.txt] [case_file logic_codes_absent.txt]} "*missing*"
+}
+
+case main_checks_every_record {
+    set script [file join $::root meas logic_codes.tcl]
+    fails {exec [info nameofexecutable] $script [case_file logic_codes_split_d.txt] [case_file logic_codes_split_seq.txt]} \
+        "logic_codes: coverage: 16 of 256 codes through D"
 }
