@@ -12,8 +12,9 @@ BENCHES  := linearity span noise supply headroom testpin settling power cancel
 POWERUP_CORNERS := tt ss_cold ff_hot
 # ss_cold stops on a time step too small at IREF (signoff/pending)
 POWERUP_CHECKED := tt ff_hot
+LOGIC_RUNS      := 1 2
 
-.PHONY: all test tcl-tests logic-check powerup $(addprefix powerup-,$(POWERUP_CORNERS)) signoff main pending layout signoff-array crossed testpin-ends $(BENCHES)
+.PHONY: all test tcl-tests logic-check $(addprefix logic-run-,$(LOGIC_RUNS)) powerup $(addprefix powerup-,$(POWERUP_CORNERS)) signoff main pending layout signoff-array crossed testpin-ends $(BENCHES)
 
 all: test
 
@@ -34,10 +35,16 @@ $(RUN)/%/cells.inc: $(wildcard spice/*.spice) sim/corner_tt.inc
 	cp spice/bontra_logic.spice $(@D)/
 	( for leaf in $(LEAVES) analog top; do echo ".include $(CURDIR)/spice/bontra_$$leaf.spice"; done ) > $@
 
-logic-check: $(RUN)/logic_codes/cells.inc
-	cd $(RUN)/logic_codes && SPICE_USERINIT_DIR=$(CURDIR)/sim ngspice -b $(CURDIR)/benches/logic_codes.sp > ngspice.log 2>&1 \
+# Logic check in two transients, D path and SEQ path, which make -j2 runs
+# at once. The record is removed first, so that a failed run leaves none.
+$(addprefix logic-run-,$(LOGIC_RUNS)): logic-run-%: $(RUN)/logic_codes_%/cells.inc
+	rm -f $(RUN)/logic_codes_$*/logic_codes.txt
+	echo ".param logic_run=$*" > $(RUN)/logic_codes_$*/logic_run.inc
+	cd $(RUN)/logic_codes_$* && SPICE_USERINIT_DIR=$(CURDIR)/sim ngspice -b $(CURDIR)/benches/logic_codes.sp > ngspice.log 2>&1 \
 		|| { tail -20 ngspice.log; exit 1; }
-	tclsh meas/logic_codes.tcl $(RUN)/logic_codes/logic_codes.txt
+
+logic-check: $(addprefix logic-run-,$(LOGIC_RUNS))
+	tclsh meas/logic_codes.tcl $(foreach run,$(LOGIC_RUNS),$(RUN)/logic_codes_$(run)/logic_codes.txt)
 
 powerup: $(addprefix powerup-,$(POWERUP_CORNERS))
 
@@ -93,8 +100,20 @@ crossed: build/extracted/bontra_array.spice
 	$(MAKE) --no-print-directory -j$(JOBS) $(addprefix build/crossed/,$(addsuffix /line.txt,$(CROSSED)))
 	tclsh sim/crossed.tcl table $(CROSSED) | tee build/crossed/table.txt
 
-# The logic check simulates bontra_logic alone.
-build/crossed/%/logic/line.txt: spice/bontra_logic.spice benches/logic_codes.sp meas/logic_codes.tcl sim/crossed.tcl
+# The logic check simulates bontra_logic alone, in two runs that make
+# starts at once, and then checks both records. Its rules are static
+# pattern rules, because make would otherwise give its line to the rule
+# below without looking for the runs.
+LOGIC_INPUTS  := spice/bontra_logic.spice benches/logic_codes.sp sim/crossed.tcl
+LOGIC_CROSSED := $(addprefix build/crossed/,$(filter %/logic,$(CROSSED)))
+
+$(addsuffix /run0/status.txt,$(LOGIC_CROSSED)): build/crossed/%/logic/run0/status.txt: $(LOGIC_INPUTS)
+	tclsh sim/crossed.tcl sim $*/logic/0
+
+$(addsuffix /run1/status.txt,$(LOGIC_CROSSED)): build/crossed/%/logic/run1/status.txt: $(LOGIC_INPUTS)
+	tclsh sim/crossed.tcl sim $*/logic/1
+
+$(addsuffix /line.txt,$(LOGIC_CROSSED)): build/crossed/%/logic/line.txt: build/crossed/%/logic/run0/status.txt build/crossed/%/logic/run1/status.txt meas/logic_codes.tcl
 	tclsh sim/crossed.tcl run $*/logic
 
 build/crossed/%/line.txt: $(wildcard spice/*.spice benches/* meas/*.tcl) build/extracted/bontra_array.spice sim/crossed.tcl

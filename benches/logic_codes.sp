@@ -57,12 +57,24 @@ RS6  seq6_src  seq6  100
 RS7  seq7_src  seq7  100
 
 * ----------------------------------------------------------------------
-* test enable
+* runs and test enable
 * ----------------------------------------------------------------------
-* TE is high from sample 254 to sample 511. The register takes SEQ from
-* the edge after sample 256 to the edge after sample 511, and TE falls
-* before sample 512 to check that tes clears at once.
-VTE  te_src  0  PULSE(0 {dvdd} 12677n 0.2n 0.2n 12899.8n 100u)
+* Sample n is taken at 50 ns x n. logic_run.inc selects one of two runs
+* of about 13 us, since one run of 25.7 us took 21 minutes in CI.
+* Run 1 is that stimulus cut at sample 260. TE rises before sample 254,
+* the register takes D up to the edge after sample 255, which raises tes,
+* and SEQ from the edge after sample 256.
+* Run 2 raises TE before sample 2, so the register takes SEQ from the
+* edge after sample 4 to the edge after sample 259. TE falls before
+* sample 260 to check that tes clears at once, and four codes through D
+* follow.
+.include logic_run.inc
+
+.param te_rise = {logic_run == 1 ? 12677n : 77n}
+.param te_fall = {logic_run == 1 ? 25577n : 12977n}
+.param stop    = {logic_run == 1 ? 13.0u  : 13.2u}
+
+VTE  te_src  0  PULSE(0 {dvdd} {te_rise} 0.2n 0.2n {te_fall - te_rise - 0.2n} 100u)
 RTE  te_src  te  100
 
 * ----------------------------------------------------------------------
@@ -102,10 +114,14 @@ XLTES  tes_n  tes  dvdd  0  sg13g2_inv_1
 * Steps are held to 5 ns, because with 50 ns steps the input register at
 * ff, -40 C took SEQ on the same edge that raised tes (0.35 ns of hold).
 .option method=gear
+
+* The control section cannot read a .param, so .csparam copies the stop
+* time into a vector.
+.csparam stop = {stop}
 .control
 save dvdd te tes d0 d1 d2 d3 d4 d5 d6 d7 seq0 seq1 seq2 seq3 seq4 seq5 seq6 seq7
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3
-tran 50n 25.7u 0 5n
+tran 50n $&stop 0 5n
 linearize
 set wr_singlescale
 set wr_vecnames

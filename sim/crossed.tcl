@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 # Usage: tclsh sim/crossed.tcl runs
 #        tclsh sim/crossed.tcl run CROSSING/BLOCK
+#        tclsh sim/crossed.tcl sim CROSSING/BLOCK/INDEX
 #        tclsh sim/crossed.tcl post CROSSING/BLOCK
 #        tclsh sim/crossed.tcl table CROSSING/BLOCK ...
 # post measures again from the logs and tables of an earlier run.
@@ -48,13 +49,18 @@ set blocks {
               {{midscale_margin_v 0.15 -} {margin_v 0.1 -}}}
     driver   {settling.sp  {tclsh meas/settling.tcl settling.txt}  {{vout 1.65}}
               {{settle_ns - 40} {gate_cross_v - -} {vswh_droop_mv - -}}}
-    logic    {logic_codes.sp {tclsh meas/logic_codes.tcl logic_codes.txt}  {{}}
+    logic    {logic_codes.sp {tclsh meas/logic_codes.tcl run0/logic_codes.txt run1/logic_codes.txt}  {{logic_run 1} {logic_run 2}}
               {{logic_mismatches - 0}}}
     testmux  {testpin.sp   {tclsh meas/testpin.tcl testpin_normal.txt testpin_test.txt testpin_cells.txt}  {{vout 1.65}}
               {{inl_delta_lsb - 0.2}}}
     hold     {hold.sp      {tclsh meas/hold.tcl hold.txt}  {{vout 1.65}}
               {{hold_margin_ns 0 -} {early_passes - 0}}}
 }
+
+# The logic check's two runs are simulated by make targets of their own
+# (sim CROSSING/logic/INDEX), so that they run at once. Its post script
+# then checks both records together from the block folder.
+set split_blocks {logic}
 
 # The hold margin is run only at the fastest crossing.
 proc block_names {crossing} {
@@ -112,88 +118,147 @@ proc figures_in {text} {
     return $found
 }
 
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Simulates one run of a block in its run folder and returns its notes.
+proc simulate {crossing block index {reuse 0}} {
+    global root build blocks
+    if {![dict exists $blocks $block]} {
+        error "unknown block $block"
+    }
+    lassign [dict get $blocks $block] deck post param_sets checks
+    if {![string is integer -strict $index] || $index < 0 || $index >= [llength $param_sets]} {
+        error "$block has no run '$index'"
+    }
+    set run [file join $build $crossing $block run$index]
+    file mkdir $run
+
+    # run folder
+    write_file [file join $run corner.inc] [corner_lines $crossing]
+    file copy -force [file join $root spice bontra_logic.spice] $run
+    set param_lines [lmap {name value} [lindex $param_sets $index] {format ".param %s=%s" $name $value}]
+    set lines [list "* Bontra $block at $crossing" ".include corner.inc"]
+    foreach leaf {bias driver logic midscale testmux} {
+        lappend lines ".include [file join $root spice bontra_$leaf.spice]"
+    }
+    lappend lines ".include [file join $root build extracted bontra_array.spice]"
+    lappend lines ".option method=gear reltol=1e-4"
+    lappend lines {*}$param_lines
+    lappend lines ".include [file join $root benches $deck]" ".end"
+    write_file [file join $run deck.sp] $lines
+
+    # the logic check includes its own corner and block
+    if {$deck eq "logic_codes.sp"} {
+        file copy -force [file join $root benches $deck] [file join $run deck.sp]
+        write_file [file join $run logic_run.inc] $param_lines
+    }
+
+    set here [pwd]
+    cd $run
+    catch {ngspice_run $crossing $block $index $reuse $deck} result options
+    cd $here
+    return -options $options $result
+}
+
+proc ngspice_run {crossing block index reuse deck} {
+    global env root
+    set notes {}
+    set log ngspice.log
+    set env(SPICE_USERINIT_DIR) [file join $root sim]
+    if {$reuse && [file exists $log]} {
+        set failed 0
+    } else {
+        set failed [catch {exec ngspice -b deck.sp > $log 2>@1}]
+    }
+    set text [read_text $log]
+
+    # The logic check stops on a time step too small at some crossings
+    # with gear, and at others with trapezoidal integration, so a run
+    # that stops is repeated once with the other method.
+    if {$deck eq "logic_codes.sp" && [regexp {[Tt]imestep too small} $text]} {
+        set body [read_text deck.sp]
+        write_file deck.sp [list [regsub -line {^\.option method=gear$} $body {.option method=trap}]]
+        set failed [catch {exec ngspice -b deck.sp > $log 2>@1}]
+        set text [read_text $log]
+        lappend notes "run$index trapezoidal"
+    }
+    if {$failed || [regexp -line {^(Error|ERROR).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*} $text]} {
+        error "ngspice failed at $crossing for $block (see [file join [pwd] $log])"
+    }
+    return $notes
+}
+
+# Notes of a run simulated on its own, from its status file.
+proc run_status {crossing block index} {
+    global build
+    set path [file join $build $crossing $block run$index status.txt]
+    if {![file exists $path]} {
+        error "run$index of $block at $crossing was not simulated"
+    }
+    set status [string trim [read_text $path]]
+    if {[lindex $status 0] ne "ok"} {
+        error [lindex $status 1]
+    }
+    return [lrange $status 1 end]
+}
+
+proc post_script {post folder crossing block} {
+    global root
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec {*}[string map [list meas/ [file join $root meas]/] $post] 2>@1} output]
+    cd $here
+    if {$failed} {
+        error "post script failed at $crossing for $block: $output"
+    }
+    return $output
+}
+
 proc run_one {crossing block {reuse 0}} {
-    global root build blocks env
+    global build blocks split_blocks
     if {![dict exists $blocks $block]} {
         error "unknown block $block"
     }
     lassign [dict get $blocks $block] deck post param_sets checks
     set folder [file join $build $crossing $block]
-    if {!$reuse} {
+    set split [expr {$block in $split_blocks}]
+    if {!$reuse && !$split} {
         file delete -force $folder
     }
     file mkdir $folder
 
-    set found {}
+    # runs and post scripts
+    set texts {}
     set notes {}
-    set index 0
-    foreach params $param_sets {
+    for {set index 0} {$index < [llength $param_sets]} {incr index} {
         set run [file join $folder run$index]
-        file mkdir $run
-        write_file [file join $run corner.inc] [corner_lines $crossing]
-        file copy -force [file join $root spice bontra_logic.spice] $run
-        set lines [list "* Bontra $block at $crossing" ".include corner.inc"]
-        foreach leaf {bias driver logic midscale testmux} {
-            lappend lines ".include [file join $root spice bontra_$leaf.spice]"
-        }
-        lappend lines ".include [file join $root build extracted bontra_array.spice]"
-        lappend lines ".option method=gear reltol=1e-4"
-        foreach {name value} $params {
-            lappend lines ".param $name=$value"
-        }
-        lappend lines ".include [file join $root benches $deck]" ".end"
-        write_file [file join $run deck.sp] $lines
-
-        # the logic check includes its own corner and block
-        if {$deck eq "logic_codes.sp"} {
-            file copy -force [file join $root benches $deck] [file join $run deck.sp]
-        }
-
-        set log [file join $run ngspice.log]
-        set here [pwd]
-        cd $run
-        set env(SPICE_USERINIT_DIR) [file join $root sim]
-        if {$reuse && [file exists $log]} {
-            set failed 0
+        if {$split} {
+            lappend notes {*}[run_status $crossing $block $index]
         } else {
-            set failed [catch {exec ngspice -b deck.sp > $log 2>@1}]
+            lappend notes {*}[simulate $crossing $block $index $reuse]
         }
-        set channel [open $log]
-        set text [read $channel]
-        close $channel
+        set text [read_text [file join $run ngspice.log]]
+        if {$post ne "-" && !$split} {
+            append text \n [post_script $post $run $crossing $block]
+        }
+        lappend texts $text
+    }
+    if {$post ne "-" && $split} {
+        lappend texts [post_script $post $folder $crossing $block]
+    }
 
-        # The logic check stops on a time step too small at some crossings
-        # with gear, and at others with trapezoidal integration, so a run
-        # that stops is repeated once with the other method.
-        if {$deck eq "logic_codes.sp" && [regexp {[Tt]imestep too small} $text]} {
-            set channel [open deck.sp]
-            set body [read $channel]
-            close $channel
-            write_file deck.sp [list [regsub -line {^\.option method=gear$} $body {.option method=trap}]]
-            set failed [catch {exec ngspice -b deck.sp > $log 2>@1}]
-            set channel [open $log]
-            set text [read $channel]
-            close $channel
-            lappend notes "trapezoidal"
-        }
-        if {$failed || [regexp -line {^(Error|ERROR).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*} $text]} {
-            cd $here
-            error "ngspice failed at $crossing for $block (see $log)"
-        }
-        if {$post ne "-"} {
-            if {[catch {exec {*}[string map [list meas/ [file join $root meas]/] $post] 2>@1} output]} {
-                cd $here
-                error "post script failed at $crossing for $block: $output"
-            }
-            append text \n $output
-        }
-        cd $here
+    set found {}
+    foreach text $texts {
         dict for {name values} [figures_in $text] {
             foreach value $values {
                 dict lappend found $name $value
             }
         }
-        incr index
     }
 
     # worst of each figure against its bounds
@@ -232,6 +297,19 @@ switch -- [lindex $argv 0] {
     runs {
         puts [join [runs] \n]
     }
+    sim {
+        lassign [split [lindex $argv 1] /] crossing block index
+        set run [file join $build $crossing $block run$index]
+        file delete -force $run
+        if {[catch {simulate $crossing $block $index} notes]} {
+            set status [list FAIL $notes]
+        } else {
+            set status [list ok {*}$notes]
+        }
+        file mkdir $run
+        write_file [file join $run status.txt] [list $status]
+        puts "$crossing $block run$index: [lindex $status 0]"
+    }
     run - post {
         lassign [split [lindex $argv 1] /] crossing block
         if {[catch {run_one $crossing $block [expr {[lindex $argv 0] eq "post"}]} line]} {
@@ -260,7 +338,7 @@ switch -- [lindex $argv 0] {
         exit $status
     }
     default {
-        puts stderr "usage: tclsh sim/crossed.tcl runs | run CROSSING/BLOCK | post CROSSING/BLOCK | table CROSSING/BLOCK ..."
+        puts stderr "usage: tclsh sim/crossed.tcl runs | run CROSSING/BLOCK | sim CROSSING/BLOCK/INDEX | post CROSSING/BLOCK | table CROSSING/BLOCK ..."
         exit 2
     }
 }

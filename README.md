@@ -147,6 +147,7 @@ SIGNOFF PASS is signed off. Rows still open are listed with their reasons in `si
 | Target | What it runs |
 |---|---|
 | `make test` | Tcl tests, the array's layout, both sign-offs, logic check, power-up check at three corners |
+| `make -j2 logic-check` | the logic check at tt, its D-path and SEQ-path transients at once, then both records |
 | `make powerup` | power-up check at tt, ss_cold and ff_hot (`make powerup-tt` for one corner) |
 | `make BENCH CORNER=tt` | one bench (linearity, span, noise, supply, headroom, testpin, settling, power, cancel) at one corner |
 | `make main` | the cancel bench at tt |
