@@ -10,8 +10,6 @@ CORNER   ?= tt
 LEAVES   := bias array driver logic midscale testmux
 BENCHES  := linearity span noise supply headroom testpin settling power cancel
 POWERUP_CORNERS := tt ss_cold ff_hot
-# ss_cold stops on a time step too small at IREF (signoff/pending)
-POWERUP_CHECKED := tt ff_hot
 LOGIC_RUNS      := 1 2
 
 .PHONY: all test tcl-tests logic-check $(addprefix logic-run-,$(LOGIC_RUNS)) powerup $(addprefix powerup-,$(POWERUP_CORNERS)) signoff main pending layout signoff-array crossed testpin-ends $(BENCHES)
@@ -23,7 +21,7 @@ all: test
 # ----------------------------------------------------------------------
 
 test: tcl-tests layout
-	$(MAKE) --no-print-directory -j2 -Otarget signoff logic-check signoff-array $(addprefix powerup-,$(POWERUP_CHECKED))
+	$(MAKE) --no-print-directory -j4 -Otarget signoff logic-check signoff-array $(addprefix powerup-,$(POWERUP_CORNERS))
 
 tcl-tests:
 	tclsh tests/run.tcl

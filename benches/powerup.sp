@@ -1,7 +1,11 @@
 * Bontra power-up: supplies ramp with IREF present, TE at three phases
 .include corner.inc
 .include cells.inc
-.option klu reltol=1e-3
+
+* IREF and PREF are cascoded diodes, whose own conductance is only a
+* cascode's gds. At the default pivot threshold the solver lost their
+* precision and the run stopped on a time step too small at IREF.
+.option klu reltol=1e-3 pivrel=0.1
 
 * supplies ramp from zero, AVDD first
 Vavdd   avdd   0  PWL(0 0 400n {vdd})

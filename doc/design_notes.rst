@@ -865,7 +865,8 @@ the ss_cold run with the ramp had OUT within 0.5 LSB 6.42 us after the
 supplies, and its VCN had settled at 1.149 V, below the window of the
 bias rework, which now follows the present bias. The ss_cold run stays
 open in signoff/pending, and make test checks power-up at the other
-corners.
+corners. Section 34 gives the cause, and with its fix make test checks
+power-up at all three corners again.
 
 32. CI time by bench
 ====================
@@ -916,5 +917,65 @@ and 0.0006 LSB), with 78 and 91 gmin fallbacks against one in section 12.
 Both the extracted array and the bias of sections 23 and 24 entered after
 the last run of this bench that converged everywhere, and which of them
 makes the IREF node hard to solve at a clamped half step has not been run
-apart. Until that is found and mended the sign-off of the whole IP fails.
+apart. Section 34 gives the cause, which was neither of them, and the
+fix.
 
+34. Cascoded diodes and the solver's pivot threshold
+====================================================
+
+The stops of sections 31 and 33 were run down on short decks cut from the
+test-pin bench at tt (extracted array, plain ngspice, one thread each).
+A test-mode sweep from index 20 to 26 stopped at the half step 21.5 with
+a time step too small at IREF after 3.5 minutes, as the CI run had at
+23.5. The diagnosis below replaced blocks with ideal parts in those
+decks only.
+
+- The failing step failed at reltol 1e-4 and 1e-6 and passed at 1e-3.
+- With every driver replaced by an ideal gate drive, a code step still
+  failed in test mode and passed in normal mode. It passed without the
+  mid-scale source, and with the mid-scale slices' gate on a fixed source
+  at VBP's own value.
+- Ideal resistors in place of both bias filters and the rppd of the VCP
+  replica changed nothing, and neither did removing XR4.
+
+VBP is filtered from PREF, the cascoded PMOS diode of the reference, and
+IREF is the same structure on the NMOS side. Each node's own conductance
+is only a cascode's gds, while the diode's gm reaches it through the loop.
+Its pivot is small beside its neighbours', and at the default relative
+pivot threshold (1e-3) the factors lost enough precision that IOUT, which
+sees 15 kohm in test mode, could not settle within reltol 1e-4. With
+``pivrel=0.1`` the reduced deck converged at once, and the sweep from 20
+to 26 ran through, with a transient operating point only at three driver
+flips. The power-up check at ss_cold, which had stopped at 0.32 us, ran
+to its end with KLU and ``pivrel=0.1`` in 4.4 minutes (sparse solver 9.8
+minutes) and put OUT within 0.5 LSB 4.37 us after the supplies, with no
+fault (``make powerup-ss_cold``, extracted array).
+
+The ngspice options of signoff/bontra.toml, of the crossed-corner runs
+and of the power-up deck now hold ``pivrel=0.1``. Two linearity runs at tt
+(samples 1 and 2, OUT 1.2 V, ``signoff sim ... linearity``) gave the same
+figures with and without it (DNL 0.24338, INL 0.50298, end codes 1.3958
+LSB), in about the same time.
+
+When a step falls back to the transient operating point, ngspice ramps
+the sources to just under their values, so a half step is solved with
+the previous code. Only whole steps are written, and there the code is
+unchanged by the ramp.
+
+
+35. Logic check in two runs
+===========================
+
+The logic check of section 28 took 21.1 minutes in the CI rehearsal of
+commit 8f3ace0, past the 15 minutes allowed for one run. It now runs as
+two transients of benches/logic_codes.sp, selected by a one-line
+logic_run.inc that the Makefile writes. Run 1 is the former stimulus cut
+at 13.0 us, with codes 0 to 255 through D, the rise of TE and four codes
+through SEQ. Run 2 raises TE at 77 ns, takes all 256 codes through SEQ,
+drops TE 25 ns before a CLK edge and ends at 13.2 us after four codes
+through D. Both keep the 5 ns step cap. meas/logic_codes.tcl checks each
+record in full and asks, over the two, for 256 codes on each path, a rise
+and a clear of tes and a change of path each way. With ``make -j2
+logic-check`` at tt (schematic, beside other jobs on the shared machine)
+run 1 took 4.6 and run 2 4.75 minutes of wall time, and the check gave
+524 cycles, 256 codes through D, 256 through SEQ and no mismatch.

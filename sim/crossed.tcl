@@ -147,7 +147,7 @@ proc simulate {crossing block index {reuse 0}} {
         lappend lines ".include [file join $root spice bontra_$leaf.spice]"
     }
     lappend lines ".include [file join $root build extracted bontra_array.spice]"
-    lappend lines ".option method=gear reltol=1e-4"
+    lappend lines ".option method=gear reltol=1e-4 pivrel=0.1"
     lappend lines {*}$param_lines
     lappend lines ".include [file join $root benches $deck]" ".end"
     write_file [file join $run deck.sp] $lines
