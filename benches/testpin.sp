@@ -6,6 +6,13 @@
 .include dc_walk.inc
 .include dc_cells.inc
 
+* KLU solver
+* In test mode the sparse solver still lost precision at the cascoded
+* diodes at many driver flips, and fell through gmin and source stepping
+* to a transient operating point each time. KLU took none of those over
+* the same steps and agreed within 10 nV at TP.
+.option klu
+
 * Clamps on half steps
 * The cell sweep and the test-mode sweep take half steps. On a half step
 * the next cell or code is solved with OUT clamped to vout through 1 ohm,
