@@ -9,9 +9,9 @@ Vcode  code  0  0
 * meas/headroom.tcl picks the devices and forms Vds - Vdsat.
 .control
 op
-show all : ids vds vdss > headroom_code0.txt
+show all : ids vds vdss vsb > headroom_code0.txt
 alter vcode dc = 255
 op
-show all : ids vds vdss > headroom_code255.txt
+show all : ids vds vdss vsb > headroom_code255.txt
 .endc
 .end

@@ -58,8 +58,8 @@ where they were numbered 9, 11 and 10.
      - A thermometer cell as one instance with m = 16 shares one width
        draw, so the major-carry DNL sigma grows from 0.11 to 0.15 LSB.
      - medium
-     - Every one of the 255 units is its own instance with m = 1 and W of
-       1 um.
+     - Every one of the 255 units is its own instance with m = 1, made of
+       two 2u/10u devices in series.
      - rows dnl and inl, 10 mismatch samples at every corner
    * - 6
      - In test mode IOUT moves about OUT by the sense resistor's drop, so

@@ -14,7 +14,9 @@ set sizes {
     b1     2      1.0   2.0       1.0   0.5
     b0     1      1.0   4.0       1.0   0.5
 }
-set unit_w 1.0
+
+# A unit is two of these in series, the lower one's source on VSS.
+set unit_w 2.0
 set unit_l 10.0
 
 # ----------------------------------------------------------------------
@@ -53,24 +55,25 @@ set edge_order {1 2 3 4 5 6 7 b3 b2 b1 b0 8 9 10 11 12 13 14 15}
 set columns       18
 set rows          18
 set unit_dx       [expr {$unit_l + 0.68}]
-set unit_dy       [expr {$unit_w + 0.74}]
+set half_dy       [expr {$unit_w + 0.55}]
+set unit_dy       [expr {2 * $half_dy}]
 set tie_gap       1.5
-set drain_gap     0.6
-set pair_pitch    [expr {2 * $unit_dx + $tie_gap + $drain_gap}]
-set row_pitch     2.2
+set mid_gap       0.6
+set pair_pitch    [expr {2 * $unit_dx + $tie_gap + $mid_gap}]
+set row_pitch     [expr {$unit_dy + 0.46}]
 set track_step    0.7
 set array_top     [expr {($rows - 1) * $row_pitch + $unit_dy}]
-set array_right   [expr {($columns / 2) * $pair_pitch - $drain_gap}]
+set array_right   [expr {($columns / 2) * $pair_pitch - $mid_gap}]
 
 set bus_base      [expr {$array_top + 0.9}]
 set bus_step      0.6
-set cascode_top   56.6
-set vcn_y         57.1
-set iout_y        57.9
-set switch_y      58.9
-set tie_top_y     62.0
-set avdd_y        63.2
-set pin_y         64.4
+set cascode_top   [expr {$bus_base + 16.56}]
+set vcn_y         [expr {$cascode_top + 0.5}]
+set iout_y        [expr {$cascode_top + 1.3}]
+set switch_y      [expr {$cascode_top + 2.3}]
+set tie_top_y     [expr {$cascode_top + 5.4}]
+set avdd_y        [expr {$cascode_top + 6.6}]
+set pin_y         [expr {$cascode_top + 7.8}]
 set tie_bottom_y  -1.2
 set vbn_y         -2.2
 set slot_pitch    11.0
@@ -103,11 +106,12 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # Device with its lower left corner at x y, drain on the right when flipped
-proc device {name w l x y flip {bottom_contact 1}} {
+proc device {name w l x y flip {bottom_contact 1} {top_contact 1}} {
     set p [sg13g2::sg13_hv_nmos_defaults]
     dict set p w $w
     dict set p l $l
     dict set p botc $bottom_contact
+    dict set p topc $top_contact
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     magic::gencell sg13g2::sg13_hv_nmos $name {*}$p
     if {$flip} {
@@ -129,15 +133,21 @@ load bontra_array
 # ----------------------------------------------------------------------
 # Unit grid
 # ----------------------------------------------------------------------
+# The lower device of a unit has its source toward the tie strap and its
+# gate contact below, the upper one is mirrored with its gate contact
+# above. Their gates abut in poly, and both mid pads face the next pair.
 for {set row 0} {$row < $rows} {incr row} {
     for {set column 0} {$column < $columns} {incr column} {
         set cell [lindex $placement [expr {($rows - 1 - $row) * $columns + $column}]]
         set flip [expr {$column % 2}]
         set x [expr {($column / 2) * $pair_pitch + $flip * ($unit_dx + $tie_gap)}]
         set y [expr {$row * $row_pitch}]
-        device u${row}_$column $unit_w $unit_l $x $y $flip
+        device u${row}_${column}_low $unit_w $unit_l $x $y $flip 1 0
+        device u${row}_${column}_up $unit_w $unit_l $x [expr {$y + $half_dy}] [expr {!$flip}] 0 1
         set center_x($row,$column) [expr {$x + $unit_dx / 2}]
-        set center_y($row) [expr {$y + $unit_dy / 2}]
+        set bottom_y($row) $y
+        set low_y($row) [expr {$y + 0.37 + $unit_w / 2}]
+        set up_y($row) [expr {$y + $half_dy + 0.18 + $unit_w / 2}]
         set owner($row,$column) $cell
     }
 }
@@ -159,10 +169,11 @@ for {set pair 0} {$pair < $columns / 2} {incr pair} {
 # ----------------------------------------------------------------------
 # Unit wiring
 # ----------------------------------------------------------------------
-# Sources reach the tie straps on Metal1. Drains jog on Metal2 to their
-# cell's Metal3 track over the column, gates go to a VBN track. A dummy
-# gets one Metal2 plate over drain, gate and source pads, so all of its
-# terminals sit on VSS.
+# Lower sources reach the tie straps on Metal1, and a Metal1 strap joins
+# the two mid pads. Upper drains jog on Metal2 to their cell's Metal3
+# track over the column, both gate contacts go to a VBN track. A dummy
+# gets one Metal2 plate over all pads and gate contacts of both devices,
+# so all of its terminals sit on VSS.
 for {set column 1} {$column < $columns - 1} {incr column} {
     set tracks($column) {}
     for {set row 1} {$row < $rows - 1} {incr row} {
@@ -176,28 +187,31 @@ for {set row 0} {$row < $rows} {incr row} {
         set cell $owner($row,$column)
         set side [expr {$column % 2 ? -1 : 1}]
         set cx $center_x($row,$column)
-        set cy $center_y($row)
+        set y $bottom_y($row)
         set source_x [expr {$cx + $side * ($unit_dx / 2)}]
         set strap_x [expr {$cx + $side * ($unit_dx / 2 + $tie_gap / 2)}]
-        rect m1 [expr {min($source_x - 0.3 * $side, $strap_x)}] [expr {$cy - 0.43}] \
-                [expr {max($source_x - 0.3 * $side, $strap_x)}] [expr {$cy + 0.43}]
+        rect m1 [expr {min($source_x - 0.3 * $side, $strap_x)}] [expr {$low_y($row) - 0.43}] \
+                [expr {max($source_x - 0.3 * $side, $strap_x)}] [expr {$low_y($row) + 0.43}]
+        set mid_x [expr {$cx - $side * ($unit_dx / 2 - 0.15)}]
+        rect m1 [expr {$mid_x - 0.15}] $low_y($row) [expr {$mid_x + 0.15}] $up_y($row)
 
         if {$cell eq "d"} {
-            rect m2 [expr {$cx - $unit_dx / 2 + 0.05}] [expr {$cy - 0.865}] \
-                    [expr {$cx + $unit_dx / 2 - 0.05}] [expr {$cy + 0.865}]
+            rect m2 [expr {$cx - $unit_dx / 2 + 0.05}] [expr {$y + 0.005}] \
+                    [expr {$cx + $unit_dx / 2 - 0.05}] [expr {$y + $unit_dy - 0.005}]
             continue
         }
 
         set index [lsearch -exact $tracks($column) $cell]
         set track_x [expr {$cx - $side * (4.5 - $track_step * $index)}]
-        set drain_x [expr {$cx - $side * ($unit_dx / 2 - 0.05)}]
-        rect m2 [expr {min($drain_x, $track_x - 0.15)}] [expr {$cy - 0.15}] \
-                [expr {max($drain_x, $track_x + 0.15)}] [expr {$cy + 0.15}]
-        via via2 $track_x $cy
+        set drain_x [expr {$cx + $side * ($unit_dx / 2 - 0.05)}]
+        rect m2 [expr {min($drain_x, $track_x - 0.15)}] [expr {$up_y($row) - 0.15}] \
+                [expr {max($drain_x, $track_x + 0.15)}] [expr {$up_y($row) + 0.15}]
+        via via2 $track_x $up_y($row)
         lappend track_rows($column,$cell) $row
 
         set gate_x [expr {$cx + $side * 4.0}]
-        via via2 $gate_x [expr {$cy + $unit_w / 2 + 0.22}]
+        via via2 $gate_x [expr {$y + 0.15}]
+        via via2 $gate_x [expr {$y + $unit_dy - 0.15}]
         lappend track_rows($column,vbn) $row
     }
 }
@@ -213,13 +227,13 @@ for {set column 1} {$column < $columns - 1} {incr column} {
         set track_x [expr {$cx - $side * (4.5 - $track_step * $index)}]
         set bus_index [lsearch -exact $edge_order $cell]
         set bus_y [expr {$bus_base + $bus_step * $bus_index}]
-        set low $center_y([lindex [lsort -integer $track_rows($column,$cell)] 0])
+        set low $up_y([lindex [lsort -integer $track_rows($column,$cell)] 0])
         rect m3 [expr {$track_x - 0.15}] [expr {$low - 0.15}] [expr {$track_x + 0.15}] [expr {$bus_y + 0.15}]
         via via2 $track_x $bus_y
         lappend bus_points($cell) $track_x
     }
     set gate_x [expr {$cx + $side * 4.0}]
-    set high [expr {$center_y([lindex [lsort -integer $track_rows($column,vbn)] end]) + $unit_w / 2 + 0.22}]
+    set high [expr {$bottom_y([lindex [lsort -integer $track_rows($column,vbn)] end]) + $unit_dy - 0.15}]
     rect m3 [expr {$gate_x - 0.15}] [expr {$vbn_y}] [expr {$gate_x + 0.15}] [expr {$high + 0.15}]
     via via2 $gate_x [expr {$vbn_y + 0.2}]
 }

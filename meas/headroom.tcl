@@ -2,24 +2,29 @@
 # headroom.tcl: least Vds - Vdsat of the stacked devices
 # ----------------------------------------------------------------------
 # Usage: tclsh meas/headroom.tcl SHOW_FILE ...
-# Each file is the output of ngspice's "show all : ids vds vdss" after an
-# operating point. Devices are picked by rule:
+# Each file is the output of ngspice's "show all : ids vds vdss vsb" after
+# an operating point. Devices are picked by rule:
 #   array      every device under xdut.xarray that carries more than
 #              10 nA (a unit carries 125 nA, an off switch or a dummy
-#              only leakage), so the rule holds for an extracted array
-#              whose devices are renumbered
+#              only leakage) and whose source is off VSS, so the rule
+#              holds for an extracted array whose devices are renumbered
 #   bias       the current sources and cascodes of bontra_bias that sit
 #              in a stack, by schematic name (diodes are left out)
 #   mid-scale  every device of bontra_midscale
 # ngspice cuts device names to 21 characters, which keeps the
 # n.xdut.xarray. prefix and the whole name of every bias device.
+# A unit is two devices in series. The lower one, whose source is on VSS,
+# sits in triode by design, and the upper one leaves saturation first, so
+# its margin stands for the pair. PSP reports vsb from the conducting
+# source, whichever terminal the extracted netlist names first.
 
 namespace eval headroom {
     variable carrying 10e-9
+    variable grounded 5e-3
     variable bias {xr1 xr2 xa1 xa2 xp1 xp2 xd1 xd4 xb2 xf2 xv1 xl1}
 }
 
-# Device records {name ids vds vdss} of the PSP sections of one file.
+# Device records {name ids vds vdss vsb} of the PSP sections of one file.
 proc headroom::read_show {path} {
     if {![file exists $path]} {
         error "no operating point file $path"
@@ -48,7 +53,7 @@ proc headroom::read_show {path} {
             set devices [concat $devices [headroom::flush $names $columns]]
             set names [lrange $words 1 end]
             set columns {}
-        } elseif {$key in {ids vds vdss}} {
+        } elseif {$key in {ids vds vdss vsb}} {
             dict set columns $key [lrange $words 1 end]
         }
     }
@@ -64,29 +69,31 @@ proc headroom::flush {names columns} {
     if {![llength $names]} {
         return {}
     }
-    foreach key {ids vds vdss} {
+    foreach key {ids vds vdss vsb} {
         if {![dict exists $columns $key] || [llength [dict get $columns $key]] != [llength $names]} {
             error "block of [lindex $names 0] lacks $key"
         }
     }
     set records {}
-    foreach name $names ids [dict get $columns ids] vds [dict get $columns vds] vdss [dict get $columns vdss] {
-        foreach value [list $ids $vds $vdss] {
+    foreach name $names ids [dict get $columns ids] vds [dict get $columns vds] \
+            vdss [dict get $columns vdss] vsb [dict get $columns vsb] {
+        foreach value [list $ids $vds $vdss $vsb] {
             if {![string is double -strict $value]} {
                 error "$name has no operating point ($value)"
             }
         }
-        lappend records [list $name $ids $vds $vdss]
+        lappend records [list $name $ids $vds $vdss $vsb]
     }
     return $records
 }
 
 # Group of a device by the rule above, or "" when it is not judged.
-proc headroom::group {name ids} {
+proc headroom::group {name ids vsb} {
     variable carrying
+    variable grounded
     variable bias
     if {[string match "?.xdut.xarray.*" $name]} {
-        return [expr {abs($ids) > $carrying ? "array" : ""}]
+        return [expr {abs($ids) > $carrying && abs($vsb) > $grounded ? "array" : ""}]
     }
     if {[string match "?.xdut.xmid.*" $name]} {
         return midscale
@@ -101,8 +108,8 @@ proc headroom::group {name ids} {
 proc headroom::margins {devices} {
     set least {}
     foreach record $devices {
-        lassign $record name ids vds vdss
-        set group [headroom::group $name $ids]
+        lassign $record name ids vds vdss vsb
+        set group [headroom::group $name $ids $vsb]
         if {$group eq ""} continue
         set margin [expr {abs($vds) - abs($vdss)}]
         if {![dict exists $least $group] || $margin < [lindex [dict get $least $group] 0]} {

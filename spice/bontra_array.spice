@@ -5,12 +5,16 @@
 * ----------------------------------------------------------------------
 * Unit source, 125 nA
 * ----------------------------------------------------------------------
-* W/L = 1u/10u is the longest the kit models. At 125 nA it runs at
-* gm/I of 9.5 /V (10.3 at ss_cold), so a unit's sigma is 2.1 % (2.3 %)
-* against the 2 % budget. Each unit is its own instance, because the
-* kit draws width mismatch once per instance.
+* Two 2u/10u devices in series keep the W/L of one 1u/10u device, the
+* longest the kit models, with four times its gate area. At 125 nA the
+* pair runs at gm/I near 9.8 /V and a unit's sigma falls from 2.1 % to
+* 1.2 % at tt (1.3 % at ss_cold) against the 2 % budget. The lower device
+* sits in triode about 47 mV up, and the upper one's Vds - Vdsat is the
+* unit's margin. Each unit is its own instance, because the kit draws
+* width mismatch once per instance.
 .subckt bontra_unit drain vbn vss
-XM1  drain  vbn  vss  vss  sg13_hv_nmos  w=1u  l=10u
+XM1  drain  vbn  mid  vss  sg13_hv_nmos  w=2u  l=10u
+XM2  mid    vbn  vss  vss  sg13_hv_nmos  w=2u  l=10u
 .ends bontra_unit
 
 * ----------------------------------------------------------------------

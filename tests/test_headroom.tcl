@@ -34,20 +34,45 @@ case one_operating_point {
     near [figure $output midscale_margin_v] 0.21 1e-9 midscale_margin_v
 }
 
-# The off switch (-0.08 V) and a driver device are not judged; PMOS
-# margins use the magnitude of vds.
+# The off switch (-0.08 V), the lower half of the unit (-0.13 V, in
+# triode) and a driver device are not judged; PMOS margins use the
+# magnitude of vds.
 case picking_rule {
     set devices [headroom::read_show [case_file headroom_code0.txt]]
-    same [llength $devices] 19 devices
+    same [llength $devices] 20 devices
     set least [headroom::margins $devices]
     same [lindex [dict get $least array] 1] n.xdut.xarray.xt1.xc. array_worst
     near [lindex [dict get $least array] 0] 0.19 1e-9 array
     near [lindex [dict get $least bias] 0] 0.13 1e-9 bias
     near [lindex [dict get $least midscale] 0] 0.21 1e-9 midscale
-    same [headroom::group n.xdut.xarray.xt1.xs2 2.7e-20] "" off_switch
-    same [headroom::group n.xdut.xarray.m17.nsg13 1.25e-7] array extracted_unit
-    same [headroom::group n.xdut.xbias.xv1.nsg1 1e-6] bias level_source
-    same [headroom::group n.xdut.xbias.xv2.nsg1 1e-6] "" level_diode
+    same [headroom::group n.xdut.xarray.xt1.xs2 2.7e-20 0.75] "" off_switch
+    same [headroom::group n.xdut.xarray.m17.nsg13 1.25e-7 0.05] array extracted_upper_half
+    same [headroom::group n.xdut.xarray.m18.nsg13 1.25e-7 -9.4e-14] "" extracted_lower_half
+    same [headroom::group n.xdut.xbias.xv1.nsg1 1e-6 0] bias level_source
+    same [headroom::group n.xdut.xbias.xv2.nsg1 1e-6 0.6] "" level_diode
+}
+
+# A carrying array device in triode whose source is off VSS is judged.
+case array_triode_off_vss_judged {
+    set devices [headroom::read_show [case_file headroom_code0.txt]]
+    set least [headroom::margins [lmap record $devices {
+        if {[lindex $record 0] eq "n.xdut.xarray.xt1.xu1" && [lindex $record 4] < 0.01} {
+            lset record 4 0.05
+        }
+        set record
+    }]]
+    near [lindex [dict get $least array] 0] -0.13 1e-9 lower_half
+}
+
+case show_without_vsb_fails {
+    set channel [open [case_file headroom_code0.txt]]
+    set text [read $channel]
+    close $channel
+    set channel [file tempfile path headroom_no_vsb.txt]
+    puts -nonewline $channel [regsub -all -line {^ +vsb .*\n} $text ""]
+    close $channel
+    fails {headroom::read_show $path} "*lacks vsb*"
+    file delete $path
 }
 
 # XV1 at 0.94 uA, 0.14 V short of saturation
