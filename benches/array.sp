@@ -3,6 +3,9 @@
 .param vout=1.65
 .include cell_order.inc
 
+* 1e12 ohm from every node to ground, as in dc_fixture.inc
+.option rshunt=1e12
+
 * ----------------------------------------------------------------------
 * Supplies, reference and output
 * ----------------------------------------------------------------------
