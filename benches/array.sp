@@ -3,8 +3,8 @@
 .param vout=1.65
 .include cell_order.inc
 
-* 1e12 ohm from every node to ground, as in dc_fixture.inc
-.option rshunt=1e12
+* KLU solver, as in dc_fixture.inc
+.option klu
 
 * ----------------------------------------------------------------------
 * Supplies, reference and output

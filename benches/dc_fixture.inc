@@ -6,12 +6,13 @@
 * there, so a deck may hold both and sweep either while the other
 * rests at zero.
 
-* solver aid
-* Every node gets 1e12 ohm to ground. With the series units the operating
-* points at -40 C took ten times as long without it, and the linearity
-* runs at ss_cold passed their 10 minutes. It moves no figure by more
-* than the solver's tolerance.
-.option rshunt=1e12
+* KLU solver
+* The sparse solver lost precision at the cascoded diodes (IREF, PREF).
+* In test mode it fell through gmin and source stepping to a transient
+* operating point at many driver flips, and with the series units the
+* operating points at -40 C took ten times as long. KLU took none of
+* those fallbacks and agreed within 10 nV at TP.
+.option klu
 
 * supplies and reference
 Vavdd   avdd   0  {vdd}

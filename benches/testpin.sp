@@ -6,13 +6,6 @@
 .include dc_walk.inc
 .include dc_cells.inc
 
-* KLU solver
-* In test mode the sparse solver still lost precision at the cascoded
-* diodes at many driver flips, and fell through gmin and source stepping
-* to a transient operating point each time. KLU took none of those over
-* the same steps and agreed within 10 nV at TP.
-.option klu
-
 * Clamps on half steps
 * The cell sweep and the test-mode sweep take half steps. On a half step
 * the next cell or code is solved with OUT clamped to vout through 1 ohm,
@@ -20,9 +13,7 @@
 * clamps carry no current and the point is solved again. Only whole steps
 * are written. In test mode IOUT sees only the 15 kohm sense resistor,
 * and without the clamps a driver flip threw Newton's IOUT iterate by
-* volts, so most points fell back to gmin stepping. The normal-mode walk
-* keeps whole steps, because released points there stopped up to
-* 0.006 LSB short at ss_cold.
+* volts, so most points fell back to gmin stepping.
 .func half_step(x) {abs(x - floor(x) - 0.5) < 0.25 ? 1 : 0}
 .func clamped() {half_step(v(index)) + half_step(v(cell))}
 Bclout  out  vl  I = (v(out) - v(vl)) / 1 * clamped()
@@ -34,9 +25,28 @@ set wr_vecnames
 save index code cell tp vsense#branch
 
 * normal mode, every code
-dc vindex 0 255 1
-let code = v(code)
-let isunk = -i(vsense)
+* The walk takes clamped half steps as the test-mode sweep does, since
+* with the series units its driver flips fell through to a transient
+* operating point 7 to 20 times a sweep, and such points were up to
+* 0.14 LSB off. It stays at reltol 1e-4, where its first operating point
+* converges without that fallback at ss_cold.
+dc vindex 0 255 0.5
+set sweep = $curplot
+let index_whole = vector(256)
+let code_whole = vector(256)
+let isunk_whole = vector(256)
+let step = 0
+while step < 256
+  let index_whole[step] = step
+  let code_whole[step] = v(code)[2 * step]
+  let isunk_whole[step] = -i(vsense)[2 * step]
+  let step = step + 1
+end
+setplot new
+let index = {$sweep}.index_whole
+let code = {$sweep}.code_whole
+let isunk = {$sweep}.isunk_whole
+setscale index
 wrdata testpin_normal.txt code isunk
 
 * normal mode, each cell alone

@@ -697,6 +697,9 @@ gate area at the same gm/I, which the kit gives only as two devices in
 series (section 2: about 1 % at gm/I near 5 /V). That costs a node a unit
 in every DC sweep and a strap between the two devices in the layout.
 
+This was the first attempt. Section 36 gives the second, which meets the
+row.
+
 30. Crossed corners
 ===================
 
@@ -979,3 +982,47 @@ and a clear of tes and a change of path each way. With ``make -j2
 logic-check`` at tt (schematic, beside other jobs on the shared machine)
 run 1 took 4.6 and run 2 4.75 minutes of wall time, and the check gave
 524 cycles, 256 codes through D, 256 through SEQ and no mismatch.
+
+36. Unit source as two devices in series
+========================================
+
+The unit source is now two sg13_hv_nmos devices of 2u/10u in series, the
+lower one in triode about 47 mV up. The pair keeps the W/L of the former
+1u/10u device with four times its gate area, so VBN and the unit's margin
+stay where they were and its sigma falls from 2.1 % to about 1.1 % at tt
+(1.2 % at ss_cold), from gm/I of 9.8 /V at tt and 10.7 /V at ss_cold
+(one device and the pair swept alone at 125 nA). Every sink on VBN in
+the bias is built the same way, so it keeps its ratio to the unit, and
+XRN became 5.2 um long to split the smaller margin at ff, 105 C between
+XR1 and the reference units. The layout draws the two devices of a unit
+stacked, with a Metal1 strap between their mid pads, which takes the
+array from 14,400 to 27,359 um2. The headroom bench leaves out the lower
+device of each unit, which runs in triode by design.
+
+``signoff run signoff/array.toml`` then passed, with array_dnl at 0.248,
+0.273 and 0.218 LSB at tt, ss_cold and ff_hot (extracted array, ten
+samples at both output levels), against 0.470, 0.512 and 0.416 with the
+single device. At tt the linearity bench gave a DNL of at most 0.199 LSB
+and an INL of at most 0.273 LSB over its 20 runs (``signoff sim ...
+linearity --corner tt``).
+
+The 510 mid nodes cost the DC benches. With the sparse solver the
+operating points at -40 C took about ten times as long, and two
+linearity runs at ss_cold passed their 10 minutes. With KLU (section 34
+and dc_fixture.inc) two linearity runs at ss_cold took 58 and 64 s and
+had no transient operating point. The array bench uses KLU as well.
+
+37. Transient operating points spoiled whole steps
+==================================================
+
+With the series units the test-pin bench at tt gave an INL difference of
+0.137 LSB and a summation bound of 0.135 LSB, against 0.007 LSB before
+(``signoff sim ... testpin --corner tt``, extracted array). The errors
+sat at seven isolated codes (69, 86, 118, 122, 136, 138 and 146), and
+the normal-mode walk, which took whole steps without clamps, had fallen
+through to the transient operating point seven times. That fallback
+ramps the sources from zero over a short time, and a point that it
+returns need not have settled to the DC solution. The normal-mode walk
+now takes clamped half steps as the test-mode sweep does, so a driver
+flips only on a half step, which is never written, and every sweep of
+the bench runs at reltol 1e-6.

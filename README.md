@@ -91,8 +91,9 @@ with the constant reference) and the charge into the CMUT node in each 50 ns win
 
 The drawn block is the unit array `bontra_array`. One Magic script, `layout/bontra_array.tcl`, places the
 kit's sg13_hv_nmos generator cells and draws its own straight wiring, and `make layout` writes
-build/layout/bontra_array.gds. The 255 units are 1u/10u devices of their own in a core of 16 x 16 places, with
-a ring of dummies around it whose terminals all sit on VSS. Every thermometer cell has four units in each
+build/layout/bontra_array.gds. Each of the 255 units is its own pair of 2u/10u devices in series, stacked with
+a Metal1 strap between their mid pads, in a core of 16 x 16 places, with a ring of dummies around it whose
+terminals all sit on VSS. Every thermometer cell has four units in each
 quadrant, mirrored about both axes, and the binary cells are placed point-symmetric in the centre 4 x 4, where
 the remaining place holds one more dummy. Substrate ties run between each pair of facing unit sources and
 around the block, and the farthest N+ region lies 11.1 um from a tie. The drains of a cell join on a Metal3
@@ -100,24 +101,23 @@ track over each of its columns and on a Metal2 bus above the core, which leads t
 switch pair at the top edge. IOUT runs on Metal4 under the switch row and AVDD above it, and every port is
 labelled there or on the VBN, VCN and VSS rails.
 
-The table below gives the figures of the drawn array. Size, DRC, LVS, the device counts and the total wiring
-capacitance come from `signoff run signoff/array.toml` in the CI rehearsal of commit 8f3ace0. The
-capacitances of single nets come from the extracted netlist, build/extracted/bontra_array.spice, at commit
-fce67fe, before the binary cells got their present switches and cascodes.
+The table below gives the figures of the drawn array. Size, DRC, LVS and the device counts come from `signoff
+run signoff/array.toml` at commit d86daae, and the capacitances from the extracted netlist of the same layout
+that `make build/extracted/bontra_array.spice` wrote at commit 3659d47.
 
 | Figure | Value |
 |---|---|
-| Size | 214.3 x 67.2 um, 14,400 um2 |
+| Size | 214.3 x 127.7 um, 27,359 um2 |
 | DRC errors, KLayout deck | 0 |
 | LVS | match |
-| Unit sources, separate devices in the extracted netlist | 255 |
+| Unit sources, separate pairs of devices in the extracted netlist | 255 |
 | Dummies, every terminal on VSS | 69 |
 | Cascodes and switches | 57 |
-| Wiring capacitance, all nets (bontra_array.wiring_fF) | 1,632 fF |
-| Wiring capacitance on VBN | 865 fF |
+| Wiring capacitance, all nets | 3,175 fF |
+| Wiring capacitance on VBN | 1,961 fF |
 | Wiring capacitance on IOUT | 26 fF |
 | Wiring capacitance from a switch gate line to IOUT | 0.06 fF at most |
-| Wiring capacitance on a thermometer cell's source node | 73 to 97 fF |
+| Wiring capacitance on a thermometer cell's source node | 127 to 152 fF |
 
 Every bench of the whole IP simulates the extracted array through its `[[cell]]` entry in signoff/bontra.toml.
 At tt (commit fce67fe) the span bench gave a worst span error of -0.0731 % on the extracted array, as on the
@@ -125,7 +125,7 @@ schematic array (`signoff sim signoff/bontra.toml span --corner tt`, with and wi
 settling bench gave 1.18 ns on the extracted array and 1.10 ns on the schematic array, whose wire loads are
 gone (`signoff sim signoff/bontra.toml settling --corner tt`).
 
-The figure below shows the array as built at commit e9bb080 (`tclsh doc/plots/plot_layout.tcl
+The figure below shows the array as built at commit 3659d47 (`tclsh doc/plots/plot_layout.tcl
 build/layout/bontra_array.gds`), with the core at the bottom, the source buses above it, and the cascodes,
 switches and Metal4 buses at the top.
 
