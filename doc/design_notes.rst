@@ -988,16 +988,19 @@ run 1 took 4.6 and run 2 4.75 minutes of wall time, and the check gave
 
 The unit source is now two sg13_hv_nmos devices of 2u/10u in series, the
 lower one in triode about 47 mV up. The pair keeps the W/L of the former
-1u/10u device with four times its gate area, so VBN and the unit's margin
-stay where they were and its sigma falls from 2.1 % to about 1.1 % at tt
-(1.2 % at ss_cold), from gm/I of 9.8 /V at tt and 10.7 /V at ss_cold
-(one device and the pair swept alone at 125 nA). Every sink on VBN in
+1u/10u device with four times its gate area, so VBN stays where it was.
+In a deck of 300 copies of each unit with the kit's mismatch libraries,
+run by hand, the unit's sigma fell from 2.13 % to 1.20 % at tt, from
+2.31 % to 1.31 % at ss, -40 C and from 1.90 % to 1.06 % at ff, 105 C. The
+pair needs about 14 mV more drain voltage than one device. Every sink on VBN in
 the bias is built the same way, so it keeps its ratio to the unit, and
 XRN became 5.2 um long to split the smaller margin at ff, 105 C between
 XR1 and the reference units. The layout draws the two devices of a unit
 stacked, with a Metal1 strap between their mid pads, which takes the
 array from 14,400 to 27,359 um2. The headroom bench leaves out the lower
-device of each unit, which runs in triode by design.
+device of each unit, which runs in triode by design. The unit gates add
+about 54 pF on VBN, which moves the corner of the 15 kohm filter from
+about 575 to 182 kHz (AC deck run by hand), and XRF1 keeps its value.
 
 ``signoff run signoff/array.toml`` then passed, with array_dnl at 0.248,
 0.273 and 0.218 LSB at tt, ss_cold and ff_hot (extracted array, ten
@@ -1026,3 +1029,17 @@ returns need not have settled to the DC solution. The normal-mode walk
 now takes clamped half steps as the test-mode sweep does, so a driver
 flips only on a half step, which is never written, and every sweep of
 the bench runs at reltol 1e-6.
+
+38. Power-up at ss_cold stopped again with the series units
+===========================================================
+
+With the series units the power-up check at ss_cold stopped again at
+0.32 us with a time step too small at IREF, in the CI rehearsal of
+commit f07d49f, so the pivot threshold of section 34 had carried the
+single-unit design through it without removing the cause. Plain runs of
+the same deck at ss_cold stopped at the same time with pivrel 1 and with
+gear integration (at 0.39 us). The stop falls where the start-up node SU
+collapses as VCN comes up, and SU has no DC path of its own. The run at
+tt passed in the same rehearsal (OUT within 0.5 LSB 3.87 us after the
+supplies). The ss_cold run is open again in signoff/pending, and make
+test checks power-up at tt and ff_hot.
