@@ -16,7 +16,12 @@ Bclamp  out  vl  I = (v(out) - v(vl)) / 1 * half_step(v(cell))
 set wr_singlescale
 set wr_vecnames
 save cell vsense#branch
-dc vcell 0 19 0.5
+
+* The sweep starts with a clamped half step, all cells off, so that the
+* first written point is solved by Newton from there. Where the first
+* operating point fell through to the transient fallback, that point was
+* up to 0.26 LSB off.
+dc vcell -0.5 19 0.5
 set sweep = $curplot
 let index_whole = vector(20)
 let cell_whole = vector(20)
@@ -24,8 +29,8 @@ let isunk_whole = vector(20)
 let step = 0
 while step < 20
   let index_whole[step] = step
-  let cell_whole[step] = v(cell)[2 * step]
-  let isunk_whole[step] = -i(vsense)[2 * step]
+  let cell_whole[step] = v(cell)[2 * step + 1]
+  let isunk_whole[step] = -i(vsense)[2 * step + 1]
   let step = step + 1
 end
 setplot new

@@ -24,13 +24,18 @@ set wr_singlescale
 set wr_vecnames
 save index code cell tp vsense#branch
 
+* Each sweep starts with a clamped half step at code 0 or with all cells
+* off, so that its first written point is solved by Newton from there.
+* Where a first operating point fell through to the transient fallback
+* in the linearity bench, that point was up to 0.26 LSB off.
+
 * normal mode, every code
 * The walk takes clamped half steps as the test-mode sweep does, since
 * with the series units its driver flips fell through to a transient
 * operating point 7 to 20 times a sweep, and such points were up to
 * 0.14 LSB off. It stays at reltol 1e-4, where its first operating point
 * converges without that fallback at ss_cold.
-dc vindex 0 255 0.5
+dc vindex -0.5 255 0.5
 set sweep = $curplot
 let index_whole = vector(256)
 let code_whole = vector(256)
@@ -38,8 +43,8 @@ let isunk_whole = vector(256)
 let step = 0
 while step < 256
   let index_whole[step] = step
-  let code_whole[step] = v(code)[2 * step]
-  let isunk_whole[step] = -i(vsense)[2 * step]
+  let code_whole[step] = v(code)[2 * step + 1]
+  let isunk_whole[step] = -i(vsense)[2 * step + 1]
   let step = step + 1
 end
 setplot new
@@ -50,7 +55,7 @@ setscale index
 wrdata testpin_normal.txt code isunk
 
 * normal mode, each cell alone
-dc vcell 0 19 0.5
+dc vcell -0.5 19 0.5
 set sweep = $curplot
 let index_whole = vector(20)
 let cell_whole = vector(20)
@@ -58,8 +63,8 @@ let isunk_whole = vector(20)
 let step = 0
 while step < 20
   let index_whole[step] = step
-  let cell_whole[step] = v(cell)[2 * step]
-  let isunk_whole[step] = -i(vsense)[2 * step]
+  let cell_whole[step] = v(cell)[2 * step + 1]
+  let isunk_whole[step] = -i(vsense)[2 * step + 1]
   let step = step + 1
 end
 setplot new
@@ -76,7 +81,7 @@ setplot $sweep
 let te_high = @vdvdd[dc]
 alter vte dc = $&te_high
 option reltol=1e-6
-dc vindex 0 255 0.5
+dc vindex -0.5 255 0.5
 set sweep = $curplot
 let index_whole = vector(256)
 let code_whole = vector(256)
@@ -84,8 +89,8 @@ let vtp_whole = vector(256)
 let step = 0
 while step < 256
   let index_whole[step] = step
-  let code_whole[step] = v(code)[2 * step]
-  let vtp_whole[step] = v(tp)[2 * step]
+  let code_whole[step] = v(code)[2 * step + 1]
+  let vtp_whole[step] = v(tp)[2 * step + 1]
   let step = step + 1
 end
 setplot new

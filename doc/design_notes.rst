@@ -706,19 +706,18 @@ row.
 Each block's shortest bench was run once at twelve crossings of process,
 passives, supply and temperature that the specification's ranges allow,
 outside CI, with ``make crossed`` (sim/crossed.tcl, which writes one line
-for each block and crossing into build/crossed/table.txt). The runs wrap
-the project's benches with the kit's corner libraries and use the
-extracted array. The blocks and their benches are: bias, the supply
-bench; array, the span bench; mid-scale source, the headroom bench at
-OUT 1.2 V and 2.1 V (mid-scale margin and the least margin of the other
-stacks); driver, the settling bench; logic, the logic check; test mux,
-the test-pin bench. The hold-margin transient (benches/hold.sp,
-meas/hold.tcl) runs at the fastest crossing, ff, -40 C, DVDD 1.32 V, AVDD
-3.6 V. Every figure below is from such a run on the circuit of commit
-eae5677 (bias of section 24; no circuit file has changed since), except
-the logic lines, which ran the logic check with 50 ns steps, before
-section 28, at every crossing but ff_cold_3v6 and tt_rc_bcs. The table
-below gives the worst of each figure.
+for each block and crossing into build/crossed/CROSSING/BLOCK/line.txt).
+The runs wrap the project's benches with the kit's corner libraries and
+use the extracted array. The blocks and their benches are: bias, the
+supply bench; array, the span bench; mid-scale source, the headroom bench
+at OUT 1.2 V and 2.1 V (mid-scale margin and the least margin of the
+other stacks); driver, the settling bench; logic, the logic check in its
+two runs (section 35); test mux, the test-pin bench. The hold-margin
+transient (benches/hold.sp, meas/hold.tcl) runs at the fastest crossing,
+ff, -40 C, DVDD 1.32 V, AVDD 3.6 V. Every figure below is from such a run
+on the circuit of commit f07d49f, with the series units of section 36
+(no circuit file has changed since commit 3659d47). The table below
+gives the worst of each figure.
 
 .. list-table::
    :header-rows: 1
@@ -733,116 +732,116 @@ below gives the worst of each figure.
      - Test-pin INL difference (LSB)
    * - ss_hot_3v0
      - ss, wcs, 3.0 V, 105 C, 1.08 V
-     - 1.28
-     - -0.077
-     - 0.265 / 0.141
-     - 3.27 / 1.57
+     - 1.32
+     - -0.0831
+     - 0.259 / 0.129
+     - 3.28 / 1.57
      - 0
-     - 0.00526
+     - not run
    * - ss_cold_3v6
      - ss, wcs, 3.6 V, -40 C, 1.08 V
-     - 1.2
-     - -0.071
-     - 0.332 / 0.12
-     - 5.81 / 1.17
+     - 1.24
+     - -0.0863
+     - 0.322 / 0.115
+     - 6.81 / 1.16
      - 0
      - not run
    * - ff_hot_3v0
      - ff, bcs, 3.0 V, 105 C, 1.32 V
-     - 1.26
-     - -0.062
-     - 0.175 / 0.12
-     - 3.6 / 1.37
+     - 1.3
+     - -0.0694
+     - 0.17 / 0.106
+     - 4.61 / 1.36
      - 0
-     - 0.00064
+     - not run
    * - ff_cold_3v6
      - ff, bcs, 3.6 V, -40 C, 1.32 V
-     - 1.19
-     - -0.0554
-     - 0.242 / 0.113
-     - 4.83 / 1.43
+     - 1.23
+     - -0.0722
+     - 0.233 / 0.107
+     - 5.83 / 1.43
      - 0
      - not run
    * - sf_cold_3v6
      - sf, typ, 3.6 V, -40 C, 1.08 V
-     - 1.18
-     - -0.0672
-     - 0.288 / 0.119
-     - 5.76 / 1.2
+     - 1.22
+     - -0.0828
+     - 0.279 / 0.113
+     - 5.77 / 1.19
      - 0 (trap)
      - not run
    * - fs_cold_3v6
      - fs, typ, 3.6 V, -40 C, 1.08 V
-     - 1.21
-     - -0.0593
-     - 0.286 / 0.115
-     - 5.33 / 1.32
-     - 0 (trap)
+     - 1.25
+     - -0.0758
+     - 0.277 / 0.109
+     - 6.35 / 1.32
+     - 0
      - not run
    * - sf_hot_3v0
      - sf, typ, 3.0 V, 105 C, 1.32 V
-     - 1.25
-     - -0.0734
-     - 0.222 / 0.139
-     - 3.11 / 1.57
+     - 1.28
+     - -0.0798
+     - 0.216 / 0.126
+     - 4.13 / 1.57
      - 0
-     - 0.00096
+     - not run
    * - fs_hot_3v0
      - fs, typ, 3.0 V, 105 C, 1.32 V
-     - 1.29
-     - -0.0659
-     - 0.219 / 0.133
-     - 3.19 / 1.42
+     - 1.33
+     - -0.073
+     - 0.213 / 0.12
+     - 4.2 / 1.41
      - 0
      - not run
    * - ss_rc_bcs
      - ss, bcs, 3.0 V, -40 C, 1.08 V
-     - 1.28
-     - -0.0716
-     - 0.233 / 0.119
-     - 5.29 / 1.66
-     - 0
+     - 1.32
+     - -0.0867
+     - 0.226 / 0.114
+     - 5.3 / 1.66
+     - 0 (trap)
      - not run
    * - ff_rc_wcs
      - ff, wcs, 3.6 V, 105 C, 1.32 V
-     - 1.19
-     - -0.0614
-     - 0.275 / 0.119
-     - 4.87 / 1.34
+     - 1.23
+     - -0.0691
+     - 0.267 / 0.105
+     - 5.88 / 1.33
      - 0
      - not run
    * - tt_rc_bcs
      - tt, bcs, 3.3 V, 27 C, 1.2 V
-     - 1.23
-     - -0.0691
-     - 0.207 / 0.123
-     - 5.05 / 1.56
+     - 1.27
+     - -0.0799
+     - 0.2 / 0.114
+     - 6.06 / 1.55
      - 0
-     - stopped
+     - not run
    * - tt_rc_wcs
      - tt, wcs, 3.3 V, 27 C, 1.2 V
-     - 1.22
-     - -0.0691
-     - 0.303 / 0.123
-     - 5.04 / 1.56
+     - 1.26
+     - -0.0799
+     - 0.295 / 0.114
+     - 6.05 / 1.56
      - 0
      - not run
 
 The hold-margin transient at ff_cold_3v6 gave the first latch input
 change 0.20 ns after the rising CLK edge, and no latch output moved while
-CLK was high (0.31 ns at tt). Every row that ran was met at every
-crossing. The following did not give a figure:
+CLK was high. Every row that ran was met at every crossing, and the
+least headroom margin of the stacks, 0.105 V at ff_rc_wcs, is the
+thinnest. The logic check at sf_cold_3v6 and ss_rc_bcs ran its first run
+with trapezoidal integration after gear stopped (section 27).
 
-- The test-pin bench at tt_rc_bcs stopped on its test-mode sweep at the
-  half step to code 3, when gmin and source stepping and the transient
-  operating point all failed at the IREF node.
-- The test-pin bench did not run at the other eight crossings marked
-  "not run". At the cold crossings with AVDD 3.6 V its normal-mode sweep
-  fell back to gmin stepping at over 100 points and a run took over 25
-  minutes on the shared machine, and the runs were stopped to free the
-  machine for the CI rehearsal.
-- The logic check at sf_cold_3v6 and fs_cold_3v6 ran only with
-  trapezoidal integration (section 27).
+The test-pin bench, which takes about 18 CPU minutes a run with the
+series units, ran at the crossings that give a figure above, on the
+shared machine at low priority beside the final CI rehearsal. The
+crossings marked "not run" have no figure on the present circuit, so the
+test mux is not yet covered there. The bench on the single-unit circuit
+had met the row at ss_hot_3v0, ff_hot_3v0 and sf_hot_3v0 (0.0053,
+0.00064 and 0.00096 LSB) and stopped at tt_rc_bcs on the IREF fault of
+section 34.
 
 The corner libraries at the crossings pair sf and fs transistors with the
 typical diode models, since the kit has no sf or fs diode corner.
@@ -1043,3 +1042,20 @@ collapses as VCN comes up, and SU has no DC path of its own. The run at
 tt passed in the same rehearsal (OUT within 0.5 LSB 3.87 us after the
 supplies). The ss_cold run is open again in signoff/pending, and make
 test checks power-up at tt and ff_hot.
+
+39. First points from the transient fallback
+============================================
+
+In the CI rehearsal of commit 628c6cc three of the twenty linearity runs
+at tt gave a DNL of 0.947 and 0.687 LSB or no figure. In each, the first
+operating point of the sweep (all cells off) had failed Newton, gmin and
+source stepping and came from the transient fallback of section 37,
+which left it 0.20 to 0.26 LSB off the same sample at the other output
+level. Every cell current is taken against that point. The linearity and
+test-pin sweeps now start with a clamped half step, so that the first
+written point is solved by Newton from there. The ten linearity runs at
+tt and OUT 1.2 V then gave a DNL of at most 0.199 LSB, an INL of at most
+0.273 LSB and end codes within 1.19 LSB, and sample 9 gave 0.142 LSB
+against 0.947, although its first operating point still took the
+fallback (``signoff sim ... linearity --corner tt --samples 10 --at
+vout=1.2``, commit 628c6cc with the change, extracted array).
