@@ -11,8 +11,11 @@
 * In test mode it fell through gmin and source stepping to a transient
 * operating point at many driver flips, and with the series units the
 * operating points at -40 C took ten times as long. KLU took none of
-* those fallbacks and agreed within 10 nV at TP.
-.option klu
+* those fallbacks and agreed within 10 nV at TP. With the series units
+* an operating point at ss_cold, 3.6 V, -40 C still stopped at IREF, and
+* 1e13 ohm from every node to ground (0.1 pA at 1 V) let it converge
+* without any fallback.
+.option klu rshunt=1e13
 
 * supplies and reference
 Vavdd   avdd   0  {vdd}

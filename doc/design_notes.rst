@@ -1059,3 +1059,16 @@ tt and OUT 1.2 V then gave a DNL of at most 0.199 LSB, an INL of at most
 against 0.947, although its first operating point still took the
 fallback (``signoff sim ... linearity --corner tt --samples 10 --at
 vout=1.2``, commit 628c6cc with the change, extracted array).
+
+40. Node shunt in the DC benches
+================================
+
+In the same rehearsal the headroom operating point at ss_cold, AVDD
+3.6 V, -40 C and OUT 1.2 V failed Newton, gmin and source stepping, and
+its transient fallback stopped with a time step too small at IREF, so the
+run gave no figure. In plain runs of that deck KLU alone stopped the same
+way, while KLU or the sparse solver with 1e13 ohm from every node to
+ground (``.option rshunt=1e13``, 0.1 pA at 1 V) converged in 10 to 12 s
+without any fallback. dc_fixture.inc now sets both, and the headroom bench
+at ss_cold then gave all eight figures (least margin 0.1141 V, mid-scale
+0.1809 V, ``signoff sim signoff/bontra.toml headroom --corner ss_cold``).
