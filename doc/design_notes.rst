@@ -1072,3 +1072,10 @@ ground (``.option rshunt=1e13``, 0.1 pA at 1 V) converged in 10 to 12 s
 without any fallback. dc_fixture.inc now sets both, and the headroom bench
 at ss_cold then gave all eight figures (least margin 0.1141 V, mid-scale
 0.1809 V, ``signoff sim signoff/bontra.toml headroom --corner ss_cold``).
+With the shunt the ten linearity runs at tt and OUT 1.2 V gave a DNL of
+at most 0.199 LSB, an INL of at most 0.273 LSB and end codes within
+1.193 LSB (``signoff sim ... linearity --corner tt --samples 10 --at
+vout=1.2``). Sample 8 fell back to the transient operating point twice
+inside its sweep and gave a DNL of 0.139 LSB against 0.127 without the
+shunt, so a fallback inside a sweep can still move a figure by about
+0.01 LSB.
