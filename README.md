@@ -82,6 +82,12 @@ not read out of the rehearsal before this was written. The noise row is a static
 mid-code without switching noise, since ngspice has no periodic noise analysis. The power-up run at ss_cold
 stops on the simulator and stays open in `signoff/pending` (design notes, section 38).
 
+The CI time of the present design has not been measured in a complete run. The last complete rehearsal, of
+commit 8f3ace0 with the single-unit array, took 42.2 minutes of wall time and 241 minutes of CPU time on 8
+cores, against the budget of 30 minutes and 180 CPU minutes (design notes, section 32). Since then the logic
+check runs as two transients of about 4.7 minutes each, while a test-pin run takes about 18 CPU minutes and
+a linearity run about 1.5 times as long as before with the series units.
+
 The figures below show the power-up of the whole IP (`make powerup-tt`, extracted array, run on commit 4e19344
 with the constant reference) and the charge into the CMUT node in each 50 ns window of the cancel bench
 (`signoff sim ... cancel --corner tt`, schematic of the first cut).
