@@ -2,6 +2,10 @@
 .include ../spice/bontra_analog.spice
 .param vout=1.65
 .include dc_fixture.inc
+
+* ngspice's KLU has no noise analysis, so this deck returns to the
+* sparse solver that dc_fixture.inc replaces.
+.option sparse
 .include dc_codes.inc
 
 Vcode  code  0  0

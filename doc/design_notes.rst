@@ -1079,3 +1079,9 @@ vout=1.2``). Sample 8 fell back to the transient operating point twice
 inside its sweep and gave a DNL of 0.139 LSB against 0.127 without the
 shunt, so a fallback inside a sweep can still move a figure by about
 0.01 LSB.
+
+The same rehearsal showed that ngspice's KLU has no noise analysis: the
+noise bench stopped with "operation not supported" at every corner. The
+noise deck now selects the sparse solver again after dc_fixture.inc, and
+gave 1.99, 1.83 and 2.12 pA/rtHz at tt, ss_cold and ff_hot (``signoff sim
+signoff/bontra.toml noise``, extracted array).

@@ -56,6 +56,7 @@ run did not have.
 | Span error, AVDD 3.0 and 3.6 V, -40 and 105 C | +-1.5 % | -0.073 | -0.081 | -0.066 | -0.080 | -0.087 | -0.073 |
 | Test-pin INL against normal-mode INL | 0.2 LSB | 0.0019 | 0.0038 | 0.0001 | 0.0107 (b) |  | 0.0049 (b) |
 | Summed against full-sweep transfer (printed only) |  |  |  |  | 0.00002 (b) |  | 0.0067 (b) |
+| Output noise at 2.5 MHz, mid-code (static .noise) | 4 pA/rtHz | 1.81 | 1.66 | 1.94 | 1.99 (d) | 1.83 (d) | 2.12 (d) |
 | Power at 20 MS/s, 3.3 V | 0.5 mW | 0.184 |  |  | 0.198 |  |  |
 | Clutter suppression, open-loop codes (printed only) |  | 31.9 | 30.3 | 32.7 | 34.3 | 32.6 | 35.0 |
 | AVDD to OUT at 2.5 MHz, mid-code (project row supply) | 10 uA/V |  |  |  | 1.27 | 1.31 | 1.24 |
@@ -77,8 +78,10 @@ running when this table was written.
 figure is the worst of the other seven runs. A node shunt of 1e13 ohm now lets it converge (design notes,
 section 40).
 
-The noise row and the converged-code clutter suppression are not in the table, because their figures were
-not read out of the rehearsal before this was written. The noise row is a static .noise estimate at
+(d) The noise bench stopped at every corner in the rehearsal, because ngspice's KLU has no noise analysis; the
+figures are from `signoff sim signoff/bontra.toml noise` after the deck went back to the sparse solver
+(design notes, section 40). The converged-code clutter suppression was 47.95, 46.82 and 47.72 dB at tt,
+ss_cold and ff_hot in the rehearsal (limit 36 dB). The noise row is a static .noise estimate at
 mid-code without switching noise, since ngspice has no periodic noise analysis. The power-up run at ss_cold
 stops on the simulator and stays open in `signoff/pending` (design notes, section 38).
 
