@@ -38,7 +38,7 @@ XCF1  vbn   vss  cap_cmim  w=52u  l=52u
 * 0.22 V at ff, 105 C.
 XD1   dref   vbn   d1mid  vss   sg13_hv_nmos  w=2u  l=10u   m=16  ; 2 uA, no cascode needed
 XD1S  d1mid  vbn   vss    vss   sg13_hv_nmos  w=2u  l=10u   m=16
-XD3   dref   dref  avdd   avdd  sg13_hv_pmos  w=2u  l=10u
+XD3   dref   dref  avdd   avdd  sg13_hv_pmos  w=2u  l=10u          ; long mirror, 2 uA to VCN
 XD4   vcn    dref  avdd   avdd  sg13_hv_pmos  w=2u  l=10u
 XMN   vcn    vcn   vrn    vss   sg13_hv_nmos  w=4u  l=1u          ; thermometer cascode at its 2 uA
 XRN   vrn    vcn   vss    vss   sg13_hv_nmos  w=1u  l=5.2u        ; 5u left XR2 0.099 V at ff, -40 C
@@ -47,7 +47,7 @@ XRN   vrn    vcn   vss    vss   sg13_hv_nmos  w=1u  l=5.2u        ; 5u left XR2 
 * PMOS reference, 4 uA = 1/4 of the mid-scale source
 * ----------------------------------------------------------------------
 XA1   pref   vcn   amid   vss   sg13_hv_nmos  w=8u   l=1u          ; twice the cell cascode
-XA2   amid   vbn   a2mid  vss   sg13_hv_nmos  w=2u   l=10u  m=32
+XA2   amid   vbn   a2mid  vss   sg13_hv_nmos  w=2u   l=10u  m=32  ; 4 uA, 32 units
 XA2S  a2mid  vbn   vss    vss   sg13_hv_nmos  w=2u   l=10u  m=32
 XP1   pref   vcp   pmid   avdd  sg13_hv_pmos  w=16u  l=1u          ; mid-scale cascode / 4
 XP2   pmid   pref  avdd   avdd  sg13_hv_pmos  w=32u  l=10u         ; two mid-scale slices
@@ -95,7 +95,7 @@ XCV1  ngate  vss    cap_cmim  w=20u  l=20u
 
 * follower, 4 uA
 XF1   avdd   ngate  vswh   vss  sg13_hv_nmos  w=160u  l=0.5u        ; low density for a low ngate
-XF2   vswh   vbn    f2mid  vss  sg13_hv_nmos  w=2u    l=10u  m=32
+XF2   vswh   vbn    f2mid  vss  sg13_hv_nmos  w=2u    l=10u  m=32  ; 4 uA, 32 units
 XF2S  f2mid  vbn    vss    vss  sg13_hv_nmos  w=2u    l=10u  m=32
 XCV2  vswh   vss    cap_cmim  w=82u  l=82u                         ; 10 pF, carries the gate charge
 
