@@ -13,5 +13,8 @@
 .func walk(x) {bit(nibble_high(x), 1) > 0.5 ? 15 - nibble_low(x) : nibble_low(x)}
 .func gray(y) {abs(bit(y, 1) - bit(y, 2)) + 2 * abs(bit(y, 2) - bit(y, 4)) + 4 * abs(bit(y, 4) - bit(y, 8)) + 8 * bit(y, 8)}
 
+* The latch inputs take the code straight from the index, since through
+* node code they would lag Newton's iterate by one more step.
+.func code_now() {16 * nibble_high(v(index)) + gray(walk(v(index)))}
 Vindex  index  0  0
-Bcode   code   0  V = 16 * nibble_high(v(index)) + gray(walk(v(index)))
+Bcode   code   0  V = code_now()

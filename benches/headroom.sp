@@ -2,8 +2,10 @@
 .include ../spice/bontra_analog.spice
 .param vout=1.65
 .include dc_fixture.inc
+.include dc_codes.inc
 
 Vcode  code  0  0
+.func code_now() {v(code)}
 
 * PSP reports vds and vdss of both polarities as positive magnitudes;
 * meas/headroom.tcl picks the devices and forms Vds - Vdsat.

@@ -4,17 +4,27 @@
 .include dc_fixture.inc
 .include dc_cells.inc
 
-* OUT clamp on half steps
+* Clamps on half steps
 * Each half step turns the next cell on with OUT clamped to vout through
-* 1 ohm, which keeps Newton's IOUT iterate near its answer while two
-* drivers flip. On the whole step the clamp carries no current and the
-* point is solved again. Only whole steps are written.
+* 1 ohm and with the anchors of dc_anchor.inc, which keep Newton's
+* iterate near its answer while two drivers flip. On the whole step the
+* clamps carry no current and the point is solved again. Only whole steps
+* are written.
 .func half_step(x) {abs(x - floor(x) - 0.5) < 0.25 ? 1 : 0}
-Bclamp  out  vl  I = (v(out) - v(vl)) / 1 * half_step(v(cell))
+.func clamped() {half_step(v(cell))}
+Bclamp  out  vl  I = (v(out) - v(vl)) / 1 * clamped()
+.include dc_anchor.inc
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* X anchors from the operating point with every cell off
+op
+foreach cell xt1 xt2 xt3 xt4 xt5 xt6 xt7 xt8 xt9 xt10 xt11 xt12 xt13 xt14 xt15 xb3 xb2 xb1 xb0
+  let anchor_value = v(xdut.xarray.{$cell}_x)
+  alter vanchor_{$cell} dc = $&anchor_value
+end
 save cell vsense#branch
 
 * The sweep starts with a clamped half step, all cells off, so that the

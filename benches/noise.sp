@@ -9,6 +9,7 @@
 .include dc_codes.inc
 
 Vcode  code  0  0
+.func code_now() {v(code)}
 
 * 1 ohm transresistance on the load current
 Hsense  nsense  0  Vsense  1

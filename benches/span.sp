@@ -5,6 +5,7 @@
 .include dc_codes.inc
 
 Vcode  code  0  0
+.func code_now() {v(code)}
 
 .control
 dc vcode 0 255 255

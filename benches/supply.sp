@@ -2,8 +2,10 @@
 .include ../spice/bontra_analog.spice
 .param vout=1.65
 .include dc_fixture.inc
+.include dc_codes.inc
 
 Vcode  code  0  0
+.func code_now() {v(code)}
 
 * 1 ohm transresistance on the load current
 Hsense  nsense  0  Vsense  1

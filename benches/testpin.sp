@@ -2,26 +2,34 @@
 .include ../spice/bontra_analog.spice
 .param vout=1.65
 .include dc_fixture.inc
-.include dc_codes.inc
 .include dc_walk.inc
+.include dc_codes.inc
 .include dc_cells.inc
 
 * Clamps on half steps
-* The cell sweep and the test-mode sweep take half steps. On a half step
-* the next cell or code is solved with OUT clamped to vout through 1 ohm,
-* and in test mode TP through 100 ohm as well. On the whole step the
-* clamps carry no current and the point is solved again. Only whole steps
-* are written. In test mode IOUT sees only the 15 kohm sense resistor,
-* and without the clamps a driver flip threw Newton's IOUT iterate by
-* volts, so most points fell back to gmin stepping.
+* Every sweep takes half steps. On a half step the next cell or code is
+* solved with OUT clamped to vout through 1 ohm, in test mode TP as well,
+* and with the anchors of dc_anchor.inc. On the whole step the clamps
+* carry no current and the point is solved again. Only whole steps are
+* written. In test mode IOUT sees only the 15 kohm sense resistor, and
+* without the clamps a driver flip threw Newton's IOUT iterate by volts,
+* so most points fell back to gmin stepping.
 .func half_step(x) {abs(x - floor(x) - 0.5) < 0.25 ? 1 : 0}
 .func clamped() {half_step(v(index)) + half_step(v(cell))}
 Bclout  out  vl  I = (v(out) - v(vl)) / 1 * clamped()
-Bcltp   tp   vl  I = (v(tp) - v(vl)) / 100 * clamped() * (v(te) > {dvdd} / 2 ? 1 : 0)
+Bcltp   tp   vl  I = (v(tp) - v(vl)) / 1 * clamped() * (v(te) > {dvdd} / 2 ? 1 : 0)
+.include dc_anchor.inc
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* X anchors from the operating point at code 0
+op
+foreach cell xt1 xt2 xt3 xt4 xt5 xt6 xt7 xt8 xt9 xt10 xt11 xt12 xt13 xt14 xt15 xb3 xb2 xb1 xb0
+  let anchor_value = v(xdut.xarray.{$cell}_x)
+  alter vanchor_{$cell} dc = $&anchor_value
+end
 save index code cell tp vsense#branch
 
 * Each sweep starts with a clamped half step at code 0 or with all cells
