@@ -10,8 +10,11 @@ CORNER   ?= tt
 LEAVES   := bias array driver logic midscale testmux
 BENCHES  := linearity span noise supply headroom testpin settling power cancel
 POWERUP_CORNERS := tt ss_cold ff_hot
-# ss_cold stops on a time step too small at IREF (signoff/pending)
-POWERUP_CHECKED := tt ff_hot
+POWERUP_CHECKED := tt ss_cold ff_hot
+# largest power-up time step; ss_cold stopped at IREF with 10 ns
+POWERUP_MAX_STEP_tt      := 10n
+POWERUP_MAX_STEP_ss_cold := 2n
+POWERUP_MAX_STEP_ff_hot  := 10n
 LOGIC_RUNS      := 1 2
 
 .PHONY: all test tcl-tests logic-check $(addprefix logic-run-,$(LOGIC_RUNS)) powerup $(addprefix powerup-,$(POWERUP_CORNERS)) signoff main pending layout signoff-array crossed testpin-ends $(BENCHES)
@@ -57,6 +60,7 @@ $(RUN)/powerup_%/cells.inc: $(wildcard spice/*.spice) sim/corner_%.inc build/ext
 	  echo ".include $(CURDIR)/build/extracted/bontra_array.spice" ) > $@
 
 $(addprefix powerup-,$(POWERUP_CORNERS)): powerup-%: $(RUN)/powerup_%/cells.inc
+	echo ".param max_step=$(POWERUP_MAX_STEP_$*)" > $(RUN)/powerup_$*/step.inc
 	cd $(RUN)/powerup_$* && SPICE_USERINIT_DIR=$(CURDIR)/sim ngspice -b $(CURDIR)/benches/powerup.sp > ngspice.log 2>&1 \
 		|| { tail -20 ngspice.log; exit 1; }
 	tclsh meas/powerup.tcl $(RUN)/powerup_$*/powerup.txt 195 0 3e-6 $*

@@ -1,11 +1,17 @@
 * Bontra power-up: supplies ramp with IREF present, TE at three phases
 .include corner.inc
 .include cells.inc
+.include step.inc
 
 * IREF and PREF are cascoded diodes, whose own conductance is only a
 * cascode's gds. At the default pivot threshold the solver lost their
 * precision and the run stopped on a time step too small at IREF.
 .option klu reltol=1e-3 pivrel=0.1
+
+* The make target sets the largest time step. At ss_cold the default of
+* 10 ns let the run stop on a time step too small at IREF near 0.32 us,
+* and 2 ns carried it through.
+.csparam max_step={max_step}
 
 * supplies ramp from zero, AVDD first
 Vavdd   avdd   0  PWL(0 0 400n {vdd})
@@ -69,7 +75,7 @@ save v(xdut.xcore.t4off) v(xdut.xcore.t5on) v(xdut.xcore.t5off) v(xdut.xcore.t6o
 save v(xdut.xcore.t8off) v(xdut.xcore.t9on) v(xdut.xcore.t9off) v(xdut.xcore.t10on) v(xdut.xcore.t10off) v(xdut.xcore.t11on) v(xdut.xcore.t11off) v(xdut.xcore.t12on)
 save v(xdut.xcore.t12off) v(xdut.xcore.t13on) v(xdut.xcore.t13off) v(xdut.xcore.t14on) v(xdut.xcore.t14off) v(xdut.xcore.t15on) v(xdut.xcore.t15off) v(xdut.xcore.b3on)
 save v(xdut.xcore.b3off) v(xdut.xcore.b2on) v(xdut.xcore.b2off) v(xdut.xcore.b1on) v(xdut.xcore.b1off) v(xdut.xcore.b0on) v(xdut.xcore.b0off)
-tran 10n 12550n
+tran 10n 12550n 0 $&max_step
 let iout = -i(vsense)
 let clk = v(clk)
 let tes = v(xdut.tes)
