@@ -467,6 +467,14 @@ The 0.018 LSB at ss_cold and 1.8 V is a smooth bow that peaks near code
 70, not an error at single codes. At that level the sense resistor lifts
 IOUT to about 2.05 V at code 0 in test mode. The limit is 0.2 LSB.
 
+On the present circuit, with the series units, the extracted array and
+the half-step anchors of section 42, ``make testpin-ends`` ran all six
+runs in 4.1 minutes on 8 cores (commit 139b04a). It gave 0.00076 and
+0.00285 LSB at tt, 0.00381 and 0.01758 LSB at ss_cold and 0.00077 and
+0.00059 LSB at ff_hot, at OUT 1.5 V and 1.8 V. A run still takes 2.4 to
+4 minutes, above the 3 minutes that a project row may take, so the ends
+stay a make target.
+
 23. VSWH level source out of saturation
 =======================================
 
@@ -715,9 +723,12 @@ other stacks); driver, the settling bench; logic, the logic check in its
 two runs (section 35); test mux, the test-pin bench. The hold-margin
 transient (benches/hold.sp, meas/hold.tcl) runs at the fastest crossing,
 ff, -40 C, DVDD 1.32 V, AVDD 3.6 V. Every figure below is from such a run
-on the circuit of commit f07d49f, with the series units of section 36
-(no circuit file has changed since commit 3659d47). The table below
-gives the worst of each figure.
+with the series units of section 36 and the benches of commit 139b04a,
+so the supply and headroom benches set their codes (section 41) and the
+test-pin bench takes its half-step anchors (section 42). The logic
+figures are from the runs on commit f07d49f, since neither the logic nor
+its bench has changed since. The table below, made from
+build/crossed/table.txt, gives the worst of each figure.
 
 .. list-table::
    :header-rows: 1
@@ -732,116 +743,107 @@ gives the worst of each figure.
      - Test-pin INL difference (LSB)
    * - ss_hot_3v0
      - ss, wcs, 3.0 V, 105 C, 1.08 V
-     - 1.32
-     - -0.0831
+     - 1.11
+     - -0.0842
      - 0.259 / 0.129
      - 3.28 / 1.57
      - 0
-     - not run
+     - 0.00154
    * - ss_cold_3v6
      - ss, wcs, 3.6 V, -40 C, 1.08 V
-     - 1.24
-     - -0.0863
+     - 1.1
+     - -0.088
      - 0.322 / 0.115
      - 6.81 / 1.16
      - 0
-     - not run
+     - 0.00117
    * - ff_hot_3v0
      - ff, bcs, 3.0 V, 105 C, 1.32 V
-     - 1.3
-     - -0.0694
+     - 1.11
+     - -0.0702
      - 0.17 / 0.106
      - 4.61 / 1.36
      - 0
-     - not run
+     - 0.00077
    * - ff_cold_3v6
      - ff, bcs, 3.6 V, -40 C, 1.32 V
-     - 1.23
-     - -0.0722
+     - 1.1
+     - -0.0733
      - 0.233 / 0.107
      - 5.83 / 1.43
      - 0
-     - not run
+     - 0.00135
    * - sf_cold_3v6
      - sf, typ, 3.6 V, -40 C, 1.08 V
-     - 1.22
-     - -0.0828
+     - 1.08
+     - -0.0843
      - 0.279 / 0.113
      - 5.77 / 1.19
      - 0 (trap)
-     - not run
+     - 0.00094
    * - fs_cold_3v6
      - fs, typ, 3.6 V, -40 C, 1.08 V
-     - 1.25
-     - -0.0758
+     - 1.12
+     - -0.0772
      - 0.277 / 0.109
      - 6.35 / 1.32
      - 0
-     - not run
+     - 0.00082
    * - sf_hot_3v0
      - sf, typ, 3.0 V, 105 C, 1.32 V
-     - 1.28
-     - -0.0798
+     - 1.08
+     - -0.0807
      - 0.216 / 0.126
      - 4.13 / 1.57
      - 0
-     - not run
+     - 0.0004
    * - fs_hot_3v0
      - fs, typ, 3.0 V, 105 C, 1.32 V
-     - 1.33
-     - -0.073
+     - 1.14
+     - -0.0738
      - 0.213 / 0.12
      - 4.2 / 1.41
      - 0
-     - not run
+     - 0.00242
    * - ss_rc_bcs
      - ss, bcs, 3.0 V, -40 C, 1.08 V
-     - 1.32
-     - -0.0867
+     - 1.14
+     - -0.0879
      - 0.226 / 0.114
      - 5.3 / 1.66
      - 0 (trap)
-     - not run
+     - 0.00402
    * - ff_rc_wcs
      - ff, wcs, 3.6 V, 105 C, 1.32 V
-     - 1.23
-     - -0.0691
+     - 1.08
+     - -0.07
      - 0.267 / 0.105
      - 5.88 / 1.33
      - 0
-     - not run
+     - 0.00022
    * - tt_rc_bcs
      - tt, bcs, 3.3 V, 27 C, 1.2 V
-     - 1.27
-     - -0.0799
+     - 1.11
+     - -0.0809
      - 0.2 / 0.114
      - 6.06 / 1.55
      - 0
-     - not run
+     - 0.00177
    * - tt_rc_wcs
      - tt, wcs, 3.3 V, 27 C, 1.2 V
-     - 1.26
-     - -0.0799
+     - 1.11
+     - -0.0812
      - 0.295 / 0.114
      - 6.05 / 1.56
      - 0
-     - not run
+     - 0.00206
 
 The hold-margin transient at ff_cold_3v6 gave the first latch input
 change 0.20 ns after the rising CLK edge, and no latch output moved while
-CLK was high. Every row that ran was met at every crossing, and the
-least headroom margin of the stacks, 0.105 V at ff_rc_wcs, is the
-thinnest. The logic check at sf_cold_3v6 and ss_rc_bcs ran its first run
-with trapezoidal integration after gear stopped (section 27).
-
-The test-pin bench, which takes about 18 CPU minutes a run with the
-series units, ran at the crossings that give a figure above, on the
-shared machine at low priority beside the final CI rehearsal. The
-crossings marked "not run" have no figure on the present circuit, so the
-test mux is not yet covered there. The bench on the single-unit circuit
-had met the row at ss_hot_3v0, ff_hot_3v0 and sf_hot_3v0 (0.0053,
-0.00064 and 0.00096 LSB) and stopped at tt_rc_bcs on the IREF fault of
-section 34.
+CLK was high. Every row was met at every crossing, the test mux included,
+and the least headroom margin of the stacks, 0.105 V at ff_rc_wcs, is
+the thinnest. The logic check at sf_cold_3v6 and ss_rc_bcs ran its first
+run with trapezoidal integration after gear stopped (section 27).
 
 The corner libraries at the crossings pair sf and fs transistors with the
 typical diode models, since the kit has no sf or fs diode corner.
@@ -874,36 +876,35 @@ power-up at all three corners again.
 ====================
 
 The table below gives the run-minutes of each bench in the CI rehearsal
-of commit 8f3ace0 on 8 cores (the sum over its runs of the time from a
+of commit 73f0bde on 8 cores (the sum over its runs of the time from a
 run's deck to its last output file, from the run folders). Each run is
-one single-threaded ngspice process and the machine ran eight to ten of
-them at once, so a run-minute is close to a CPU minute.
+one single-threaded ngspice process and the machine ran eight to twelve
+of them at once, so a run-minute is more than a CPU minute. The
+whole rehearsal took 22.2 minutes of wall time and 122.5 minutes of CPU
+time, as `.ci/run` printed.
 
 =============================  =====  ============  ============
 Bench                          Runs   Run-minutes   Longest run
 =============================  =====  ============  ============
-linearity (20-step sweep)      60     87.9          2.6
-array (drawn array alone)      60     15.7          0.6
-testpin                        3      80.5          29.2
-cancel (two transients)        3      38.8          13.8
-power                          1      6.8           6.8
-settling                       3      6.4           2.3
-headroom                       24     5.3           0.3
-span                           12     3.3           0.4
+linearity (20-step sweep)      60     35.6          2.3
+array (drawn array alone)      60     21.2          0.7
+testpin                        3      14.7          5.8
+cancel (two transients)        3      41.1          14.4
+power                          1      7.5           7.5
+settling                       3      6.2           2.2
+headroom                       24     6.3           0.4
+span                           12     2.1           0.2
 noise, supply                  6      0.8           0.2
-logic check (make test)        1      21.1          21.1
-power-up, tt (make test)       1      about 6       about 6
+logic check (make test)        2      17.2          8.7
 =============================  =====  ============  ============
 
-Against the CPU budget (linearity 30 minutes, test pin 15, 180 in all,
-and no run over 15 minutes), the linearity runs take
-three times their share, because a one-cell sweep still falls back to
-gmin stepping at most driver flips (section 21), and the test-pin runs
-and the logic check run past 15 minutes. The test-pin bench's test-mode
-sweep fell back to gmin stepping at 78 to 163 points with the extracted
-array and the present bias, against one before (section 12), and the
-logic check's 5 ns step cap (section 28) doubled its time. These three
-are the work that the CPU budget still needs.
+The power-up runs at tt and ff_hot ran beside them in make test. The
+CPU time is within the budget of 180 minutes, and the wall time within
+30 minutes. The cancel runs are the longest, 14.4 minutes at most
+against the 15-minute ceiling of a run, and the linearity and test-pin
+runs fell from 68 run-minutes and from 23 to over 60 minutes a run in
+the rehearsal of commit cd2744a once the DC sweeps stopped restarting at
+driver flips (section 42).
 
 33. Test-pin sweep stopped at IREF
 ==================================
@@ -1085,3 +1086,85 @@ noise bench stopped with "operation not supported" at every corner. The
 noise deck now selects the sparse solver again after dc_fixture.inc, and
 gave 1.99, 1.83 and 2.12 pA/rtHz at tt, ss_cold and ff_hot (``signoff sim
 signoff/bontra.toml noise``, extracted array).
+
+41. Headroom and supply benches at code 0
+=========================================
+
+The headroom and supply decks drove node code but never included
+dc_codes.inc, so no latch input followed it. Their code 255 and mid-code
+points were code 0, and in the CI rehearsal of commit cd2744a the two
+headroom tables of every run folder were identical. Both decks now
+include dc_codes.inc, and the tables differ. The least margins did not
+move, because the binding devices do not depend on the code: 0.1102 V
+at tt (-40 C, 3.0 V, OUT 1.2 V), 0.1141 V at ss_cold and 0.1053 V at
+ff_hot, with the mid-scale source at 0.214, 0.1809 and 0.169 V
+(``signoff sim signoff/bontra.toml headroom --corner X``, commit
+73f0bde, extracted array). The AVDD to OUT transconductance at mid-code
+is 1.109, 1.142 and 1.077 uA/V at tt, ss_cold and ff_hot, against 1.27,
+1.31 and 1.24 uA/V at code 0 before (``signoff sim ... supply``, same
+commit).
+
+42. Half-step anchors in the DC sweeps
+======================================
+
+The CI run of commit cd2744a failed because the test-pin run at ss_cold
+had not finished after its 60-minute time-out. In that rehearsal the
+test-pin runs took 23 to over 60 minutes and the 60 linearity runs 68
+run-minutes. A linearity run at ff_hot took 7471 Newton iterations for
+its 40 points: every driver flip failed Newton and the sweep restarted
+dynamic gmin stepping from the start, about 400 iterations at 5 ms each.
+An iteration limit of 100 or 300 changed nothing, and neither did ideal
+drivers, the schematic array, single-device units, ideal filter
+resistors or an ideal VSWH, so no one block was the cause. In test mode
+the same restarts went on to source stepping and the transient fallback.
+
+The DC sweeps now hold more than OUT on their half steps, each through
+1 ohm: IOUT at the output level, the level shifter of every driver at
+the state that its input calls for, X of every cell at its value from
+an operating point taken first, and in test mode TP (which had 100 ohm).
+The whole step frees them, so no written point carries a clamp. The
+latch inputs of the code walk also take the code straight from the index
+(``code_now()``), one Newton step sooner than through node code. These
+changes gave the following figures.
+
+- The ff_hot linearity run took 1453 iterations with no restart beyond
+  its two operating points, and every cell current agreed with the old
+  sweep within 4e-7 LSB.
+- 64 test-mode points at ss_cold took 2392 iterations with no restart,
+  where the old deck fell back to the transient operating point twice.
+- A test-pin run took 3.8, 4.0 and 2.4 minutes at tt, ss_cold and
+  ff_hot, and gave an INL delta of 0.00192, 0.00392 and 0.00021 LSB and
+  a sum error of 3e-5 to 4e-5 LSB (``signoff sim signoff/bontra.toml
+  testpin --corner X``, commit 73f0bde, extracted array).
+
+The rehearsal of cd2744a gave an INL delta of 0.01469 LSB at tt. Its
+test-mode table differs from the new one only at two codes, by up to
+0.014 TP LSB at code 242, where its sweep had fallen back, and its
+normal-mode table agrees within 5.4e-7 LSB. The twenty linearity runs at
+tt gave a DNL of at most 0.1994 LSB, an INL of at most 0.2727 LSB and
+end codes within 1.193 LSB, as in section 40 (``signoff sim ...
+linearity --corner tt --samples 10``). At ss_cold and OUT 1.2 V nine of
+ten samples matched the rehearsal to the last digit. Sample 4 gave a DNL
+of 0.1916 LSB against 0.2530: in the rehearsal its sweep had fallen back
+to the transient operating point, and cells 15 to 18 came out 0.02 LSB
+apart from the new run, which had no restart.
+
+43. Power-up at ss_cold with a time-step cap
+============================================
+
+Plain runs of the power-up deck at ss_cold (commit 73f0bde, extracted
+array) still stopped on a time step too small: with the sparse solver at
+0.3186 us (IREF), with 1e13 ohm from every node to ground at 0.3186 us
+(CLK), with the edges of a marker source every 1 ns up to 1 us at
+0.3185 us (IREF), and with a 4 ns cap on the time step at 0.393 us
+(IREF). A 2 ns cap on the whole run carried it through. OUT came within
+0.5 LSB of its final 8.333 uA 6.22 us after the supplies, within the
+10 us of the plan, with no fault (``make powerup-ss_cold``, 9.1 minutes
+beside six other runs). The make target now writes the cap into the run
+folder, 2 ns at ss_cold and the transient's default of 10 ns at tt and
+ff_hot, and make test checks power-up at all three corners again. The
+operating point at time zero still warns of a singular matrix at the
+start-up node SU, which has no DC path while the supplies are at zero,
+so the cap carries the run past the event of section 38 without
+removing its cause. It is the third attempt recorded for that run, after
+sections 31 and 38.

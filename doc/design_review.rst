@@ -126,8 +126,10 @@ where they were numbered 9, 11 and 10.
      - The VBP capacitor returns to AVDD. A start-up device pulls VBP
        down while AVDD ramps and lets go once VCN is up, and a 32u/1u
        reference bypass and 15 kohm bias filters shorten the tails
-       (design notes, sections 14 and 16): 1.04 to 1.09 uA/V, and OUT
-       within 0.5 LSB 3.2 to 4.2 us after the supplies.
+       (design notes, sections 14, 16, 41 and 43): 1.08 to 1.14 uA/V at
+       mid-code, and OUT within 0.5 LSB 1.87 to 6.22 us after the
+       supplies (CI rehearsal of commit 73f0bde, and ``make
+       powerup-ss_cold`` on commit 139b04a, extracted array).
      - row supply at every corner; power-up check (make powerup) with the
        OUT current's settling time at tt, ss_cold and ff_hot
    * - 15
@@ -151,8 +153,11 @@ where they were numbered 9, 11 and 10.
        alone) and sums the cell currents; the test-pin bench's full
        normal-mode sweep bounds the sum (sum_error_lsb). The test-mode
        sweep takes each code in a half step with OUT and TP clamped and a
-       whole step without, which removed its gmin fallbacks (design notes,
-       sections 12, 20 and 21).
+       whole step without. Every DC sweep now also holds IOUT, the level
+       shifters and the cells' X on its half steps, so driver flips no
+       longer restart gmin stepping, and the CI rehearsal of commit
+       73f0bde took 22.2 minutes and 122.5 CPU minutes on 8 cores
+       (design notes, sections 12, 20, 21, 32 and 42).
      - the CI time and CPU time that `.ci/run` prints, and the table of CPU
        minutes by bench in the design notes
 

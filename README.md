@@ -40,7 +40,7 @@ mid-scale source and test mux, and `bontra_top` adds the logic.
 The table below gives every row of the specification and of the project at each corner. The first three
 figure columns come from the schematic of the first cut: `.ci/run` on a clean clone of commit 7c58cfe
 (2026-12-20). The last three come from the present design, with the units as series pairs and the drawn
-array simulated from its extracted layout in every bench: the CI rehearsal of commit 628c6cc (`.ci/run` on a
+array simulated from its extracted layout in every bench: the CI rehearsal of commit 73f0bde (`.ci/run` on a
 clean clone, 2026-12-21), except where a cell names another run. DNL, INL, the end codes and the array's DNL
 take the worst of ten fixed-seed mismatch samples at each output level; headroom takes the worst of AVDD 3.0
 and 3.6 V, -40 and 105 C and OUT 1.2 and 2.1 V; the other rows are nominal. A blank cell is a row that the
@@ -48,48 +48,36 @@ run did not have.
 
 | Row | Limit | tt, schematic | ss_cold, schematic | ff_hot, schematic | tt, extracted | ss_cold, extracted | ff_hot, extracted |
 |---|---|---|---|---|---|---|---|
-| DNL, 10 samples, OUT 1.2 V and 2.1 V | 0.5 LSB | 0.312 | 0.341 | 0.276 | 0.199 (a) | 0.219 | 0.176 |
-| Endpoint INL, same | 1.0 LSB | 0.420 | 0.457 | 0.372 | 0.273 (a) | 0.298 | 0.241 |
-| End codes against -16 and +15.875 uA (project row end_codes) | 6 LSB | 2.24 | 2.54 | 1.96 | 1.19 (a) | 1.33 | 1.11 |
+| DNL, 10 samples, OUT 1.2 V and 2.1 V | 0.5 LSB | 0.312 | 0.341 | 0.276 | 0.199 | 0.219 | 0.176 |
+| Endpoint INL, same | 1.0 LSB | 0.420 | 0.457 | 0.372 | 0.273 | 0.298 | 0.241 |
+| End codes against -16 and +15.875 uA (project row end_codes) | 6 LSB | 2.24 | 2.54 | 1.96 | 1.19 | 1.33 | 1.12 |
 | DNL of the drawn array alone with the bias block (array_dnl) | 0.5 LSB |  |  |  | 0.248 | 0.273 | 0.218 |
 | Settling after the 127 to 128 step and back, worse of the two | 40 ns | 4.9 | 4.4 | 4.9 | 5.7 | 5.5 | 5.6 |
-| Span error, AVDD 3.0 and 3.6 V, -40 and 105 C | +-1.5 % | -0.073 | -0.081 | -0.066 | -0.080 | -0.087 | -0.073 |
-| Test-pin INL against normal-mode INL | 0.2 LSB | 0.0019 | 0.0038 | 0.0001 | 0.0107 (b) |  | 0.0049 (b) |
-| Summed against full-sweep transfer (printed only) |  |  |  |  | 0.00002 (b) |  | 0.0067 (b) |
-| Output noise at 2.5 MHz, mid-code (static .noise) | 4 pA/rtHz | 1.81 | 1.66 | 1.94 | 1.99 (d) | 1.83 (d) | 2.12 (d) |
+| Span error, AVDD 3.0 and 3.6 V, -40 and 105 C | +-1.5 % | -0.073 | -0.081 | -0.066 | -0.081 | -0.088 | -0.074 |
+| Test-pin INL against normal-mode INL | 0.2 LSB | 0.0019 | 0.0038 | 0.0001 | 0.0019 | 0.0039 | 0.0002 |
+| Summed against full-sweep transfer (printed only) |  |  |  |  | 0.00003 | 0.00004 | 0.00003 |
+| Output noise at 2.5 MHz, mid-code (static .noise) | 4 pA/rtHz | 1.81 | 1.66 | 1.94 | 1.99 | 1.83 | 2.12 |
 | Power at 20 MS/s, 3.3 V | 0.5 mW | 0.184 |  |  | 0.198 |  |  |
 | Clutter suppression, open-loop codes (printed only) |  | 31.9 | 30.3 | 32.7 | 34.3 | 32.6 | 35.0 |
-| AVDD to OUT at 2.5 MHz, mid-code (project row supply) | 10 uA/V |  |  |  | 1.27 | 1.31 | 1.24 |
-| Least Vds - Vdsat, array and bias stacks (project row headroom) | 0.1 V min |  |  |  | 0.110 | 0.114 (c) | 0.105 |
-| Least Vds - Vdsat, mid-scale source (project row headroom_midscale) | 0.15 V min |  |  |  | 0.214 | 0.181 (c) | 0.169 |
+| AVDD to OUT at 2.5 MHz, mid-code (project row supply) | 10 uA/V |  |  |  | 1.11 | 1.14 | 1.08 |
+| Least Vds - Vdsat, array and bias stacks (project row headroom) | 0.1 V min |  |  |  | 0.110 | 0.114 | 0.105 |
+| Least Vds - Vdsat, mid-scale source (project row headroom_midscale) | 0.15 V min |  |  |  | 0.214 | 0.181 | 0.169 |
 | VSWH droop at the major carry (printed only) |  | 3.5 mV | 2.7 mV | 4.3 mV | 3.5 mV | 2.9 mV | 4.3 mV |
 | Switch-gate crossing level (printed only) |  | 1.66 V | 1.77 V | 1.42 V | 1.55 V | 1.66 V | 1.34 V |
-| Power-up, OUT within 0.5 LSB of its final value (make powerup) | 10 us |  |  |  | 3.87 us | open | 1.87 us |
+| Power-up, OUT within 0.5 LSB of its final value (make powerup) | 10 us |  |  |  | 3.87 us | 6.22 us (a) | 1.87 us |
 
-(a) In that rehearsal three linearity runs at tt took their first operating point from ngspice's transient
-fallback, which left it up to 0.26 LSB off, and gave a DNL of up to 0.947 LSB. The sweeps now start with a
-clamped half step (design notes, section 39), and the figures are from the ten runs at tt and OUT 1.2 V with
-that change (`signoff sim signoff/bontra.toml linearity --corner tt --samples 10 --at vout=1.2`); the runs
-at OUT 2.1 V gave the same figures in the rehearsal where their first point converged.
-(b) From `signoff sim signoff/bontra.toml testpin` at each corner on commit 628c6cc's circuit before the
-rehearsal; the ss_cold run was stopped to free the machine, and the rehearsal's own test-pin runs were still
-running when this table was written.
-(c) The operating point at ss_cold, AVDD 3.6 V, -40 C, OUT 1.2 V stopped at IREF in the rehearsal, so the
-figure is the worst of the other seven runs. A node shunt of 1e13 ohm now lets it converge (design notes,
-section 40).
+(a) From `make powerup-ss_cold` on commit 139b04a, whose power-up run at ss_cold caps the time step at 2 ns
+(design notes, section 43); the rehearsal did not yet run that corner.
 
-(d) The noise bench stopped at every corner in the rehearsal, because ngspice's KLU has no noise analysis; the
-figures are from `signoff sim signoff/bontra.toml noise` after the deck went back to the sparse solver
-(design notes, section 40). The converged-code clutter suppression was 47.95, 46.82 and 47.72 dB at tt,
-ss_cold and ff_hot in the rehearsal (limit 36 dB). The noise row is a static .noise estimate at
-mid-code without switching noise, since ngspice has no periodic noise analysis. The power-up run at ss_cold
-stops on the simulator and stays open in `signoff/pending` (design notes, section 38).
+The converged-code clutter suppression was 47.95, 46.82 and 47.72 dB at tt, ss_cold and ff_hot in the
+rehearsal (limit 36 dB). The noise row is a static .noise estimate at mid-code without switching noise,
+since ngspice has no periodic noise analysis. The supply and headroom rows of earlier tables were taken at
+code 0 only, because their benches never set the code (design notes, section 41).
 
-The CI time of the present design has not been measured in a complete run. The last complete rehearsal, of
-commit 8f3ace0 with the single-unit array, took 42.2 minutes of wall time and 241 minutes of CPU time on 8
-cores, against the budget of 30 minutes and 180 CPU minutes (design notes, section 32). Since then the logic
-check runs as two transients of about 4.7 minutes each, while a test-pin run takes about 18 CPU minutes and
-a linearity run about 1.5 times as long as before with the series units.
+The CI rehearsal of commit 73f0bde took 22.2 minutes of wall time and 122.5 minutes of CPU time on 8 cores,
+within the budget of 30 minutes and 180 CPU minutes, and its longest run, a cancel transient, took 14.4
+minutes (design notes, section 32). The power-up run at ss_cold, which make test has checked since commit
+139b04a, adds about 9 CPU minutes.
 
 The figures below show the power-up of the whole IP (`make powerup-tt`, extracted array, run on commit 4e19344
 with the constant reference) and the charge into the CMUT node in each 50 ns window of the cancel bench
