@@ -1113,9 +1113,10 @@ test-pin runs took 23 to over 60 minutes and the 60 linearity runs 68
 run-minutes. A linearity run at ff_hot took 7471 Newton iterations for
 its 40 points: every driver flip failed Newton and the sweep restarted
 dynamic gmin stepping from the start, about 400 iterations at 5 ms each.
-An iteration limit of 100 or 300 changed nothing, and neither did ideal
-drivers, the schematic array, single-device units, ideal filter
-resistors or an ideal VSWH, so no one block was the cause. In test mode
+An iteration limit of 100 changed nothing and one of 300 doubled the
+iterations. Most flips still restarted with ideal drivers, the schematic
+array, single-device units, ideal filter resistors or an ideal VSWH, so
+no one block was the cause. In test mode
 the same restarts went on to source stepping and the transient fallback.
 
 The DC sweeps now hold more than OUT on their half steps, each through
@@ -1127,9 +1128,10 @@ latch inputs of the code walk also take the code straight from the index
 (``code_now()``), one Newton step sooner than through node code. These
 changes gave the following figures.
 
-- The ff_hot linearity run took 1453 iterations with no restart beyond
-  its two operating points, and every cell current agreed with the old
-  sweep within 4e-7 LSB.
+- The ff_hot linearity run (sample 1, OUT 1.2 V, the deck of the CI
+  rehearsal of commit e20ebc6) took 1964 iterations with two restarts
+  inside the sweep, against 7471 with twenty, and every cell current
+  agreed with the old sweep within 3e-7 LSB.
 - 64 test-mode points at ss_cold took 2392 iterations with no restart,
   where the old deck fell back to the transient operating point twice.
 - A test-pin run took 3.8, 4.0 and 2.4 minutes at tt, ss_cold and
@@ -1144,7 +1146,7 @@ normal-mode table agrees within 5.4e-7 LSB. The twenty linearity runs at
 tt gave a DNL of at most 0.1994 LSB, an INL of at most 0.2727 LSB and
 end codes within 1.193 LSB, as in section 40 (``signoff sim ...
 linearity --corner tt --samples 10``). At ss_cold and OUT 1.2 V nine of
-ten samples matched the rehearsal to the last digit. Sample 4 gave a DNL
+ten samples matched the rehearsal within 1e-5 LSB. Sample 4 gave a DNL
 of 0.1916 LSB against 0.2530: in the rehearsal its sweep had fallen back
 to the transient operating point, and cells 15 to 18 came out 0.02 LSB
 apart from the new run, which had no restart.

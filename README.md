@@ -66,18 +66,18 @@ run did not have.
 | Switch-gate crossing level (printed only) |  | 1.66 V | 1.77 V | 1.42 V | 1.55 V | 1.66 V | 1.34 V |
 | Power-up, OUT within 0.5 LSB of its final value (make powerup) | 10 us |  |  |  | 3.87 us | 6.22 us (a) | 1.87 us |
 
-(a) From `make powerup-ss_cold` on commit 139b04a, whose power-up run at ss_cold caps the time step at 2 ns
-(design notes, section 43); the rehearsal did not yet run that corner.
+(a) From the CI rehearsal of commit e20ebc6, the first whose make test checks power-up at ss_cold, with the
+time step capped at 2 ns there (design notes, section 43). Its other figures equal those of 73f0bde.
 
 The converged-code clutter suppression was 47.95, 46.82 and 47.72 dB at tt, ss_cold and ff_hot in the
 rehearsal (limit 36 dB). The noise row is a static .noise estimate at mid-code without switching noise,
 since ngspice has no periodic noise analysis. The supply and headroom rows of earlier tables were taken at
 code 0 only, because their benches never set the code (design notes, section 41).
 
-The CI rehearsal of commit 73f0bde took 22.2 minutes of wall time and 122.5 minutes of CPU time on 8 cores,
-within the budget of 30 minutes and 180 CPU minutes, and its longest run, a cancel transient, took 14.4
-minutes (design notes, section 32). The power-up run at ss_cold, which make test has checked since commit
-139b04a, adds about 9 CPU minutes.
+The CI rehearsal of commit e20ebc6 took 21.2 minutes of wall time and 126.8 minutes of CPU time on 8 cores,
+within the budget of 30 minutes and 180 CPU minutes. In the rehearsal of 73f0bde (22.2 and 122.5 minutes)
+the longest run, a cancel transient, took 14.4 minutes (design notes, section 32). No CI run on 2 cores has
+been made.
 
 The figures below show the power-up of the whole IP (`make powerup-tt`, extracted array, run on commit 4e19344
 with the constant reference) and the charge into the CMUT node in each 50 ns window of the cancel bench
