@@ -17,7 +17,8 @@ POWERUP_MAX_STEP_ss_cold := 2n
 POWERUP_MAX_STEP_ff_hot  := 10n
 LOGIC_RUNS      := 1 2
 
-.PHONY: all test tcl-tests logic-check $(addprefix logic-run-,$(LOGIC_RUNS)) powerup $(addprefix powerup-,$(POWERUP_CORNERS)) signoff main pending layout signoff-array crossed testpin-ends $(BENCHES)
+
+.PHONY: all test tcl-tests logic-check $(addprefix logic-run-,$(LOGIC_RUNS)) powerup $(addprefix powerup-,$(POWERUP_CORNERS)) signoff main model-params pending layout signoff-array crossed testpin-ends $(BENCHES)
 
 all: test
 
@@ -70,6 +71,44 @@ signoff:
 
 pending:
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------
+# Power-up orders and mode changes at tt, outside CI
+# ----------------------------------------------------------------------
+# Each run writes its times into mode.inc; FROM and EVENT go to
+# meas/modes.tcl. A source on from the start has both ramp times below 0.
+
+MODES := iref_late dvdd_first clk_high clk_low
+SUPPLIES_ON := avdd_on=-2u avdd_full=-1u dvdd_on=-2u dvdd_full=-1u iref_on=-20n
+
+MODE_iref_late  := avdd_on=0 avdd_full=400n dvdd_on=100n dvdd_full=500n iref_on=2500n \
+                   clk_stop=1000n clk_start=20000n clk_level=0 stop_time=11000n max_step=10n
+MODE_dvdd_first := avdd_on=100n avdd_full=500n dvdd_on=0 dvdd_full=400n iref_on=-20n \
+                   clk_stop=1000n clk_start=20000n clk_level=0 stop_time=11000n max_step=10n
+MODE_clk_high   := $(SUPPLIES_ON) clk_stop=1030n clk_start=3030n clk_level=1 stop_time=4000n max_step=10n
+MODE_clk_low    := $(SUPPLIES_ON) clk_stop=1005n clk_start=3005n clk_level=0 stop_time=4000n max_step=10n
+
+MODE_TIMES_iref_late  := 2.5e-6 2.5e-6
+MODE_TIMES_dvdd_first := 0.5e-6 0.5e-6
+MODE_TIMES_clk_high   := 1.03e-6 3.03e-6
+MODE_TIMES_clk_low    := 1.005e-6 3.005e-6
+
+.PHONY: modes $(addprefix mode-,$(MODES))
+
+modes: $(addprefix mode-,$(MODES))
+
+$(RUN)/mode_%/cells.inc: $(wildcard spice/*.spice) sim/corner_tt.inc build/extracted/bontra_array.spice
+	mkdir -p $(@D)
+	cp sim/corner_tt.inc $(@D)/corner.inc
+	( for leaf in $(filter-out array,$(LEAVES)) analog top; do echo ".include $(CURDIR)/spice/bontra_$$leaf.spice"; done; \
+	  echo ".include $(CURDIR)/build/extracted/bontra_array.spice" ) > $@
+
+$(addprefix mode-,$(MODES)): mode-%: $(RUN)/mode_%/cells.inc
+	rm -f $(RUN)/mode_$*/modes.txt
+	( for setting in $(MODE_$*); do echo ".param $$setting"; done ) > $(RUN)/mode_$*/mode.inc
+	cd $(RUN)/mode_$* && SPICE_USERINIT_DIR=$(CURDIR)/sim ngspice -b $(CURDIR)/benches/modes.sp > ngspice.log 2>&1 \
+		|| { tail -20 ngspice.log; exit 1; }
+	tclsh meas/modes.tcl $(RUN)/mode_$*/modes.txt $(MODE_TIMES_$*) | tee $(RUN)/mode_$*/figures.txt
 
 # ----------------------------------------------------------------------
 # Drawn array
@@ -132,6 +171,11 @@ $(BENCHES): layout
 
 main: layout
 	signoff sim $(CONFIG) cancel --corner tt
+
+# Model parameters at tt for the sequencer bench, from the model bench
+model-params: layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model_tt
+	cp build/model_tt/spec/model/tt/bontra_dac.params model/bontra_dac_tt.params
 
 # Test pin with OUT at the tester's ends, 1.65 V +- 0.15 V
 testpin-ends:

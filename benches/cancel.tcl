@@ -6,6 +6,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root meas cancel.tcl]
+source [file join $root benches spice.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists env($name)]} {
@@ -49,19 +50,8 @@ proc simulate {pass codes} {
     puts $channel ".end"
     close $channel
 
-    set log [file join $folder cancel_$pass.log]
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
-    cd $here
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    if {$failed || [regexp -line {^(Error|ERROR).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*} $text fault]} {
-        if {![info exists fault]} {
-            set fault $message
-        }
-        error "pass $pass: ngspice failed: $fault (see $log)"
+    if {[catch {spice::run $deck} message]} {
+        error "pass $pass: $message"
     }
     return [wave::read_table [file join $folder cancel_$pass.txt] {time ipin iclut}]
 }
@@ -82,8 +72,15 @@ if {[catch {
     puts [format "open_loop_db = %.2f" [cancel::suppression_db $clutter $left]]
 
     set codes [cancel::corrected_codes $codes $left]
-    lassign [residual [simulate 2 $codes]] clutter left
+    set table [simulate 2 $codes]
+    lassign [residual $table] clutter left
     puts [format "suppression_db = %.2f" [cancel::suppression_db $clutter $left]]
+
+    set net {}
+    foreach a [dict get $table ipin] b [dict get $table iclut] {
+        lappend net [expr {$a + $b}]
+    }
+    puts [format "tone_db = %.2f" [cancel::tone_db [dict get $table time] [dict get $table iclut] $net]]
 } message]} {
     puts stderr "cancel: $message"
     exit 1

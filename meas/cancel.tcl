@@ -72,6 +72,41 @@ proc cancel::suppression_db {clutter residual} {
     return [expr {20 * log10([wave::rms $clutter] / $rms_residual)}]
 }
 
+# Amplitude of the clutter's frequency in a current record, over the
+# whole clutter periods that fit from the first measured window on. The
+# record is projected on the sine and cosine, trapezoid by trapezoid.
+proc cancel::tone_amplitude {times current} {
+    variable frequency
+    variable first
+    set w [expr {2 * acos(-1) * $frequency}]
+    set start [cancel::window_start $first]
+    set cycles [expr {int(([lindex $times end] - $start) * $frequency)}]
+    if {$cycles < 1} {
+        error "the record holds no whole clutter period after [format %.4g $start] s"
+    }
+    set stop [expr {$start + $cycles / $frequency}]
+    set sine {}
+    set cosine {}
+    foreach t $times value $current {
+        lappend sine [expr {$value * sin($w * $t)}]
+        lappend cosine [expr {$value * cos($w * $t)}]
+    }
+    set length [expr {$stop - $start}]
+    set a [expr {2 * [wave::integral $times $sine $start $stop] / $length}]
+    set b [expr {2 * [wave::integral $times $cosine $start $stop] / $length}]
+    return [expr {hypot($a, $b)}]
+}
+
+# Clutter tone over the tone left in the net current at the CMUT node,
+# in dB: the continuous-time residual between the window edges.
+proc cancel::tone_db {times clutter net} {
+    set left [cancel::tone_amplitude $times $net]
+    if {$left == 0} {
+        error "the net current holds exactly no clutter tone, which no simulation gives"
+    }
+    return [expr {20 * log10([cancel::tone_amplitude $times $clutter] / $left)}]
+}
+
 # Each code moved by its own window's residual, rounded to whole codes.
 # Windows before the first measured one keep their codes.
 proc cancel::corrected_codes {codes residual} {

@@ -4,7 +4,7 @@
 `timescale 1ns / 1ps
 
 module bontra_dac #(
-    parameter string PARAMS = "bontra_dac.params"
+    parameter PARAMS = "bontra_dac.params"
 ) (
     input  logic [7:0] d,
     input  logic [7:0] seq,

@@ -79,3 +79,37 @@ case committed_power_codes_are_current {
         error "benches/cancel_codes.inc is stale: rerun benches/make_cancel_codes.tcl"
     }
 }
+
+# ----------------------------------------------------------------------
+# Continuous-time residual at the clutter's frequency
+# ----------------------------------------------------------------------
+# Records sampled every 1 ns to 2.5 us: the clutter, a net current of
+# 0.05 of it shifted by 30 degrees (26.02 dB), and one with a 5 MHz
+# tone added, which the projection over whole periods ignores.
+proc tone_records {} {
+    set w [expr {2 * acos(-1) * 2.6e6}]
+    set times {}
+    set clutter {}
+    set net {}
+    set mixed {}
+    for {set n 0} {$n <= 2500} {incr n} {
+        set t [expr {$n * 1e-9}]
+        lappend times $t
+        lappend clutter [expr {12e-6 * sin($w * $t)}]
+        lappend net [expr {0.6e-6 * sin($w * $t + acos(-1) / 6)}]
+        lappend mixed [expr {0.6e-6 * sin($w * $t + acos(-1) / 6) + 3e-6 * sin(2 * acos(-1) * 5.2e6 * $t)}]
+    }
+    list $times $clutter $net $mixed
+}
+
+case tone_ratio_of_a_known_residual {
+    lassign [tone_records] times clutter net mixed
+    near [cancel::tone_amplitude $times $clutter] 12e-6 0.02e-6 clutter_amplitude
+    near [cancel::tone_db $times $clutter $net] 26.02 0.02 ratio
+    near [cancel::tone_db $times $net $clutter] -26.02 0.02 swapped
+    near [cancel::tone_db $times $clutter $mixed] 26.02 0.1 mixed
+}
+
+case tone_needs_a_whole_period {
+    fails {cancel::tone_amplitude {0 1e-7 2e-7 5.5e-7} {0 1 2 3}} "*no whole clutter period*"
+}
