@@ -52,8 +52,9 @@ where they were numbered 9, 11 and 10.
      - Two-flop synchroniser in bontra_logic. The synchronised TE falls at
        once when TE falls and rises on the second rising CLK edge after TE
        rises.
-     - power-up transient with TE at three phases (make test); the
-       sequencer bench is pending
+     - power-up transient with TE at three phases (make test); row
+       sequencer_bench (bench seq), with TE toggled at random phases of
+       CLK
    * - 5
      - A thermometer cell as one instance with m = 16 shares one width
        draw, so the major-carry DNL sigma grows from 0.11 to 0.15 LSB.
