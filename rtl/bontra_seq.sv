@@ -13,6 +13,8 @@ module bontra_seq (
     // ------------------------------------------------------------------
     // Sequence definition
     // ------------------------------------------------------------------
+    // The down ramp starts one below the top, so code 255 is held once
+    // like every other code, and the sequence then repeats from code 0.
     localparam logic [7:0] RAMP_BOTTOM    = 8'h00;
     localparam logic [7:0] RAMP_TOP       = 8'hFF;
     localparam logic [7:0] DOWN_FIRST     = 8'hFE;
