@@ -25,24 +25,29 @@ set unit_l 10.0
 # Each thermometer cell has four units in every quadrant, mirrored about
 # both axes. The binary cells sit in the centre, point-symmetric, with
 # one dummy opposite b0. d is a dummy, the ring around the core included.
+# The decoder turns the thermometer cells on in number order. Cells 1 to
+# 12 take the middle, inner, outer and centre column pairs in turn, and
+# 13 to 15 the outer, inner and middle ones, so that the errors of a
+# gradient even about the centre cancel every few cells instead of
+# adding up to mid-scale.
 set placement {
     d  d  d  d  d  d  d  d  d  d  d  d  d  d  d  d  d  d
-    d  1  6  11 2  7  12 13 14 14 13 12 7  2  11 6  1  d
-    d  2  7  12 1  8  11 15 13 13 15 11 8  1  12 7  2  d
-    d  3  8  9  4  5  10 14 15 15 14 10 5  4  9  8  3  d
-    d  4  5  10 3  6  9  13 14 14 13 9  6  3  10 5  4  d
-    d  1  6  11 2  7  12 15 13 13 15 12 7  2  11 6  1  d
-    d  2  7  12 1  8  11 14 15 15 14 11 8  1  12 7  2  d
-    d  3  8  9  4  5  10 b2 b3 b3 b2 10 5  4  9  8  3  d
-    d  4  5  10 3  6  9  b3 b0 b1 b3 9  6  3  10 5  4  d
-    d  4  5  10 3  6  9  b3 b1 d  b3 9  6  3  10 5  4  d
-    d  3  8  9  4  5  10 b2 b3 b3 b2 10 5  4  9  8  3  d
-    d  2  7  12 1  8  11 14 15 15 14 11 8  1  12 7  2  d
-    d  1  6  11 2  7  12 15 13 13 15 12 7  2  11 6  1  d
-    d  4  5  10 3  6  9  13 14 14 13 9  6  3  10 5  4  d
-    d  3  8  9  4  5  10 14 15 15 14 10 5  4  9  8  3  d
-    d  2  7  12 1  8  11 15 13 13 15 11 8  1  12 7  2  d
-    d  1  6  11 2  7  12 13 14 14 13 12 7  2  11 6  1  d
+    d  11 1  2  13 15 6  8  4  4  8  6  15 13 2  1  11 d
+    d  13 15 6  11 9  2  12 8  8  12 2  9  11 6  15 13 d
+    d  3  9  10 7  5  14 4  12 12 4  14 5  7  10 9  3  d
+    d  7  5  14 3  1  10 8  4  4  8  10 1  3  14 5  7  d
+    d  11 1  2  13 15 6  12 8  8  12 6  15 13 2  1  11 d
+    d  13 15 6  11 9  2  4  12 12 4  2  9  11 6  15 13 d
+    d  3  9  10 7  5  14 b2 b3 b3 b2 14 5  7  10 9  3  d
+    d  7  5  14 3  1  10 b3 b0 b1 b3 10 1  3  14 5  7  d
+    d  7  5  14 3  1  10 b3 b1 d  b3 10 1  3  14 5  7  d
+    d  3  9  10 7  5  14 b2 b3 b3 b2 14 5  7  10 9  3  d
+    d  13 15 6  11 9  2  4  12 12 4  2  9  11 6  15 13 d
+    d  11 1  2  13 15 6  12 8  8  12 6  15 13 2  1  11 d
+    d  7  5  14 3  1  10 8  4  4  8  10 1  3  14 5  7  d
+    d  3  9  10 7  5  14 4  12 12 4  14 5  7  10 9  3  d
+    d  13 15 6  11 9  2  12 8  8  12 2  9  11 6  15 13 d
+    d  11 1  2  13 15 6  8  4  4  8  6  15 13 2  1  11 d
     d  d  d  d  d  d  d  d  d  d  d  d  d  d  d  d  d  d
 }
 
