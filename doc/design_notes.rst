@@ -1170,3 +1170,101 @@ start-up node SU, which has no DC path while the supplies are at zero,
 so the cap carries the run past the event of section 38 without
 removing its cause. It is the third attempt recorded for that run, after
 sections 31 and 38.
+
+44. Thermometer cells switched outer first
+==========================================
+
+The thermometer cells were numbered by column pair. Cells 1 to 4 had the
+outer pair (columns 1 and 4 and their images), 5 to 8 the middle pair
+(columns 2 and 5), 9 to 12 the inner pair (columns 3 and 6) and 13 to 15
+the centre columns 7 and 8, so their units lay at a mean x^2 of 5255,
+3757, 2503 and 169 um2 from the centre line. The decoder turns the cells
+on in number order.
+
+Each cell has its centroid at the centre, so a linear gradient cancels
+within every cell. A gradient that is even about the centre, such as
+x^2, y^2 or r^2, does not cancel. It moves each cell's current by the
+cell's mean square distance, and with the outer cells switched first
+those errors added in one direction up to mid-scale. A Vt offset rising
+with x^2 to 1 mV at the outer columns gave an INL of 0.257 LSB at code
+128 on the extracted array.
+
+The table of the layout script was relabelled. Each thermometer cell
+keeps a set of places of the old table under a new number, the binary
+cells stay where they were, and the tracks and buses follow the labels,
+since the script draws them from the table. New cell k has the places
+of old cell k in the order 6, 11, 3, 14, 5, 12, 4, 13, 8, 9, 1, 15, 2,
+10, 7. Cells 1 to 12 now take the middle, inner, outer and centre pairs
+in turn, and cells 13 to 15 the outer, inner and middle pairs.
+
+The order was chosen with meas/placement.tcl, which reads the table out
+of layout/bontra_array.tcl, puts each unit on the drawn grid and sums the
+cells' currents under a given Vt gradient. A search over orders looked
+for the least INL under x^2 and y^2 gradients of 1 mV at the outer column
+and the outer row, and an r^2 gradient of 1 mV at 100 um. Codes 1 to 15
+turn on only the binary cells in the centre, and their share of the INL
+is the same for every order, 0.052 LSB under x^2 and y^2 and 0.049 LSB
+under r^2. The chosen order stays within 0.003 LSB of that share. An order
+that alternates the outer and inner pairs by columns alone (9, 6, 10, 5,
+11, 7, 12, 8, 1, 13, 2, 14, 3, 15, 4) gave 0.079 LSB under x^2 but 0.117
+LSB under y^2 in the procedures, more than the old numbering. The DNL under a gradient does
+not depend on the order, because every carry steps one thermometer cell
+against the same binary cells.
+
+The procedures take a unit's current change as gm/I times its Vt offset,
+with the gm/I of 9.72 /V that a 1 mV offset on every unit gate gave on
+the extracted array at tt (full scale 31.849 uA against 31.540 uA). The
+figure of about 5 /V in section 2 belongs to the earlier unit of two
+1u/10u devices. The extracted figures come from the array bench's deck of
+a run of ``signoff run signoff/array.toml`` at tt and OUT 1.2 V, with the
+kit's typical models in place of the mismatch libraries, and with the two
+gates of each unit held at VBN less its place's offset by a source of
+their own. These runs were made by hand with ngspice on the extracted
+arrays of commits 1c0c8b9 and 2cf5554, and meas/array.tcl gave the
+figures in the table below.
+
+=============================  ===========  ====================  ====================
+Gradient, 1 mV at              Run          Old DNL / INL (LSB)   New DNL / INL (LSB)
+=============================  ===========  ====================  ====================
+none                           extracted    0.0046 / 0.0043       0.0046 / 0.0043
+x^2, outer column (87.75 um)   procedures   0.099 / 0.255         0.099 / 0.055
+x^2, outer column (87.75 um)   extracted    0.104 / 0.257         0.104 / 0.057
+y^2, outer row (41.70 um)      procedures   0.084 / 0.099         0.084 / 0.054
+y^2, outer row (41.70 um)      extracted    0.088 / 0.100         0.088 / 0.056
+r^2, 100 um                    procedures   0.089 / 0.196         0.089 / 0.049
+r^2, 100 um                    extracted    0.094 / 0.199         0.094 / 0.054
+=============================  ===========  ====================  ====================
+
+``signoff run signoff/array.toml -j 2`` passed at commits 1c0c8b9 and
+2cf5554, with no DRC violation and 567 devices and 43 ports matched by
+LVS. The planted layout fault no longer applied to the new table and was
+written again as the same slip, one unit of cell 1 entered as a 2, which
+LVS catches. The table below gives the worst array_dnl of each corner
+(extracted array, ten samples at OUT 1.2 V and 2.1 V).
+
+=========  ==============  ==============
+Corner     Commit 1c0c8b9  Commit 2cf5554
+=========  ==============  ==============
+tt         0.2481          0.2479
+ss_cold    0.2728          0.2726
+ff_hot     0.2177          0.2176
+=========  ==============  ==============
+
+The runs took 6 min 51 s and 5 min 44 s on a shared machine, and the
+wiring capacitance of all nets went from 3,175 to 3,137 fF. The DNL moved
+by less than 0.0003 LSB, as expected when each sample keeps its unit
+errors and only the order of the carries changes. The INL of the same
+samples, which the row does not judge, rose from 0.204, 0.223 and 0.179
+LSB to 0.237, 0.260 and 0.207 LSB at tt, ss_cold and ff_hot, since the
+same random errors now add up in another order.
+
+tests/test_placement.tcl checks the committed table. Every thermometer
+cell has 16 units, four in each quadrant, its centroid at the centre and
+an image of itself about both axes, and b3, b2 and b1 are point-symmetric.
+The INL under the three gradients above is bounded at 0.08 LSB, which the
+old table (tests/cases/placement_outer_first.txt) misses, and the DNL at
+0.11 LSB, which both tables meet. Trading the units of cells 11 and 8 in
+columns 1 and 7 of the top core row leaves four units of each cell in
+every quadrant, and LVS still matched that layout (``signoff run
+signoff/array.toml --only lvs``), but it moves both centroids by 4.4 um,
+and the test rejects it (tests/cases/placement_swapped.txt).

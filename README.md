@@ -95,7 +95,10 @@ build/layout/bontra_array.gds. Each of the 255 units is its own pair of 2u/10u d
 a Metal1 strap between their mid pads, in a core of 16 x 16 places, with a ring of dummies around it whose
 terminals all sit on VSS. Every thermometer cell has four units in each
 quadrant, mirrored about both axes, and the binary cells are placed point-symmetric in the centre 4 x 4, where
-the remaining place holds one more dummy. Substrate ties run between each pair of facing unit sources and
+the remaining place holds one more dummy. The decoder turns the thermometer cells on in number order, and the
+numbers take the column pairs in turn, so that a gradient even about the centre does not add up to mid-scale
+(design notes, section 44). tests/test_placement.tcl checks the table's centroids and its INL under such
+gradients. Substrate ties run between each pair of facing unit sources and
 around the block, and the farthest N+ region lies 11.1 um from a tie. The drains of a cell join on a Metal3
 track over each of its columns and on a Metal2 bus above the core, which leads to the cell's cascode and
 switch pair at the top edge. IOUT runs on Metal4 under the switch row and AVDD above it, and every port is
