@@ -194,10 +194,59 @@ each settled as stated.
    * - The cancel rows judge window charge, while the continuous current
        at the CMUT node keeps a 2.6 MHz component about 26.5 dB below the
        clutter.
-     - Left to the datasheet, which is still to be written (listed in
-       signoff/pending).
+     - The cancel bench prints the clutter's tone against the tone left
+       in the net current (cancel.tone_db), and the datasheet, section 8,
+       states both figures and what they mean for the charge amplifier.
    * - The hold margin at the rising edge of CLK, between the input
        register and decoder and the driver latches closing, was not run.
      - benches/hold.sp runs it at the fastest crossing (ff, -40 C, DVDD
        1.32 V, AVDD 3.6 V) from `make crossed`: no latch passes the next
        code before CLK falls (design notes, section 30).
+
+3. Review of the drawn array
+============================
+
+The drawn array and its extracted figures were reviewed against the
+specification and the plan once the array was signed off, at commit
+19244db. The review reported the two findings in the table below, each
+with its failing case, and found the rest sound: every thermometer cell
+has four units in each quadrant and its centroid at the centre, the
+extracted netlist holds 255 series pairs of 2u/10u units with the kit's
+junction areas, every bench simulates the extracted array with mismatch
+drawn for each device, and the estimated IR drop on VSS (at most 0.04 LSB
+of INL) and on IOUT (under 1 mV) and the coupling of the switch gates into
+IOUT (0.06 fF) are small.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Cells 1 to 4 sat in the outer columns and 13 to 15 in the centre,
+       and the decoder turns them on in that order, so the errors of an
+       even gradient added up to mid-scale. With 1 mV of Vt rising with
+       x squared to the edge of the core, the extracted array at tt
+       without mismatch gave 0.257 LSB of INL (0.199 LSB with r squared).
+     - low
+     - The thermometer cells are renumbered so that successive cells take
+       the column pairs in turn. The same gradient gives 0.057 LSB of INL
+       (0.054 LSB with r squared); DNL, which no order changes, stays at
+       0.104 LSB (design notes, section 44).
+     - tests/test_placement.tcl bounds the INL of the table under x, y
+       and r squared gradients at 0.08 LSB, which the earlier table
+       misses; row array_dnl
+   * - 18
+     - Nothing checked the common-centroid placement. A unit of cell 1
+       swapped with one of cell 13 in the top core row still matched in
+       LVS, and no row sees it without a gradient.
+     - low
+     - The placement test reads the table out of the layout script and
+       checks every cell's quadrant counts, centroid and symmetry.
+     - tests/test_placement.tcl, with a table of two swapped units that
+       must fail
+
