@@ -18,7 +18,7 @@ POWERUP_MAX_STEP_ff_hot  := 10n
 LOGIC_RUNS      := 1 2
 
 
-.PHONY: all test tcl-tests logic-check $(addprefix logic-run-,$(LOGIC_RUNS)) powerup $(addprefix powerup-,$(POWERUP_CORNERS)) signoff main model-params pending layout signoff-array crossed testpin-ends $(BENCHES)
+.PHONY: all test tcl-tests logic-check $(addprefix logic-run-,$(LOGIC_RUNS)) powerup $(addprefix powerup-,$(POWERUP_CORNERS)) signoff main model-params pending layout signoff-array crossed testpin-ends input-timing $(BENCHES)
 
 all: test
 
@@ -171,6 +171,10 @@ $(BENCHES): layout
 
 main: layout
 	signoff sim $(CONFIG) cancel --corner tt
+
+# Setup and hold of D, recovery of TE, from OpenSTA on the kit's Liberty
+input-timing:
+	tclsh sim/input_timing.tcl
 
 # Model parameters at tt for the sequencer bench, from the model bench
 model-params: layout

@@ -1,16 +1,24 @@
 # ----------------------------------------------------------------------
-# plot_cancel.tcl: window charges of the cancel bench, through gnuplot
+# plot_cancel.tcl: window charges from a cancel run's two passes
 # ----------------------------------------------------------------------
-# Usage: tclsh doc/plots/plot_cancel.tcl RUN_FOLDER
-# RUN_FOLDER holds cancel_1.txt and cancel_2.txt of one cancel run;
-# writes doc/plots/cancel.png.
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root meas cancel.tcl]
+source [file join $root doc plots runs.tcl]
 
-set folder [lindex $argv 0]
+if {[llength $argv] != 1} {
+    puts stderr "usage: tclsh doc/plots/plot_cancel.tcl CANCEL_OUT_FOLDER"
+    exit 2
+}
+lassign [runs::locate [lindex $argv 0] cancel] out folders
+if {[llength $folders] != 1} {
+    error "expected one cancel run under [lindex $argv 0], found [llength $folders]"
+}
+set folder [lindex $folders 0]
+set corner [dict get [runs::parse_name $folder] corner]
+set png [file join $root doc plots cancel.png]
+
 set data [file join $folder cancel_plot.dat]
-set rows {}
 foreach pass {1 2} {
     set table [wave::read_table [file join $folder cancel_$pass.txt] {time ipin iclut}]
     set net {}
@@ -28,10 +36,15 @@ foreach q $clutter(1) open $left(1) closed $left(2) {
 }
 close $channel
 
+set open_db [format %.2f [cancel::suppression_db $clutter(1) $left(1)]]
+set closed_db [format %.2f [cancel::suppression_db $clutter(2) $left(2)]]
+
 set script [open "|gnuplot" w]
 puts $script "set terminal pngcairo size 900,420 font 'sans,10'"
-puts $script "set output '[file join $root doc plots cancel.png]'"
-puts $script "set title 'Charge into the CMUT node per 50 ns window at tt (schematic, signoff sim cancel)'"
-puts $script "set xlabel 'window'; set ylabel 'charge (fC)'; set grid; set key outside right"
-puts $script "plot '$data' u 1:2 w lp pt 7 ps 0.5 t 'clutter', '' u 1:3 w lp pt 7 ps 0.5 t 'residual, open-loop codes', '' u 1:(\$4*10) w lp pt 7 ps 0.5 t 'residual x10, converged codes'"
+puts $script "set output '$png'"
+puts $script "set title \"Charge into the CMUT node per 50 ns window at $corner ([runs::source_kind $folder])\\n[runs::command cancel $folders]\" font 'sans,9'"
+puts $script "set xlabel 'window'; set ylabel 'charge (fC)'; set grid; set key below"
+puts $script "plot '$data' u 1:2 w lp pt 7 ps 0.5 t 'clutter', '' u 1:3 w lp pt 7 ps 0.5 t 'residual, open-loop codes ($open_db dB)', '' u 1:(\$4*10) w lp pt 7 ps 0.5 t 'residual x10, converged codes ($closed_db dB)'"
 close $script
+
+puts "wrote $png, [file size $png] bytes"
