@@ -79,13 +79,71 @@ within the budget of 30 minutes and 180 CPU minutes. In the rehearsal of 73f0bde
 the longest run, a cancel transient, took 14.4 minutes (design notes, section 32). No CI run on 2 cores has
 been made.
 
-The figures below show the power-up of the whole IP (`make powerup-tt`, extracted array, run on commit 4e19344
-with the constant reference) and the charge into the CMUT node in each 50 ns window of the cancel bench
-(`signoff sim ... cancel --corner tt`, schematic of the first cut).
+The figures below come from runs of commit d9b5e9b at tt, with the drawn array simulated from its extracted
+layout and the other blocks from their schematics. Each is drawn by a Tcl script under doc/plots from the run
+folder that the command leaves (`tclsh doc/plots/plot_transfer.tcl FOLDER`, where the run was made with
+`--out FOLDER`), and its title names the corner and the command.
+
+| Figure | Script | Run |
+|---|---|---|
+| Transfer, DNL and INL | plot_transfer.tcl | `signoff sim signoff/bontra.toml linearity --corner tt --samples 10 --at vout=1.2` |
+| Settling at the major carry | plot_settling.tcl | `signoff sim signoff/bontra.toml settling --corner tt` |
+| AVDD to OUT against frequency | plot_supply.tcl | `signoff sim signoff/bontra.toml supply --corner tt`, its deck swept again |
+| Charge per window of the cancel bench | plot_cancel.tcl | `signoff sim signoff/bontra.toml cancel --corner tt` |
+| Power-up of the whole IP | plot_powerup.tcl | `make powerup-tt` |
+
+The transfer is the sum of the 20 cell currents of each mismatch sample, as in meas/linearity.tcl. All ten
+samples are drawn thin and the worst one bold: sample 7 has both the worst DNL (0.199 LSB) and the worst INL
+(0.273 LSB) of the ten.
+
+![Transfer, DNL and INL](doc/plots/transfer.png)
+
+The settling figure shows the current through the 500 ohm load after the falling CLK edge that moves the
+switches, with the 0.5 LSB band around the mean of the last 40 ns before the next step. The step up settles in
+1.65 ns and the step down in 5.72 ns.
+
+![Settling](doc/plots/settling.png)
+
+The supply bench simulates 2.5 MHz alone. plot_supply.tcl copies the run's deck, widens its `ac` line to
+20 points a decade from 10 kHz to 100 MHz and runs ngspice on the copy in a folder beside the run, with the
+run's own start-up file (one thread). At 2.5 MHz the sweep gives 1.11 uA/V, as the run does.
+
+![AVDD to OUT](doc/plots/supply.png)
+
+The cancel run gave 34.33 dB with the open-loop codes and 47.95 dB with the converged codes. The residual of
+the converged codes is drawn ten times larger.
+
+![Cancel windows](doc/plots/cancel.png)
+
+The power-up run (`make powerup-tt`) ramps AVDD in 400 ns and DVDD from 100 to 500 ns with IREF present and
+code 195 on D; the clock stops from 1 us to 10.9 us while the biases settle. OUT came within 0.5 LSB of its
+final value 3.87 us after the supplies. From 11 us TE is raised three times, at different phases of the clock.
 
 ![Power-up](doc/plots/powerup.png)
 
-![Cancel windows](doc/plots/cancel.png)
+### Input timing
+
+The setup and hold times of D[7:0] and the recovery and removal times of TE below are taken against the rising
+edge of CLK at the pins. `make input-timing` (sim/input_timing.tcl) writes a Verilog netlist of the input path
+from the cells that spice/bontra_logic.spice names: each D bit through its sg13g2_mux2_1 into its register,
+TE into the reset pins of the two synchroniser flops, CLK straight to the flops, and the gates that load
+the register outputs. OpenSTA then times it with the kit's Liberty, with 0.2 ns edges on D, TE and CLK,
+the wire loads of bontra_logic.spice and the TE mux set to D. Setup and recovery come from the slow library
+(1.08 V, 125 C), hold and removal from the fast one (1.32 V, -40 C). A negative time means the input may
+change that long before the edge.
+
+| Pin | Register | Setup (ns) | Hold (ns) |
+|---|---|---|---|
+| D[5:0] | sg13g2_dfrbpq_1 | 0.365 | -0.107 |
+| D[7:6] | sg13g2_dfrbpq_2 | 0.366 | -0.107 |
+
+| Pin | Flop | Recovery (ns) | Removal (ns) |
+|---|---|---|---|
+| TE | sg13g2_dfrbpq_1, synchroniser | 0.238 | -0.089 |
+
+Both D figures are well within the 2 ns of the logic's budget. A TE rise that misses the recovery time can
+leave the first synchroniser flop undecided at that edge; the second flop samples it a period later, so the
+synchronised TE rises at most one clock late.
 
 ## 3 Layout
 
@@ -155,6 +213,7 @@ SIGNOFF PASS is signed off. Rows still open are listed with their reasons in `si
 | `make signoff-array` | the array's own sign-off (signoff/array.toml) |
 | `make testpin-ends` | the test-pin bench with OUT at 1.5 V and 1.8 V, at every corner |
 | `make crossed` | each block's shortest bench at twelve crossed corners, outside CI |
+| `make input-timing` | setup and hold of D and recovery of TE at the pins, from OpenSTA on the kit's Liberty |
 | `make pending` | prints `signoff/pending` |
 
 ## 5 Documents
