@@ -280,9 +280,9 @@ foreach {corner liberty kind} $corners {
     set text [read $channel]
     close $channel
     foreach line [split $text \n] {
-        if {[lindex $line 0] ne "path" || [lindex $line 2] ne $kind} continue
-        lassign $line - port - endpoint slack
-        dict set results $corner $port [list $endpoint $slack]
+        if {[regexp {^path (\S+) (\S+) (\S+) (\S+)$} $line -> port check endpoint slack] && $check eq $kind} {
+            dict set results $corner $port [list $endpoint $slack]
+        }
     }
 }
 
