@@ -57,10 +57,16 @@ Xdut d0 d1 d2 d3 d4 d5 d6 d7 0 0 0 0 0 0 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vsense) v(clk)
+save i(vsense) v(clk) v(iref) v(xdut.xcore.vbn) v(xdut.xcore.vcn) v(xdut.xcore.vbp) v(xdut.xcore.vcp) v(xdut.xcore.vswh)
 tran 1n $&stop_time 0 $&max_step
 let iout = -i(vsense)
 let clk = v(clk)
-wrdata modes.txt iout clk
+let iref = v(iref)
+let vbn = v(xdut.xcore.vbn)
+let vcn = v(xdut.xcore.vcn)
+let vbp = v(xdut.xcore.vbp)
+let vcp = v(xdut.xcore.vcp)
+let vswh = v(xdut.xcore.vswh)
+wrdata modes.txt iout clk iref vbn vcn vbp vcp vswh
 .endc
 .end

@@ -1268,3 +1268,32 @@ columns 1 and 7 of the top core row leaves four units of each cell in
 every quadrant, and LVS still matched that layout (``signoff run
 signoff/array.toml --only lvs``), but it moves both centroids by 4.4 um,
 and the test rejects it (tests/cases/placement_swapped.txt).
+
+45. Model settling as one exponential
+=====================================
+
+The model bench first fitted its delay and time constant so that one
+exponential matched both the half-way time and the charge delay of the
+transistors' step from code 64 to 192 and back (``signoff sim
+signoff/bontra.toml model --corner tt``, extracted array). At tt the
+half-way time was 0.86 ns and the charge delay 1.33 ns, and the fit gave
+a delay of -0.41 ns, which the bench refused. The current at OUT is no
+single exponential: the switches cross within a nanosecond, a spike of
+the switch charge goes the other way for half a nanosecond, and a tail of
+about 3 % decays with some 3 ns. The model's delay is now the half-way
+time and its time constant the charge delay beyond it (0.73 and 0.51 ns
+at tt), so every step moves the transistors' charge into the window that
+follows, which is what the charge amplifier samples. The model's own
+half-way time is then late by 0.35 ns, and its settling to 0.5 LSB is
+faster than the transistors' tail, so the model is not used for the
+settling row.
+
+46. Icarus and string parameters
+================================
+
+Icarus Verilog 13 stops with "Unable to bind variable" when a parameter
+declared as ``parameter string`` is passed down to an instance, in a
+three-line case as in the model's testbenches. The model and its
+testbenches declare the parameter file's name as an untyped parameter,
+which Icarus takes as a string literal and which ``iverilog -P`` sets;
+the sequencer bench passes it through the macro ``BONTRA_PARAMS``.
