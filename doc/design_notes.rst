@@ -1297,3 +1297,23 @@ three-line case as in the model's testbenches. The model and its
 testbenches declare the parameter file's name as an untyped parameter,
 which Icarus takes as a string literal and which ``iverilog -P`` sets;
 the sequencer bench passes it through the macro ``BONTRA_PARAMS``.
+
+47. OUT sources 75 uA when IREF comes late
+==========================================
+
+With IREF applied 2 us after the supplies (``make mode-iref_late``, tt,
+extracted array), OUT stays near zero until VBN is up, then sources up to
+75 uA from 5 to 8 us and is back within 0.5 LSB of its final value 7.9 us
+after IREF. The bias lines of the same run, recorded by a second run of
+the deck, show the cause. While IREF is absent VCN stays below 0.2 V, so
+the start-up node SU, which AVDD's ramp coupled up, keeps XSU1 on, and
+XSU1 holds VBP at VSS. The mid-scale slices then have their full Vsg, and
+only the cascode, whose gate VCP sits at 2.9 V, keeps them off. Once IREF
+flows, VCP falls to 2.2 V within 2 us, while VBP, released only when VCN
+turns SU off, charges through its 15 kohm filter from VSS and passes
+0.8 V at 6.5 us. For those microseconds the slices source several times
+their 16 uA. With IREF present from the start (``make powerup``) VBP and
+VCP come up together, and OUT settles within 3.9 us at tt. The datasheet
+therefore asks for IREF with the supplies. Nothing in the specification
+limits the current at OUT while the IP starts, so the circuit was left as
+it is.
