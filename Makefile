@@ -17,7 +17,7 @@ POWERUP_MAX_STEP_ss_cold := 2n
 POWERUP_MAX_STEP_ff_hot  := 10n
 LOGIC_RUNS      := 1 2
 
-.PHONY: all test tcl-tests logic-check $(addprefix logic-run-,$(LOGIC_RUNS)) powerup $(addprefix powerup-,$(POWERUP_CORNERS)) signoff main pending layout signoff-array crossed testpin-ends $(BENCHES)
+.PHONY: all test tcl-tests flow testmode logic-check $(addprefix logic-run-,$(LOGIC_RUNS)) powerup $(addprefix powerup-,$(POWERUP_CORNERS)) signoff main pending layout signoff-array crossed testpin-ends $(BENCHES)
 
 all: test
 
@@ -64,6 +64,33 @@ $(addprefix powerup-,$(POWERUP_CORNERS)): powerup-%: $(RUN)/powerup_%/cells.inc
 	cd $(RUN)/powerup_$* && SPICE_USERINIT_DIR=$(CURDIR)/sim ngspice -b $(CURDIR)/benches/powerup.sp > ngspice.log 2>&1 \
 		|| { tail -20 ngspice.log; exit 1; }
 	tclsh meas/powerup.tcl $(RUN)/powerup_$*/powerup.txt 195 0 3e-6 $*
+
+# ----------------------------------------------------------------------
+# Sequencer through the stock flow, and test mode on transistors
+# ----------------------------------------------------------------------
+
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/bontra_seq/base
+CELL_SPICE   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+flow $(FLOW_RESULTS)/6_final.v: rtl/bontra_seq.sv flow/config.mk flow/constraint.sdc flow/tracks.tcl flow/fastroute.tcl flow/run.tcl flow/reports.tcl
+	tclsh flow/run.tcl
+
+build/flow/bontra_seq.spice: $(FLOW_RESULTS)/6_final.v flow/netlist.tcl
+	tclsh flow/netlist.tcl $< $(CELL_SPICE) $@
+
+# Run folder at tt with the extracted array and the routed sequencer
+$(RUN)/testmode/cells.inc: $(wildcard spice/*.spice) sim/corner_tt.inc build/extracted/bontra_array.spice build/flow/bontra_seq.spice
+	mkdir -p $(@D)
+	cp sim/corner_tt.inc $(@D)/corner.inc
+	( for leaf in $(filter-out array,$(LEAVES)) analog; do echo ".include $(CURDIR)/spice/bontra_$$leaf.spice"; done; \
+	  echo ".include $(CURDIR)/build/extracted/bontra_array.spice"; \
+	  echo ".include $(CURDIR)/build/flow/bontra_seq.spice" ) > $@
+
+testmode: $(RUN)/testmode/cells.inc
+	rm -f $(RUN)/testmode/testmode.txt
+	cd $(RUN)/testmode && SPICE_USERINIT_DIR=$(CURDIR)/sim ngspice -b $(CURDIR)/benches/testmode.sp > ngspice.log 2>&1 \
+		|| { tail -20 ngspice.log; exit 1; }
+	tclsh meas/testmode.tcl $(RUN)/testmode/testmode.txt 31
 
 signoff:
 	signoff run $(CONFIG)
