@@ -6,9 +6,9 @@
 
 * As in the transient fixture: KLU for the operating point of the whole
 * IP, reltol 1e-3 for the transient. The sequencer triples the devices,
-* so trtol 20 and a 12.5 ns step cap lengthen the steps between clock
-* edges. In a 0.7 us trial they took 13 % fewer iterations than trtol 7.
-.option klu reltol=1e-3 trtol=20
+* so a 12.5 ns step cap lengthens the steps between clock edges. With
+* trtol 20 as well the run stopped on a time step too small at 2.02 us.
+.option klu reltol=1e-3
 .nodeset v(iref)=0.75
 
 * supplies and reference
@@ -72,8 +72,8 @@ set wr_singlescale
 set wr_vecnames
 save v(tp) v(out) v(xcore.iout) i(vpin) v(clk) v(te) v(tes)
 save v(seq0) v(seq1) v(seq2) v(seq3) v(seq4) v(seq5) v(seq6) v(seq7)
-* Code 5 starts at SEQ 8.23 us and its level window ends 1.2 us later.
-tran 2n 9450n 0 12.5n
+* Code 5 reaches SEQ at 8.23 us and its level window ends 1.04 us later.
+tran 2n 9300n 0 12.5n
 let iout = v(xcore.iout)
 let ipin = i(vpin)
 wrdata testmode.txt tp out iout ipin clk te tes seq0 seq1 seq2 seq3 seq4 seq5 seq6 seq7

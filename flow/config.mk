@@ -6,9 +6,9 @@ export DESIGN_NAME     = bontra_seq
 export DESIGN_NICKNAME = bontra_seq
 export PLATFORM        = ihp-sg13g2
 
-export FLOW_DIR      := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
-export VERILOG_FILES  = $(FLOW_DIR)../rtl/bontra_seq.sv
-export SDC_FILE       = $(FLOW_DIR)constraint.sdc
+export SEQ_FLOW      := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+export VERILOG_FILES  = $(SEQ_FLOW)../rtl/bontra_seq.sv
+export SDC_FILE       = $(SEQ_FLOW)constraint.sdc
 
 # ----------------------------------------------------------------------
 # Corners
@@ -29,8 +29,8 @@ export CORE_AREA     = 20.16 20.16 120 120.12
 export PLACE_DENSITY = 0.50
 
 # The platform's tracks miss the cell grid (0.48 um sites, 3.78 um rows).
-export MAKE_TRACKS   = $(FLOW_DIR)tracks.tcl
-export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
+export MAKE_TRACKS   = $(SEQ_FLOW)tracks.tcl
+export FASTROUTE_TCL = $(SEQ_FLOW)fastroute.tcl
 
 # ----------------------------------------------------------------------
 # Clock tree and repair

@@ -11,6 +11,7 @@ namespace eval testmode {
     variable least      4
     variable hold_band  0.1    ;# clocks
     variable step_band  0.10   ;# of the expected step
+    variable window     {0.5 0.65}   ;# of the expected hold
     variable bits       {seq0 seq1 seq2 seq3 seq4 seq5 seq6 seq7}
 }
 
@@ -73,11 +74,16 @@ proc testmode::spans {table period} {
     return $spans
 }
 
-# Level window of a span: from half to three quarters of the expected
-# hold, once TP has settled from the step but before the next code.
+# Level window of a span, once TP has settled from the step. With 32
+# clocks a code it starts 4 time constants of TP after the step, and a
+# level still 1 % short moves the next midpoint crossing by 1 % of a time
+# constant. It ends early so that the record need not hold the whole of
+# the last code.
 proc testmode::window {span hold} {
+    variable window
     set start [lindex $span 1]
-    list [expr {$start + 0.5 * $hold}] [expr {$start + 0.75 * $hold}]
+    lassign $window from to
+    list [expr {$start + $from * $hold}] [expr {$start + $to * $hold}]
 }
 
 proc testmode::mean {table name window} {
@@ -123,7 +129,7 @@ proc testmode::measure {table clocks} {
         set window [testmode::window $span $hold]
         if {[lindex $window 1] > $stop} {
             if {$stop < [lindex $times end]} {
-                error [format "code %d holds %.1f clocks, fewer than three quarters of %d" \
+                error [format "code %d holds %.1f clocks, which end before its level window in a hold of %d" \
                     $code [expr {($stop - $start) / $period}] $clocks]
             }
             break

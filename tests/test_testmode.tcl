@@ -54,7 +54,7 @@ case long_hold_fails {
 # The same record is read against a hold count of 7, eight clocks a
 # code, whose level windows pass the end of each hold.
 case short_hold_fails {
-    fails {testmode_rows testmode_good.txt 7} "*holds 4.0 clocks, fewer than three quarters of 8*"
+    fails {testmode_rows testmode_good.txt 7} "*holds 4.0 clocks, which end before its level window in a hold of 8*"
 }
 
 case cut_short_fails {

@@ -156,6 +156,8 @@ SIGNOFF PASS is signed off. Rows still open are listed with their reasons in `si
 | `make testpin-ends` | the test-pin bench with OUT at 1.5 V and 1.8 V, at every corner |
 | `make crossed` | each block's shortest bench at twelve crossed corners, outside CI |
 | `make pending` | prints `signoff/pending` |
+| `make flow` | the stock OpenROAD flow of the sequencer in build/flow, with its slack and violations |
+| `make testmode` | test-mode transient of the whole IP at tt with the extracted array and the routed sequencer, then its codes at TP |
 
 ## 5 Documents
 
