@@ -218,6 +218,8 @@ SIGNOFF PASS is signed off. Rows still open are listed with their reasons in `si
 | `make crossed` | each block's shortest bench at twelve crossed corners, outside CI |
 | `make input-timing` | setup and hold of D and recovery of TE at the pins, from OpenSTA on the kit's Liberty |
 | `make pending` | prints `signoff/pending` |
+| `make flow` | the stock OpenROAD flow of the sequencer in build/flow, with its slack and violations |
+| `make testmode` | test-mode transient of the whole IP at tt with the extracted array and the routed sequencer, then its codes at TP |
 
 ## 5 Documents
 
