@@ -1317,3 +1317,16 @@ powerup``) VBP and VCP come up together, and OUT settles within 3.9 us at
 tt. The datasheet therefore asks for IREF with the supplies. Nothing in
 the specification limits the current at OUT while the IP starts, so the
 circuit was left as it is.
+
+48. Flow under make's jobserver
+===============================
+
+In the first CI rehearsal with the flow bench (clean clone of commit
+3fb023c), the flow stopped at once with "No rule to make target
+2_1_floorplan.sdc", while ``signoff sim signoff/bontra.toml flow`` run
+by hand had passed. make test starts the sign-off under ``make -j4``, and
+the flow's own make inherited the jobserver through MAKEFLAGS and ran
+rules in parallel that its Makefile orders only in sequence. flow/run.tcl
+now clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEFILES before it calls the
+flow, and the same script under ``make -j4`` finished in 2.1 minutes with
+a setup slack of 0.50 ns, a hold slack of 0.19 ns and no violation.

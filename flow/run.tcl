@@ -32,6 +32,13 @@ foreach name {logs objects reports results} {
 # Yosys's abc hangs where TMPDIR is long.
 set env(TMPDIR) /tmp
 
+# Under make -j (make test) the flow inherited the jobserver and ran its
+# own rules in parallel, which its Makefile does not allow: a floorplan
+# step found no rule for 2_1_floorplan.sdc. The flow runs its make alone.
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEFILES} {
+    unset -nocomplain env($name)
+}
+
 set log [file join $folder flow.log]
 set start [clock milliseconds]
 set failed [catch {
