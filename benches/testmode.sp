@@ -6,9 +6,11 @@
 
 * As in the transient fixture: KLU for the operating point of the whole
 * IP, reltol 1e-3 for the transient. The sequencer triples the devices,
-* so a 12.5 ns step cap lengthens the steps between clock edges. With
-* trtol 20 as well the run stopped on a time step too small at 2.02 us.
-.option klu reltol=1e-3
+* so a 12.5 ns step cap and trtol 20 lengthen the steps between clock
+* edges. Without pivrel 0.1, as in the power-up deck, runs stopped on a
+* time step too small at a rising clock edge (2.02 us with trtol 20,
+* 8.02 us with trtol 7).
+.option klu reltol=1e-3 pivrel=0.1 trtol=20
 .nodeset v(iref)=0.75
 
 * supplies and reference
@@ -39,8 +41,8 @@ Rd5     d5s    d5    100
 Rd6     d6s    d6    100
 Rd7     d7s    d7    100
 
-* TE rises 15 ns after the third rising clock edge, with OUT at code 31
-Vteraw  teraw  0  PWL(0 0 140n 0 140.2n 1)
+* TE rises 15 ns after the first rising clock edge, which loads code 31
+Vteraw  teraw  0  PWL(0 0 40n 0 40.2n 1)
 Bte     tesrc  0  V = v(dvdd) * v(teraw)
 Rte     tesrc  te    100
 
@@ -72,8 +74,8 @@ set wr_singlescale
 set wr_vecnames
 save v(tp) v(out) v(xcore.iout) i(vpin) v(clk) v(te) v(tes)
 save v(seq0) v(seq1) v(seq2) v(seq3) v(seq4) v(seq5) v(seq6) v(seq7)
-* Code 5 reaches SEQ at 8.23 us and its level window ends 1.04 us later.
-tran 2n 9300n 0 12.5n
+* Code 5 reaches SEQ at 8.13 us and its level window ends 0.96 us later.
+tran 2n 9100n 0 12.5n
 let iout = v(xcore.iout)
 let ipin = i(vpin)
 wrdata testmode.txt tp out iout ipin clk te tes seq0 seq1 seq2 seq3 seq4 seq5 seq6 seq7

@@ -9,9 +9,9 @@ namespace eval testmode {
     variable lsb        125e-9
     variable discard    2e-6
     variable least      4
-    variable hold_band  0.1    ;# clocks
-    variable step_band  0.10   ;# of the expected step
-    variable window     {0.5 0.65}   ;# of the expected hold
+    variable hold_band  0.1          ;# clocks
+    variable step_band  0.10         ;# of the expected step
+    variable window     {0.45 0.6}   ;# of the expected hold
     variable bits       {seq0 seq1 seq2 seq3 seq4 seq5 seq6 seq7}
 }
 

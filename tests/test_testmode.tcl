@@ -20,7 +20,7 @@ proc testmode_rows {name {hold_count 3}} {
 }
 
 # Codes move at SEQ every 200 ns from 125 ns, TP steps 75 ns later and
-# crosses its midpoint after 5 ns x ln 2. Sunk current falls through
+# crosses its midpoint after 3 ns x ln 2. Sunk current falls through
 # 15 kohm and the 500 ohm load, so TP falls 1.9375 mV a code against the
 # expected 1.875 mV.
 case good_record {
@@ -28,7 +28,7 @@ case good_record {
     same [llength $rows] 6 rows
     lassign [lindex $rows 0] code from level step ratio clocks
     same $code 10 "first code"
-    near $from 2.2035 0.001 "first step at TP (us)"
+    near $from 2.2025 0.001 "first step at TP (us)"
     same $step - "step of the first code"
     lassign [lindex $rows 1] code from level step ratio clocks
     near $level 1846.69 0.02 "level of code 11 (mV)"

@@ -15,7 +15,7 @@ set lsb      125e-9
 set sense    15e3
 set load     500.0
 set gate     0.03     ;# IOUT to TP drop of the tester current
-set tau      5e-9
+set tau      3e-9
 
 # Logic level with a 0.2 ns edge at each toggle time, starting low.
 proc logic {t toggles} {
