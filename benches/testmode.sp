@@ -6,11 +6,10 @@
 
 * As in the transient fixture: KLU for the operating point of the whole
 * IP, reltol 1e-3 for the transient. The sequencer triples the devices,
-* so a 12.5 ns step cap and trtol 20 lengthen the steps between clock
-* edges. Without pivrel 0.1, as in the power-up deck, runs stopped on a
-* time step too small at a rising clock edge (2.02 us with trtol 20,
-* 8.02 us with trtol 7).
-.option klu reltol=1e-3 pivrel=0.1 trtol=20
+* so a 12.5 ns step cap lengthens the steps between clock edges. Runs
+* without pivrel 0.1 (as in the power-up deck) stopped on a time step too
+* small at a rising clock edge, at 8.02 us, and with trtol 20 near 2 us.
+.option klu reltol=1e-3 pivrel=0.1
 .nodeset v(iref)=0.75
 
 * supplies and reference

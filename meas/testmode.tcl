@@ -5,11 +5,14 @@
 
 source [file join [file dirname [info script]] wave.tcl]
 
+# The glitch charge of a carry moved the midpoint crossing at TP about
+# 5 ns early in a run of the test-mode deck, so holds are read to a
+# quarter clock. An off-by-one hold still misses by four times that.
 namespace eval testmode {
     variable lsb        125e-9
     variable discard    2e-6
     variable least      4
-    variable hold_band  0.1          ;# clocks
+    variable hold_band  0.25         ;# clocks
     variable step_band  0.10         ;# of the expected step
     variable window     {0.45 0.6}   ;# of the expected hold
     variable bits       {seq0 seq1 seq2 seq3 seq4 seq5 seq6 seq7}
