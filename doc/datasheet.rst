@@ -1,0 +1,865 @@
+=====================================================
+Bontra 8-bit current-steering feedback DAC, datasheet
+=====================================================
+
+1. Description
+==============
+
+Bontra is an 8-bit current-steering DAC on IHP SG13G2 for the receive
+channel of a wearable transcranial Doppler ultrasound chip. Once per
+fast-time sample it sinks or sources a replica of the skull and tissue
+echo at the CMUT node, so the charge amplifier behind it sees mostly the
+Doppler signal. Its codes come from the chip's slow-time delta modulator
+at 20 MS/s. The current sunk at OUT is ``(code - 128) x 125 nA``, from
+-16 uA at code 0 to +15.875 uA at code 255, into a node held between 1.2 V
+and 2.1 V.
+
+A cascoded PMOS source pushes 16 uA into the summing node IOUT, and
+fifteen thermometer cells of 16 units and four binary cells of 8, 4, 2
+and 1 units pull current out of it. Every unit is an sg13_hv NMOS source
+of its own, two 2u/10u devices in series, with one cascode a cell. An
+NMOS switch pair steers each cell to IOUT or to AVDD. The switch gates
+swing from 0 V to VSWH, which the bias block sets one switch Vgs above the
+cells' common source node from replicas, so the switches stay saturated
+over corners. A transmission-gate latch on DVDD, a level shifter to AVDD
+and an inverter on VSWH drive each pair. The inverters pull down slowly,
+so the switch gates cross high and a pair is never off together. Every
+bias comes from the reference current IREF, so the IP holds no feedback
+amplifier and no self-biased circuit.
+
+In test mode the output current flows through an on-chip rppd sense
+resistor of about 15 kohm into OUT, and TP shows the voltage of IOUT to a
+tester. A sequencer of standard cells then ramps the codes up and down and
+ends with a checkerboard, each code held for a tester-set number of
+clocks.
+
+The figure below shows the signal path.
+
+::
+
+    D[7:0]  SEQ[7:0]  TE  CLK                     AVDD (also the dump node)
+       |       |      |    |                          |
+    +--v-------v------v----v---+   19 x  +--------+   |  +--------------+
+    | bontra_logic (std cells) |-------->| driver |---+->| bontra_array |<-- VBN VCN
+    | TE sync, TE mux, input   |  DVDD   | latch, |  VSWH| 15 T + 4 B   |
+    | register, 4-to-15 decoder|  AVDD   | shift  |      | NMOS cells   |
+    +--------------------------+         +--------+      +------+-------+
+          |  TES        ^ SEQ                                   | IOUT
+    +-----v-------------+------+   IREF --> bontra_bias --VBN VCN VSWH VBP VCP
+    | bontra_seq (std cells)   |                bontra_midscale --+  (+16 uA into IOUT)
+    | ramps and checkerboard   |                                  |
+    +--------------------------+   TES --> bontra_testmux: TG IOUT-OUT, Rsense IOUT-OUT, TG IOUT-TP
+                                                                  |
+                                                          OUT (5 pF || 500 ohm to 1.65 V)   TP (tester)
+
+Each leaf block is one hand-written SPICE file under ``spice/``, the
+sequencer is ``rtl/bontra_seq.sv``, and ``model/bontra_dac.sv`` is the
+timed real-number model of the whole IP.
+
+2. Ports
+========
+
+The IP has the ports in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 10 70
+
+   * - Port
+     - Dir
+     - Domain
+     - Function
+   * - D[7:0]
+     - in
+     - DVDD
+     - Code from the slow-time delta modulator, offset binary, sampled at
+       the rising edge of CLK. When the synchronised TE rises, the
+       sequencer takes its hold count from D, and each code is then held
+       for D + 1 clocks.
+   * - CLK
+     - in
+     - DVDD
+     - Update clock, 20 MHz, 50 % duty.
+   * - TE
+     - in
+     - DVDD
+     - Test enable, asynchronous. High routes the output through the
+       sense resistor, shows IOUT at TP and starts the sequencer.
+   * - IREF
+     - in
+     - AVDD
+     - Reference current, 8 uA sunk into the pin at about 0.75 V.
+   * - OUT
+     - analog
+     - AVDD
+     - Output current into a node held between 1.2 V and 2.1 V.
+   * - TP
+     - analog
+     - AVDD
+     - Test-mode voltage of IOUT, into a tester of 1 Mohm and 10 pF.
+   * - AVDD
+     - supply
+     -
+     - 3.0 V to 3.6 V.
+   * - DVDD
+     - supply
+     -
+     - 1.08 V to 1.32 V.
+   * - VSS
+     - ground
+     -
+     - One ground for both supplies, tied to the substrate.
+
+3. Electrical characteristics
+=============================
+
+The table below gives every row of the specification and of the project
+with its limit, the typical figure (tt) and the worst figure over the
+three corners, and the source of each figure. The corners are tt (tt,
+AVDD 3.3 V, 27 C, DVDD 1.2 V), ss_cold (ss, 3.0 V, -40 C, 1.08 V, wcs
+passives) and ff_hot (ff, 3.6 V, 105 C, 1.32 V, bcs passives). Every
+figure comes from the CI rehearsal of commit 3fb023c (``.ci/run`` on a clean clone, 2026-12-21), where the benches simulate the array from its
+extracted layout and the other blocks from their schematics. DNL, INL,
+the end codes and the array's DNL take the worst of ten fixed-seed
+mismatch samples at OUT 1.2 V and 2.1 V. Span and headroom take the worst
+of AVDD 3.0 and 3.6 V and -40 and 105 C at each corner, headroom also of
+OUT 1.2 and 2.1 V. The other rows are nominal at OUT 1.65 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 12 18 16
+
+   * - Row
+     - Limit
+     - Typical
+     - Worst
+     - Source
+   * - **Specification**
+     -
+     -
+     -
+     -
+   * - DNL, untrimmed, OUT 1.2 V and 2.1 V
+     - 0.5 LSB max
+     - 0.199
+     - 0.219 (ss_cold)
+     - extracted
+   * - Endpoint INL, same conditions
+     - 1.0 LSB max
+     - 0.259
+     - 0.282 (ss_cold)
+     - extracted
+   * - Settling to 0.5 LSB after the 127 to 128 step and back
+     - 40 ns max
+     - 5.72
+     - 5.72 (tt)
+     - extracted
+   * - Span error, AVDD 3.0 and 3.6 V, -40 and 105 C
+     - +-1.5 %
+     - -0.081
+     - -0.088 (ss_cold)
+     - extracted
+   * - Output noise at 2.5 MHz, mid-code (static .noise)
+     - 4 pA/rtHz max
+     - 1.99
+     - 2.12 (ff_hot)
+     - extracted
+   * - Test-pin INL less normal-mode INL
+     - 0.2 LSB max
+     - 0.0019
+     - 0.0039 (ss_cold)
+     - extracted
+   * - Power at 3.3 V and 20 MS/s
+     - 0.5 mW max
+     - 0.197
+     - tt only
+     - extracted
+   * - Clutter suppression, converged codes (cancel_typical, cancel)
+     - 36 dB min
+     - 48.04
+     - 46.81 (ss_cold)
+     - extracted
+   * - Model against transistors, 256-code transfer (model_agreement)
+     - 0.25 LSB max
+     - 0.0001
+     - 0.0001
+     - model and extracted
+   * - Static echo after 4,096 pulses (stretch)
+     - 36 dB min
+     - 41.41
+     - 41.39 (ff_hot)
+     - model
+   * - Doppler echo change after 4,096 pulses (stretch)
+     - +-1 dB
+     - 0.00
+     - 0.00
+     - model
+   * - Sequencer bench, failed checks
+     - 0 max
+     - 0
+     - no corner
+     - RTL, Icarus
+   * - Sequencer outputs unknown after reset
+     - 0 max
+     - 0
+     - no corner
+     - RTL, Icarus
+   * - Sequencer setup slack, slow and fast Liberty, 5 % derate
+     - 0 ns min
+     - 0.50
+     - no corner
+     - routed netlist
+   * - Sequencer hold slack, same
+     - 0 ns min
+     - 0.19
+     - no corner
+     - routed netlist
+   * - Sequencer routing, antenna and DRC violations
+     - 0 max
+     - 0
+     - no corner
+     - routed layout
+   * - **Project**
+     -
+     -
+     -
+     -
+   * - End codes against -16 and +15.875 uA (end_codes)
+     - 6 LSB max
+     - 1.19
+     - 1.33 (ss_cold)
+     - extracted
+   * - DNL of the drawn array with the bias block (array_dnl)
+     - 0.5 LSB max
+     - 0.248
+     - 0.273 (ss_cold)
+     - extracted
+   * - AVDD to OUT at 2.5 MHz, mid-code (supply)
+     - 10 uA/V max
+     - 1.11
+     - 1.14 (ss_cold)
+     - extracted
+   * - Least Vds - Vdsat, array and bias stacks (headroom)
+     - 0.1 V min
+     - 0.110
+     - 0.105 (ff_hot)
+     - extracted
+   * - Least Vds - Vdsat, mid-scale source (headroom_midscale)
+     - 0.15 V min
+     - 0.214
+     - 0.169 (ff_hot)
+     - extracted
+   * - Model end codes, OUT 1.65 V (model_end_codes)
+     - 6 LSB max
+     - 0.369
+     - 0.432 (ss_cold)
+     - model
+   * - Power-up, OUT within 0.5 LSB (``make powerup``)
+     - 10 us max
+     - 3.87
+     - 6.22 (ss_cold)
+     - extracted
+   * - **Printed only**
+     -
+     -
+     -
+     -
+   * - Clutter suppression, open-loop codes
+     -
+     - 34.21 dB
+     - 32.62 dB (ss_cold)
+     - extracted
+   * - Continuous 2.6 MHz residual at the CMUT node
+     -
+     - 26.37 dB
+     - 26.14 dB (ff_hot)
+     - extracted
+   * - Summed against full-sweep transfer
+     -
+     - 0.00003 LSB
+     - 0.00004 LSB (ss_cold)
+     - extracted
+
+In that rehearsal the flow stopped at once under make's jobserver (design
+notes, section 48), so the three flow rows come from ``signoff sim
+signoff/bontra.toml flow`` at commit f328d8c, after the fix. The noise row
+is a static .noise estimate at mid-code without switching noise, since
+ngspice has no periodic noise analysis. The model rows come from the model
+with its parameters from block simulations of the same corner (section 9),
+and the stretch rows gate nothing.
+
+The curves below come from single bench runs at tt of commit d9b5e9b,
+whose circuits and benches equal those above except for the numbering of
+the thermometer cells in the drawn array (extracted array, ``signoff
+sim signoff/bontra.toml BENCH --corner tt``, drawn by the scripts in
+doc/plots from the run folders). The first shows the transfer of the ten
+mismatch samples at OUT 1.2 V with DNL and INL, the worst sample bold
+(sample 7, DNL 0.199 LSB and INL 0.273 LSB).
+
+.. image:: plots/transfer.png
+
+The next shows the current through the 500 ohm load after the falling CLK
+edge that moves the switches, at the 127 to 128 step and back, with the
+0.5 LSB band. The step up settles in 1.65 ns and the step down in
+5.72 ns.
+
+.. image:: plots/settling.png
+
+The last shows the AVDD to OUT transconductance at mid-code, from the
+supply bench's deck swept from 10 kHz to 100 MHz (1.11 uA/V at 2.5 MHz).
+
+.. image:: plots/supply.png
+
+4. Timing
+=========
+
+D is sampled at the rising edge of CLK. The decoder settles while CLK is
+high, and the driver latches open at the falling edge, so the switches
+move half a clock period after the register. The table below gives the
+timing at the pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 28
+
+   * - Parameter
+     - Value
+     - Unit
+     - Source
+   * - CLK frequency
+     - 20
+     - MHz
+     - specification
+   * - CLK duty cycle
+     - 50
+     - %
+     - specification
+   * - D setup to the rising CLK edge, slow Liberty (1.08 V, 125 C)
+     - 0.37
+     - ns
+     - ``make input-timing``
+   * - D hold after the rising CLK edge, fast Liberty (1.32 V, -40 C)
+     - -0.11
+     - ns
+     - ``make input-timing``
+   * - TE recovery and removal at the synchroniser, slow and fast
+     - 0.24, -0.09
+     - ns
+     - ``make input-timing``
+   * - Register to switches
+     - 0.5
+     - CLK period
+     - falling edge after the register
+   * - Falling CLK edge to half-way of the output step, tt, ss_cold, ff_hot
+     - 0.74, 1.02, 0.83
+     - ns
+     - model bench, delay parameter
+   * - Settling to 0.5 LSB after the switching edge, worst corner
+     - 5.72
+     - ns
+     - row settling
+   * - Latency from the rising edge that samples D to the switching edge
+     - 25
+     - ns
+     - half a period at 20 MHz
+
+The input timing comes from OpenSTA on the D path of bontra_logic (TE mux
+and input register) with the kit's Liberty and 0.2 ns edges, without
+wire parasitics. A negative hold means D may change that long before the
+edge. The logic's budget is 2 ns of setup and hold at D.
+
+5. Power-up and mode changes
+============================
+
+IREF must flow when the supplies come up. With IREF present, OUT comes
+within 0.5 LSB of its final value within the times of the table below
+after the later supply is final, at each corner (``make powerup``, the
+power-up check of ``make test``). The other runs of the table are at tt
+(``make modes``, commit 85da8d5, extracted array), with code 195 and
+OUT held at 1.65 V. Each gives the largest current at OUT after the event
+and the time from the event until the clock-period mean of the OUT
+current stays within 0.5 LSB of its final value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - Event
+     - Largest current at OUT after the event
+     - Back within 0.5 LSB after the event
+   * - Power-up with IREF present, AVDD first, tt, ss_cold, ff_hot
+     - later supply final
+     - not measured
+     - 3.87, 6.22, 1.87 us
+   * - IREF applied 2 us after the supplies
+     - IREF on
+     - 74.9 uA
+     - 7.93 us
+   * - DVDD ramped before AVDD
+     - later supply final
+     - 31.8 uA
+     - 3.98 us
+   * - CLK stopped high for 2 us, then restarted
+     - restart
+     - 8.39 uA
+     - never left
+   * - CLK stopped low for 2 us, then restarted
+     - restart
+     - 8.39 uA
+     - never left
+
+The power-up figures come from the power-up check of the CI rehearsal of
+commit 3fb023c. With the clock stopped the period means of the OUT
+current stayed within 0.001 LSB of their final value, and the largest
+current is that of code 195 itself.
+
+While IREF is absent, the start-up device of the bias block holds VBP at
+VSS, so the mid-scale source has its full gate drive and only its cascode
+keeps it off. When IREF comes late, VCP falls before VBP has recovered,
+and OUT sources up to 75 uA for about 3 us. A clock stopped high or low
+holds the code at the switches, since the latches hold while CLK is high
+and the register while CLK is low, and the output does not move. Note
+that during the supply ramps OUT, held at 1.65 V by the load, drives up
+to 1.1 mA into the IP's junctions while AVDD is below it. The charge
+amplifier's reference should therefore rise with AVDD or after it.
+
+The figure below shows the bias lines and the current at OUT during the
+power-up check at tt (``make powerup-tt``, commit d9b5e9b, extracted
+array). TE toggles from 11 us on.
+
+.. image:: plots/powerup.png
+
+6. Test mode
+============
+
+6.1 Sequence
+------------
+
+While TE is high, the output current flows through the sense resistor
+into OUT, TP shows the voltage of IOUT, and the sequencer drives the
+codes. The sequence is given in the table below. Each step is held for
+D + 1 clocks, with D taken when the synchronised TE rises.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 12
+
+   * - Part
+     - Codes
+     - Steps
+   * - Up ramp
+     - 0, 1, ..., 255
+     - 256
+   * - Down ramp
+     - 254, 253, ..., 0
+     - 255
+   * - Checkerboard
+     - 0x55 (85) and 0xAA (170) alternately, starting with 0x55
+     - 16
+   * - After the checkerboard
+     - the sequence starts again at code 0 of the up ramp while TE stays
+       high
+     -
+
+One pass is 527 steps, 527 x (D + 1) clocks, which is 843.2 us at
+D = 31 and 20 MHz. TE is synchronised by two flip-flops. The synchronised
+TE rises on the second rising CLK edge after TE rises, and the sequencer
+takes D at the third, at which the input register loads code 0. Code 0
+reaches the switches at the falling edge that follows, 2.5 to 3.5 clock
+periods after TE rises (125 to 175 ns at 20 MHz). When TE falls, the
+synchronised TE and SEQ fall at once, the register takes D again at the
+next rising edge, and the next rise of TE starts the sequence afresh.
+
+A test-mode transient of the whole IP on transistors shows the first
+codes of the up ramp reaching TP with their hold (``make testmode``, tt,
+extracted array, with the sequencer as the kit cells of its routed
+netlist from the stock flow). D is 31, TE rises at 40 ns, and OUT is held
+at 1.65 V. The table below gives the codes that TP shows after the 2 us
+that the tester discards (the deck of ``make testmode`` at commit 249e11d,
+run in that target's run folder, 31.9 minutes on a shared machine).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 18 18 18 16
+
+   * - Code
+     - From (us)
+     - To (us)
+     - TP (mV)
+     - Step (mV)
+     - Hold (clocks)
+   * - 1
+     - 1.914
+     - 3.509
+     - 1864.02
+     -
+     - 31.90
+   * - 2
+     - 3.509
+     - 5.112
+     - 1862.14
+     - -1.884
+     - 32.05
+   * - 3
+     - 5.112
+     - 6.706
+     - 1860.26
+     - -1.880
+     - 31.89
+   * - 4
+     - 6.706
+     - 8.312
+     - 1858.38
+     - -1.880
+     - 32.11
+
+The expected step is -125 nA times the sense resistance of the same run,
+-1.846 mV at 14.76 kohm, and the measured steps lie within 2.1 % of it.
+Code 0 is not in the table, because TP's 10 pF had not settled from its
+discharged start by the end of the discarded 2 us. Each code is held for
+32 clocks, D + 1, within the quarter clock to which the crossings at TP
+are read.
+
+6.2 Tester procedure
+--------------------
+
+The tester measures the transfer at TP as follows.
+
+1. Apply AVDD, DVDD and IREF together, run CLK at 20 MHz, and hold OUT at
+   1.65 V +- 0.15 V. Load TP with no more than 1 Mohm and 10 pF.
+2. Set D to the hold count. Each code must be held for at least 32 clocks,
+   so D is at least 31.
+3. Raise TE. The first 2 us after TE rises are discarded, because TP's
+   10 pF starts discharged and IOUT then settles through the sense
+   resistor with a time constant of about 0.2 us.
+4. Read TP once in the last quarter of each code's hold. Code k of the up
+   ramp is held from 3 + k (D + 1) to 3 + (k + 1)(D + 1) rising CLK edges
+   after TE rises, with its switches moving half a clock later. Codes whose
+   hold ends within the first 2 us are read on the down ramp.
+5. Correct the 256 voltages by the line through codes 0 and 255. The TP
+   step of one code is (V(0) - V(255)) / 255, and the INL of code k is
+   (V(0) - V(k)) / step - k. DNL follows from successive codes.
+6. Check the checkerboard codes 0x55 and 0xAA against the corrected line.
+
+The test-pin INL after this correction lies within 0.2 LSB of the
+normal-mode INL at every code and corner (row testpin). TP falls as the
+code rises. The expected TP levels are given in the table below from the
+model's test-pin parameters of each corner (model bench, CI rehearsal of
+commit 3fb023c).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 18 18 16
+
+   * - Corner
+     - Sense resistance
+     - TP offset
+     - TP at code 0, OUT 1.5 / 1.65 / 1.8 V
+     - TP at code 255, same
+     - TP step of one code
+   * - tt
+     - 15.03 kohm
+     - -25.0 mV
+     - 1.716 / 1.866 / 2.016 V
+     - 1.237 / 1.387 / 1.537 V
+     - 1.878 mV
+   * - ss_cold
+     - 16.31 kohm
+     - -27.2 mV
+     - 1.734 / 1.884 / 2.034 V
+     - 1.215 / 1.365 / 1.515 V
+     - 2.037 mV
+   * - ff_hot
+     - 13.80 kohm
+     - -22.9 mV
+     - 1.698 / 1.848 / 1.998 V
+     - 1.259 / 1.409 / 1.559 V
+     - 1.724 mV
+
+TP therefore stays between 1.2 V and 2.1 V over the tester's range of
+OUT at every corner. The offset is the drop of the IOUT-TP gate and the
+sense resistor under the tester's 1 Mohm.
+
+7. Layout
+=========
+
+The drawn block is the unit array, 214.3 um x 127.7 um (27,359 um2), built
+from ``layout/bontra_array.tcl`` by ``make layout``. Every thermometer
+cell has four units in each quadrant, mirrored about both axes, and the
+cells are numbered so that successive cells take the column pairs in
+turn. The binary cells sit point-symmetric in the centre, and a ring of
+dummies surrounds the core. The table below gives the pin places of the
+array, measured from its lower left corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 16 16 24
+
+   * - Pin
+     - Layer
+     - x (um)
+     - y (um)
+     - Edge
+   * - t1on, t1off to t7on, t7off
+     - Metal3
+     - 4.7 to 72.5, pitch 11
+     - 125.7
+     - top
+   * - b3on, b3off to b0on, b0off
+     - Metal3
+     - 81.7 to 116.5, pitch 11
+     - 125.2
+     - top
+   * - t8on, t8off to t15on, t15off
+     - Metal3
+     - 125.7 to 204.5, pitch 11
+     - 125.7
+     - top
+   * - avdd
+     - Metal4
+     - 107.1
+     - 126.2
+     - top bus
+   * - iout
+     - Metal4
+     - 107.1
+     - 120.9
+     - bus under the switch row
+   * - vcn
+     - Metal2
+     - 107.1
+     - 120.0
+     - cascode gate rail
+   * - vbn
+     - Metal2
+     - 107.1
+     - 0.2
+     - bottom
+   * - vss
+     - Metal1
+     - 107.1
+     - 1.3
+     - bottom
+
+The table below gives the figures of the drawn array. DRC and LVS come
+from ``signoff run signoff/array.toml`` in the CI rehearsal of commit
+3fb023c, and the device counts and capacitances from the extracted
+netlist of the same layout (``make build/extracted/bontra_array.spice``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - Size
+     - 214.3 um x 127.7 um, 27,359 um2
+   * - DRC errors, KLayout deck of the kit
+     - 0
+   * - LVS against spice/bontra_array.spice
+     - match
+   * - Unit sources, each a pair of 2u/10u devices in series
+     - 255
+   * - Dummies, every terminal on VSS
+     - 69
+   * - Cascodes and switches
+     - 57
+   * - Wiring capacitance, all nets
+     - 3,137 fF
+   * - Wiring capacitance on VBN
+     - 1,961 fF
+   * - Wiring capacitance on IOUT
+     - 26 fF
+   * - Wiring capacitance from a switch gate line to IOUT
+     - 0.06 fF at most
+
+Magic extracts capacitance only. The resistance of the VSS straps and
+rails, estimated from the drawn widths, raises a unit's source by at most
+0.6 mV and moves the INL by about 0.04 LSB (design review, section 3).
+
+The figure below shows the array, with the core at the bottom, the
+source buses above it, and the cascodes, switches and Metal4 buses at the
+top (``tclsh doc/plots/plot_layout.tcl build/layout/bontra_array.gds`` at
+commit 3fb023c).
+
+.. image:: plots/array_layout.png
+
+8. Clutter cancellation and the charge amplifier
+================================================
+
+The cancel bench injects a 12 uA peak 2.6 MHz clutter current into the
+CMUT node and drives the whole IP on transistors at 20 MS/s. It judges
+the net charge into the CMUT node in each 50 ns window between switching
+edges, which is what a charge amplifier sampled at those edges sees.
+
+The table below gives the three figures that the bench prints at each
+corner (CI rehearsal of commit 3fb023c, extracted array).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Suppression of the window charge, converged codes (rows
+       cancel_typical and cancel, at least 36 dB)
+     - 48.04 dB
+     - 46.81 dB
+     - 47.79 dB
+   * - Suppression of the window charge, open-loop codes
+     - 34.21 dB
+     - 32.62 dB
+     - 35.01 dB
+   * - Continuous residual, clutter tone over the tone left at the CMUT
+       node (cancel.tone_db)
+     - 26.37 dB
+     - 26.71 dB
+     - 26.14 dB
+
+Each figure means the following for the charge amplifier.
+
+- The suppression with converged codes is what the amplifier, sampled at
+  the switching edges, sees once the slow-time loop has settled: the
+  clutter's charge per sample falls by that much. The codes are those
+  that a converged per-sample loop would hold, each corrected by its own
+  residual in a second transient of the same corner.
+- The open-loop suppression uses the window average of the clutter,
+  rounded to a code, without that correction. It is limited by the
+  switching delay and the span error, and it is what the first pulses see
+  before the loop has converged.
+- The continuous residual is the clutter's 2.6 MHz tone against the tone
+  left in the net current at the CMUT node. The zero-order hold leaves it
+  near 26 dB at every corner, about 0.6 uA peak, because the clutter moves
+  within each 50 ns window while the code stands still. Its charge swings
+  by up to 61 fC (about ten LSB windows) within a window and returns at
+  the window's edges, so the amplifier's integrator must take that swing
+  without clipping, and an amplifier that is not sampled at the switching
+  edges sees the 26 dB figure instead of the window figure. Across the
+  load of 5 pF and 500 ohm the tone is about 0.2 mV peak.
+
+The figure below shows the charge into the CMUT node in each window of a
+cancel run at tt (``signoff sim signoff/bontra.toml cancel --corner tt``,
+commit d9b5e9b, extracted array), with the converged residual drawn ten
+times larger.
+
+.. image:: plots/cancel.png
+
+9. Model
+========
+
+``model/bontra_dac.sv`` is a timed real-number model of the whole IP in
+SystemVerilog, for Icarus Verilog 13 (``iverilog -g2012``) with a
+timescale of 1 ns / 1 ps. Its ports are those of section 2, with OUT as
+two reals (``v_out`` in, ``i_out`` out, the current sunk at OUT), TP as a
+real and the charge sunk at OUT since time zero as ``q_out``. It also
+gives the synchronised TE (``tes``), which the sequencer takes as its
+reset, and the code at the switches (``code``).
+
+The model follows the circuit's equations. The TE synchroniser, the
+code mux and the input register act at the rising edge of CLK, and the
+switches take the registered code at the falling edge, after the delay of
+the parameter file. The current sunk at OUT is the sum of the cells that
+the code turns on less the mid-scale source, each with its current at the
+reference level and its conductance against the voltage at IOUT:
+
+``i = sum over cells on (I_k + g_k (v - v_ref)) - (I_mid + g_mid (v - v_ref))``
+
+In normal mode v is the voltage at OUT. In test mode IOUT sits below OUT
+by the drop on the sense resistor, ``v = v_out - i R``, which the model
+iterates, and TP is ``v_out - i R + offset``. After each switching event
+the current moves to its new value along one exponential,
+``i(t) = i_final + (i_start - i_final) exp(-(t - t_start) / tau)``, and
+``q_out`` integrates it in closed form.
+
+The model bench (bench ``model``) makes the parameters at each corner
+from three block simulations of that corner on transistors: a DC sweep of
+each cell alone at OUT 1.2 V and 2.1 V (currents and conductances at
+1.65 V), the same sweep in test mode (sense resistance and TP offset by a
+least-squares fit), and a transient step from code 64 to 192 and back
+(delay and tau). The delay is the half-way time of the step and tau the
+charge delay beyond it, so that each step carries the transistors' charge
+into the window that follows. The bench writes the parameter file, runs
+the model over all 256 codes at OUT 1.65 V and compares the transfer with
+a full 256-code transistor sweep of the same corner. It then runs the
+slow-time loop of the specification on the model: 4,096 pulses at 8 kHz,
+a range gate of 256 samples, and per sample a code that steps one LSB
+every 32 pulses towards a zero window charge. A parameter file lines up
+names and values in SI units, as below (``make model-params`` writes the
+tt file, model/bontra_dac_tt.params, which the sequencer bench uses).
+
+::
+
+    v_ref             1.65
+    midscale          1.602033788e-05 -9.467444e-11
+    cell t1           1.998342769e-06 1.013222e-11
+    ...
+    cell b0           1.249516010e-07 2.244444e-13
+    delay             7.338535e-10
+    tau               5.065472e-10
+    sense_resistance  1.503446e+04
+    tp_offset         -2.498487e-02
+
+A testbench instantiates ``bontra_dac #(.PARAMS("bontra_dac_tt.params"))``
+and compiles with ``iverilog -g2012``. Icarus 13 does not pass a
+``string``-typed parameter down, so the parameter is untyped, and a top
+module's parameter can be set with ``iverilog -P``.
+
+The table below gives the model's figures at each corner (CI rehearsal of
+commit 3fb023c). The
+static suppression is the clutter's RMS window charge over the residual's
+in the last 256 pulses. The Doppler change compares the 500 Hz component
+of the residual over the last 1,024 pulses with that of the echo alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Transfer against the full transistor sweep, worst code
+       (model_agreement, at most 0.25 LSB)
+     - 0.0001 LSB
+     - 0.0001 LSB
+     - 0.0001 LSB
+   * - Codes 0 and 255 against -16 and +15.875 uA (model_end_codes, at
+       most 6 LSB)
+     - 0.369 LSB
+     - 0.432 LSB
+     - 0.365 LSB
+   * - Static echo after 4,096 pulses (stretch, at least 36 dB)
+     - 41.41 dB
+     - 41.49 dB
+     - 41.39 dB
+   * - Doppler echo change after 4,096 pulses (stretch, within 1 dB)
+     - 0.00 dB
+     - 0.00 dB
+     - 0.00 dB
+   * - Mid-scale current, delay, tau
+     - 16.020 uA, 0.74 ns, 0.50 ns
+     - 16.026 uA, 1.02 ns, 0.49 ns
+     - 16.023 uA, 0.83 ns, 0.32 ns
+
+The agreement is that close because the transistor sweep itself adds up
+the cells within 0.00004 LSB (the test-pin bench's sum error), and the
+model's conductances carry the cells from 1.2 V and 2.1 V to 1.65 V. The
+mid-scale fault of tests/faults (a ninth slice) raises the model's
+mid-scale current to 18.02 to 18.03 uA and its end-code error to 16.38
+to 16.45 LSB over the three corners, so the row model_end_codes fails
+(the sign-off's fault check in the same rehearsal).
+
+The Doppler change is exactly zero because the modulator's codes stay
+constant over each block of 32 pulses, which holds exactly two periods of
+the 500 Hz Doppler shift at 8 kHz, so neither the codes nor the
+modulator's decisions carry any of it. The static suppression of about
+41 dB is set by the modulator, which toggles each code by one LSB around
+its converged value, so the residual is about 0.55 LSB rms of window
+charge against 64 LSB rms of clutter. The
+model has no noise, no glitch energy beyond the charge of its single
+exponential, no power-up and no RC of the tester's load at TP, so the
+transistor benches remain the reference for settling, noise, power-up and
+the test pin.

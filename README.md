@@ -16,7 +16,10 @@ cross high and a pair is never off together.
 
 ## 1 Block diagram
 
-The figure below shows the signal path.
+The figure below shows the signal path. Each leaf block is one hand-written SPICE file under `spice/`,
+`bontra_analog` holds the drivers, array, bias, mid-scale source and test mux, and `bontra_top` adds the logic.
+The test-mode sequencer is `rtl/bontra_seq.sv`, closed through the stock OpenROAD flow, and
+`model/bontra_dac.sv` is the timed real-number model of the whole IP.
 
     D[7:0]  SEQ[7:0]  TE  CLK                     AVDD (also the dump node)
        |       |      |    |                          |
@@ -25,174 +28,62 @@ The figure below shows the signal path.
     | TE sync, TE mux, input   |  DVDD   | latch, |  VSWH| 15 T + 4 B   |
     | register, 4-to-15 decoder|  AVDD   | shift  |      | NMOS cells   |
     +--------------------------+         +--------+      +------+-------+
-                                                                | IOUT
-    IREF --> bontra_bias --VBN VCN VSWH VBP VCP      bontra_midscale --+  (+16 uA into IOUT)
-                                                                |
-                             TES --> bontra_testmux: TG IOUT-OUT, Rsense IOUT-OUT, TG IOUT-TP
-                                                                |
-                                                        OUT (5 pF || 500 ohm to 1.65 V)   TP (tester)
-
-Each leaf block is one hand-written SPICE file under `spice/`. `bontra_analog` holds the drivers, array, bias,
-mid-scale source and test mux, and `bontra_top` adds the logic.
+          |  TES        ^ SEQ                                   | IOUT
+    +-----v-------------+------+   IREF --> bontra_bias --VBN VCN VSWH VBP VCP
+    | bontra_seq (std cells)   |                bontra_midscale --+  (+16 uA into IOUT)
+    | ramps and checkerboard   |                                  |
+    +--------------------------+   TES --> bontra_testmux: TG IOUT-OUT, Rsense IOUT-OUT, TG IOUT-TP
+                                                                  |
+                                                          OUT (5 pF || 500 ohm to 1.65 V)   TP (tester)
 
 ## 2 Results
 
-The table below gives every row of the specification and of the project at each corner. The first three
-figure columns come from the schematic of the first cut: `.ci/run` on a clean clone of commit 7c58cfe
-(2026-12-20). The last three come from the present design, with the units as series pairs and the drawn
-array simulated from its extracted layout in every bench: the CI rehearsal of commit 73f0bde (`.ci/run` on a
-clean clone, 2026-12-21), except where a cell names another run. DNL, INL, the end codes and the array's DNL
-take the worst of ten fixed-seed mismatch samples at each output level; headroom takes the worst of AVDD 3.0
-and 3.6 V, -40 and 105 C and OUT 1.2 and 2.1 V; the other rows are nominal. A blank cell is a row that the
-run did not have.
+The table below gives every row of the specification and of the project at each corner, from the CI rehearsal of
+commit 3fb023c (`.ci/run` on a clean clone, 2026-12-21), except the flow rows, which come from `signoff sim
+signoff/bontra.toml flow` at commit f328d8c, after the fix of design notes section 48. The benches simulate the
+drawn array from its extracted layout and the other blocks from their schematics. DNL, INL, the end codes and
+the array's DNL take the worst of ten fixed-seed mismatch samples at OUT 1.2 V and 2.1 V; span and headroom take
+the worst of AVDD 3.0 and 3.6 V and -40 and 105 C, headroom also of OUT 1.2 and 2.1 V; the other rows are
+nominal. The model rows come from the model with its parameters from block simulations of the same corner. The
+datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the conditions, the curves, the timing, power-up and
+mode changes, the test mode with the tester procedure, the layout and the model's use.
 
-| Row | Limit | tt, schematic | ss_cold, schematic | ff_hot, schematic | tt, extracted | ss_cold, extracted | ff_hot, extracted |
-|---|---|---|---|---|---|---|---|
-| DNL, 10 samples, OUT 1.2 V and 2.1 V | 0.5 LSB | 0.312 | 0.341 | 0.276 | 0.199 | 0.219 | 0.176 |
-| Endpoint INL, same | 1.0 LSB | 0.420 | 0.457 | 0.372 | 0.273 | 0.298 | 0.241 |
-| End codes against -16 and +15.875 uA (project row end_codes) | 6 LSB | 2.24 | 2.54 | 1.96 | 1.19 | 1.33 | 1.12 |
-| DNL of the drawn array alone with the bias block (array_dnl) | 0.5 LSB |  |  |  | 0.248 | 0.273 | 0.218 |
-| Settling after the 127 to 128 step and back, worse of the two | 40 ns | 4.9 | 4.4 | 4.9 | 5.7 | 5.5 | 5.6 |
-| Span error, AVDD 3.0 and 3.6 V, -40 and 105 C | +-1.5 % | -0.073 | -0.081 | -0.066 | -0.081 | -0.088 | -0.074 |
-| Test-pin INL against normal-mode INL | 0.2 LSB | 0.0019 | 0.0038 | 0.0001 | 0.0019 | 0.0039 | 0.0002 |
-| Summed against full-sweep transfer (printed only) |  |  |  |  | 0.00003 | 0.00004 | 0.00003 |
-| Output noise at 2.5 MHz, mid-code (static .noise) | 4 pA/rtHz | 1.81 | 1.66 | 1.94 | 1.99 | 1.83 | 2.12 |
-| Power at 20 MS/s, 3.3 V | 0.5 mW | 0.184 |  |  | 0.198 |  |  |
-| Clutter suppression, open-loop codes (printed only) |  | 31.9 | 30.3 | 32.7 | 34.3 | 32.6 | 35.0 |
-| AVDD to OUT at 2.5 MHz, mid-code (project row supply) | 10 uA/V |  |  |  | 1.11 | 1.14 | 1.08 |
-| Least Vds - Vdsat, array and bias stacks (project row headroom) | 0.1 V min |  |  |  | 0.110 | 0.114 | 0.105 |
-| Least Vds - Vdsat, mid-scale source (project row headroom_midscale) | 0.15 V min |  |  |  | 0.214 | 0.181 | 0.169 |
-| VSWH droop at the major carry (printed only) |  | 3.5 mV | 2.7 mV | 4.3 mV | 3.5 mV | 2.9 mV | 4.3 mV |
-| Switch-gate crossing level (printed only) |  | 1.66 V | 1.77 V | 1.42 V | 1.55 V | 1.66 V | 1.34 V |
-| Power-up, OUT within 0.5 LSB of its final value (make powerup) | 10 us |  |  |  | 3.87 us | 6.22 us (a) | 1.87 us |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| DNL, untrimmed | 0.5 LSB | 0.199 | 0.219 | 0.176 | extracted |
+| Endpoint INL, untrimmed | 1.0 LSB | 0.259 | 0.282 | 0.229 | extracted |
+| Settling to 0.5 LSB after the 127 to 128 step and back | 40 ns | 5.72 | 5.51 | 5.55 | extracted |
+| Span error | +-1.5 % | -0.081 | -0.088 | -0.074 | extracted |
+| Output noise at 2.5 MHz, mid-code (static .noise, no switching noise) | 4 pA/rtHz | 1.99 | 1.83 | 2.12 | extracted |
+| Test-pin INL less normal-mode INL | 0.2 LSB | 0.0019 | 0.0039 | 0.0002 | extracted |
+| Power at 3.3 V, 20 MS/s | 0.5 mW | 0.197 | | | extracted |
+| Clutter suppression, converged codes (cancel_typical, cancel) | 36 dB min | 48.04 | 46.81 | 47.79 | extracted |
+| Model against transistors, 256-code transfer (model_agreement) | 0.25 LSB | 0.0001 | 0.0001 | 0.0001 | model |
+| Static echo after 4,096 pulses (stretch) | 36 dB min | 41.41 | 41.49 | 41.39 | model |
+| Doppler echo change after 4,096 pulses (stretch) | +-1 dB | 0.00 | 0.00 | 0.00 | model |
+| Sequencer bench, failed checks | 0 | 0 | | | RTL, Icarus |
+| Sequencer outputs unknown after reset | 0 | 0 | | | RTL, Icarus |
+| Sequencer setup slack, slow and fast Liberty, 5 % derate | 0 ns min | 0.50 | | | routed netlist |
+| Sequencer hold slack, same | 0 ns min | 0.19 | | | routed netlist |
+| Sequencer routing, antenna and DRC violations | 0 | 0 | | | routed layout |
+| End codes against -16 and +15.875 uA (end_codes) | 6 LSB | 1.19 | 1.33 | 1.12 | extracted |
+| DNL of the drawn array with the bias block (array_dnl) | 0.5 LSB | 0.248 | 0.273 | 0.218 | extracted |
+| AVDD to OUT at 2.5 MHz, mid-code (supply) | 10 uA/V | 1.11 | 1.14 | 1.08 | extracted |
+| Least Vds - Vdsat, array and bias stacks (headroom) | 0.1 V min | 0.110 | 0.114 | 0.105 | extracted |
+| Least Vds - Vdsat, mid-scale source (headroom_midscale) | 0.15 V min | 0.214 | 0.181 | 0.169 | extracted |
+| Model end codes, OUT 1.65 V (model_end_codes) | 6 LSB | 0.369 | 0.432 | 0.365 | model |
+| Power-up, OUT within 0.5 LSB (`make powerup`, make test) | 10 us | 3.87 | 6.22 | 1.87 | extracted |
+| Clutter suppression, open-loop codes (printed only) | | 34.21 | 32.62 | 35.01 | extracted |
+| Continuous 2.6 MHz residual at the CMUT node (printed only) | | 26.37 | 26.71 | 26.14 | extracted |
 
-(a) From the CI rehearsal of commit e20ebc6, the first whose make test checks power-up at ss_cold, with the
-time step capped at 2 ns there (design notes, section 43). Its other figures equal those of 73f0bde.
+The CI rehearsal of commit 3fb023c took 39.3 minutes of wall time and 180.4 minutes of CPU time on 8 cores,
+against the plan's budget of 30 minutes and 180 CPU minutes, with two test-mode transients of 15 and 25 CPU
+minutes running beside it on the same machine. Its bench runs took longer than in the rehearsal of 73f0bde,
+which had the machine to itself: the three cancel runs took 54 run-minutes against 41 (design notes, section
+32). The benches added since then took 47 run-minutes of it: the model 28, its fault 18 and the sequencer bench
+1, while the flow stopped at once (design notes, section 48). No CI run on 2 cores has been made.
 
-The converged-code clutter suppression was 47.95, 46.82 and 47.72 dB at tt, ss_cold and ff_hot in the
-rehearsal (limit 36 dB). The noise row is a static .noise estimate at mid-code without switching noise,
-since ngspice has no periodic noise analysis. The supply and headroom rows of earlier tables were taken at
-code 0 only, because their benches never set the code (design notes, section 41).
-
-The CI rehearsal of commit e20ebc6 took 21.2 minutes of wall time and 126.8 minutes of CPU time on 8 cores,
-within the budget of 30 minutes and 180 CPU minutes. In the rehearsal of 73f0bde (22.2 and 122.5 minutes)
-the longest run, a cancel transient, took 14.4 minutes (design notes, section 32). No CI run on 2 cores has
-been made.
-
-The figures below come from runs of commit d9b5e9b at tt, with the drawn array simulated from its extracted
-layout and the other blocks from their schematics. Each is drawn by a Tcl script under doc/plots from the run
-folder that the command leaves (`tclsh doc/plots/plot_transfer.tcl FOLDER`, where the run was made with
-`--out FOLDER`), and its title names the corner and the command.
-
-| Figure | Script | Run |
-|---|---|---|
-| Transfer, DNL and INL | plot_transfer.tcl | `signoff sim signoff/bontra.toml linearity --corner tt --samples 10 --at vout=1.2` |
-| Settling at the major carry | plot_settling.tcl | `signoff sim signoff/bontra.toml settling --corner tt` |
-| AVDD to OUT against frequency | plot_supply.tcl | `signoff sim signoff/bontra.toml supply --corner tt`, its deck swept again |
-| Charge per window of the cancel bench | plot_cancel.tcl | `signoff sim signoff/bontra.toml cancel --corner tt` |
-| Power-up of the whole IP | plot_powerup.tcl | `make powerup-tt` |
-
-The transfer is the sum of the 20 cell currents of each mismatch sample, as in meas/linearity.tcl. All ten
-samples are drawn thin and the worst one bold: sample 7 has both the worst DNL (0.199 LSB) and the worst INL
-(0.273 LSB) of the ten.
-
-![Transfer, DNL and INL](doc/plots/transfer.png)
-
-The settling figure shows the current through the 500 ohm load after the falling CLK edge that moves the
-switches, with the 0.5 LSB band around the mean of the last 40 ns before the next step. The step up settles in
-1.65 ns and the step down in 5.72 ns.
-
-![Settling](doc/plots/settling.png)
-
-The supply bench simulates 2.5 MHz alone. plot_supply.tcl copies the run's deck, widens its `ac` line to
-20 points a decade from 10 kHz to 100 MHz and runs ngspice on the copy in a folder beside the run, with the
-run's own start-up file (one thread). At 2.5 MHz the sweep gives 1.11 uA/V, as the run does.
-
-![AVDD to OUT](doc/plots/supply.png)
-
-The cancel run gave 34.33 dB with the open-loop codes and 47.95 dB with the converged codes. The residual of
-the converged codes is drawn ten times larger.
-
-![Cancel windows](doc/plots/cancel.png)
-
-The power-up run (`make powerup-tt`) ramps AVDD in 400 ns and DVDD from 100 to 500 ns with IREF present and
-code 195 on D; the clock stops from 1 us to 10.9 us while the biases settle. OUT came within 0.5 LSB of its
-final value 3.87 us after the supplies. From 11 us TE is raised three times, at different phases of the clock.
-
-![Power-up](doc/plots/powerup.png)
-
-### Input timing
-
-The setup and hold times of D[7:0] and the recovery and removal times of TE below are taken against the rising
-edge of CLK at the pins. `make input-timing` (sim/input_timing.tcl) writes a Verilog netlist of the input path
-from the cells that spice/bontra_logic.spice names: each D bit through its sg13g2_mux2_1 into its register,
-TE into the reset pins of the two synchroniser flops, CLK straight to the flops, and the gates that load
-the register outputs. OpenSTA then times it with the kit's Liberty, with 0.2 ns edges on D, TE and CLK,
-the wire loads of bontra_logic.spice and the TE mux set to D. Setup and recovery come from the slow library
-(1.08 V, 125 C), hold and removal from the fast one (1.32 V, -40 C). A negative time means the input may
-change that long before the edge.
-
-| Pin | Register | Setup (ns) | Hold (ns) |
-|---|---|---|---|
-| D[5:0] | sg13g2_dfrbpq_1 | 0.365 | -0.107 |
-| D[7:6] | sg13g2_dfrbpq_2 | 0.366 | -0.107 |
-
-| Pin | Flop | Recovery (ns) | Removal (ns) |
-|---|---|---|---|
-| TE | sg13g2_dfrbpq_1, synchroniser | 0.238 | -0.089 |
-
-Both D figures are well within the 2 ns of the logic's budget. A TE rise that misses the recovery time can
-leave the first synchroniser flop undecided at that edge; the second flop samples it a period later, so the
-synchronised TE rises at most one clock late.
-
-## 3 Layout
-
-The drawn block is the unit array `bontra_array`. One Magic script, `layout/bontra_array.tcl`, places the
-kit's sg13_hv_nmos generator cells and draws its own straight wiring, and `make layout` writes
-build/layout/bontra_array.gds. Each of the 255 units is its own pair of 2u/10u devices in series, stacked with
-a Metal1 strap between their mid pads, in a core of 16 x 16 places, with a ring of dummies around it whose
-terminals all sit on VSS. Every thermometer cell has four units in each
-quadrant, mirrored about both axes, and the binary cells are placed point-symmetric in the centre 4 x 4, where
-the remaining place holds one more dummy. The decoder turns the thermometer cells on in number order, and the
-numbers take the column pairs in turn, so that a gradient even about the centre does not add up to mid-scale
-(design notes, section 44). tests/test_placement.tcl checks the table's centroids and its INL under such
-gradients. Substrate ties run between each pair of facing unit sources and
-around the block, and the farthest N+ region lies 11.1 um from a tie. The drains of a cell join on a Metal3
-track over each of its columns and on a Metal2 bus above the core, which leads to the cell's cascode and
-switch pair at the top edge. IOUT runs on Metal4 under the switch row and AVDD above it, and every port is
-labelled there or on the VBN, VCN and VSS rails.
-
-The table below gives the figures of the drawn array. Size, DRC, LVS and the device counts come from `signoff
-run signoff/array.toml` at commit d86daae, and the capacitances from the extracted netlist of the same layout
-that `make build/extracted/bontra_array.spice` wrote at commit 3659d47.
-
-| Figure | Value |
-|---|---|
-| Size | 214.3 x 127.7 um, 27,359 um2 |
-| DRC errors, KLayout deck | 0 |
-| LVS | match |
-| Unit sources, separate pairs of devices in the extracted netlist | 255 |
-| Dummies, every terminal on VSS | 69 |
-| Cascodes and switches | 57 |
-| Wiring capacitance, all nets | 3,175 fF |
-| Wiring capacitance on VBN | 1,961 fF |
-| Wiring capacitance on IOUT | 26 fF |
-| Wiring capacitance from a switch gate line to IOUT | 0.06 fF at most |
-| Wiring capacitance on a thermometer cell's source node | 127 to 152 fF |
-
-Every bench of the whole IP simulates the extracted array through its `[[cell]]` entry in signoff/bontra.toml.
-At tt (commit fce67fe) the span bench gave a worst span error of -0.0731 % on the extracted array, as on the
-schematic array (`signoff sim signoff/bontra.toml span --corner tt`, with and without `--schematic`). The
-settling bench gave 1.18 ns on the extracted array and 1.10 ns on the schematic array, whose wire loads are
-gone (`signoff sim signoff/bontra.toml settling --corner tt`).
-
-The figure below shows the array as built at commit 3659d47 (`tclsh doc/plots/plot_layout.tcl
-build/layout/bontra_array.gds`), with the core at the bottom, the source buses above it, and the cascodes,
-switches and Metal4 buses at the top.
-
-![Array layout](doc/plots/array_layout.png)
-
-## 4 Getting started
+## 3 Getting started
 
 Two commands set up a fresh machine and run the work. The first installs what the project uses and runs the
 main job, the cancel bench at the typical corner. The second runs the tests: the Tcl measurement tests, the
@@ -201,8 +92,9 @@ transistor-level logic and power-up checks, and the whole sign-off.
     bash .ci/install && make main
     make test
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice and the
-IHP SG13G2 kit under `PDK_ROOT`. `signoff run signoff/bontra.toml` ends with one verdict line, and only
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Magic,
+KLayout, Icarus Verilog 13, Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, and the IHP SG13G2
+kit under `PDK_ROOT`; `.ci/install` checks each of them. The plot scripts under doc/plots also need gnuplot. `signoff run signoff/bontra.toml` ends with one verdict line, and only
 SIGNOFF PASS is signed off. Rows still open are listed with their reasons in `signoff/pending`.
 
 | Target | What it runs |
@@ -218,12 +110,15 @@ SIGNOFF PASS is signed off. Rows still open are listed with their reasons in `si
 | `make crossed` | each block's shortest bench at twelve crossed corners, outside CI |
 | `make input-timing` | setup and hold of D and recovery of TE at the pins, from OpenSTA on the kit's Liberty |
 | `make pending` | prints `signoff/pending` |
+| `make model-params` | the model bench at tt, and its parameter file copied to model/bontra_dac_tt.params |
+| `make modes` | power-up orders and clock stops at tt (`make mode-iref_late` for one) |
 | `make flow` | the stock OpenROAD flow of the sequencer in build/flow, with its slack and violations |
 | `make testmode` | test-mode transient of the whole IP at tt with the extracted array and the routed sequencer, then its codes at TP |
 
-## 5 Documents
+## 4 Documents
 
-`doc/design_review.rst` holds the review findings with their fixes and the runs that cover them, and
-`doc/design_notes.rst` records the design failures met so far with their causes and fixes. Its section 30
-gives the table of the crossed-corner runs (`make crossed`), and section 32 the CPU time of the CI run by
-bench.
+`doc/datasheet.rst` is the datasheet. `doc/design_review.rst` holds the review findings with their fixes and
+the runs that cover them, and `doc/design_notes.rst` records the design failures met so far with their causes
+and fixes. Its section 30 gives the table of the crossed-corner runs (`make crossed`), and section 32 the CPU
+time of the CI run by bench. The layout of the drawn array, its figures and its picture are in the datasheet,
+section 7.
