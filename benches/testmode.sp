@@ -5,10 +5,11 @@
 .param vout=1.65
 
 * As in the transient fixture: KLU for the operating point of the whole
-* IP, reltol 1e-3 for the transient. The sequencer triples the devices,
-* so a 12.5 ns step cap lengthens the steps between clock edges. Runs
-* without pivrel 0.1 (as in the power-up deck) stopped on a time step too
-* small at a rising clock edge, at 8.02 us, and with trtol 20 near 2 us.
+* IP, reltol 1e-3 for the transient. Runs without pivrel 0.1 (as in the
+* power-up deck) stopped on a time step too small at a rising clock edge,
+* at 8.02 us, and with trtol 20 near 2 us. With the renumbered array and
+* a 12.5 ns step cap the run stopped at IREF at 8.87 us, as the power-up
+* deck did at ss_cold, so the step is capped at 2 ns as there.
 .option klu reltol=1e-3 pivrel=0.1
 .nodeset v(iref)=0.75
 
@@ -74,7 +75,7 @@ set wr_vecnames
 save v(tp) v(out) v(xcore.iout) i(vpin) v(clk) v(te) v(tes)
 save v(seq0) v(seq1) v(seq2) v(seq3) v(seq4) v(seq5) v(seq6) v(seq7)
 * Code 5 reaches SEQ at 8.13 us and its level window ends 0.96 us later.
-tran 2n 9100n 0 12.5n
+tran 2n 9100n 0 2n
 let iout = v(xcore.iout)
 let ipin = i(vpin)
 wrdata testmode.txt tp out iout ipin clk te tes seq0 seq1 seq2 seq3 seq4 seq5 seq6 seq7

@@ -115,15 +115,16 @@ The IP has the ports in the table below.
 
 The table below gives every row of the specification and of the project
 with its limit, the typical figure (tt) and the worst figure over the
-three corners, and the source of each figure. The corners are tt (tt,
-AVDD 3.3 V, 27 C, DVDD 1.2 V), ss_cold (ss, 3.0 V, -40 C, 1.08 V, wcs
-passives) and ff_hot (ff, 3.6 V, 105 C, 1.32 V, bcs passives). Every
-figure comes from the CI rehearsal of commit 3fb023c (``.ci/run`` on a clean clone, 2026-12-21), where the benches simulate the array from its
-extracted layout and the other blocks from their schematics. DNL, INL,
-the end codes and the array's DNL take the worst of ten fixed-seed
-mismatch samples at OUT 1.2 V and 2.1 V. Span and headroom take the worst
-of AVDD 3.0 and 3.6 V and -40 and 105 C at each corner, headroom also of
-OUT 1.2 and 2.1 V. The other rows are nominal at OUT 1.65 V.
+three corners, and the source of each figure. The corners are tt (tt, AVDD
+3.3 V, 27 C, DVDD 1.2 V), ss_cold (ss, 3.0 V, -40 C, 1.08 V, wcs passives)
+and ff_hot (ff, 3.6 V, 105 C, 1.32 V, bcs passives). Every figure comes
+from the CI rehearsal of commit 71cd19d (``.ci/run`` on a clean clone,
+2026-12-21), where the benches simulate the array from its extracted
+layout and the other blocks from their schematics. DNL, INL, the end codes
+and the array's DNL take the worst of ten fixed-seed mismatch samples at
+OUT 1.2 V and 2.1 V. Span and headroom take the worst of AVDD 3.0 and 3.6
+V and -40 and 105 C at each corner, headroom also of OUT 1.2 and 2.1 V.
+The other rows are nominal at OUT 1.65 V.
 
 .. list-table::
    :header-rows: 1
@@ -280,21 +281,20 @@ OUT 1.2 and 2.1 V. The other rows are nominal at OUT 1.65 V.
      - 0.00004 LSB (ss_cold)
      - extracted
 
-In that rehearsal the flow stopped at once under make's jobserver (design
-notes, section 48), so the three flow rows come from ``signoff sim
-signoff/bontra.toml flow`` at commit f328d8c, after the fix. The noise row
-is a static .noise estimate at mid-code without switching noise, since
-ngspice has no periodic noise analysis. The model rows come from the model
-with its parameters from block simulations of the same corner (section 9),
-and the stretch rows gate nothing.
+The earlier rehearsal of commit 3fb023c gave the same figures, except that
+its flow stopped at once under make's jobserver (design notes, section
+48). The noise row is a static .noise estimate at mid-code without
+switching noise, since ngspice has no periodic noise analysis. The model
+rows come from the model with its parameters from block simulations of the
+same corner (section 9), and the stretch rows gate nothing.
 
 The curves below come from single bench runs at tt of commit d9b5e9b,
-whose circuits and benches equal those above except for the numbering of
-the thermometer cells in the drawn array (extracted array, ``signoff
-sim signoff/bontra.toml BENCH --corner tt``, drawn by the scripts in
-doc/plots from the run folders). The first shows the transfer of the ten
-mismatch samples at OUT 1.2 V with DNL and INL, the worst sample bold
-(sample 7, DNL 0.199 LSB and INL 0.273 LSB).
+whose circuits equal those above except for the numbering of the
+thermometer cells in the drawn array (extracted array, ``signoff sim
+signoff/bontra.toml BENCH --corner tt``, drawn by the scripts in doc/plots
+from the run folders). The first shows the transfer of the ten mismatch
+samples at OUT 1.2 V with DNL and INL, the worst sample bold (sample 7,
+DNL 0.199 LSB and INL 0.273 LSB).
 
 .. image:: plots/transfer.png
 
@@ -410,7 +410,7 @@ current stays within 0.5 LSB of its final value.
      - never left
 
 The power-up figures come from the power-up check of the CI rehearsal of
-commit 3fb023c. With the clock stopped the period means of the OUT
+commit 71cd19d. With the clock stopped the period means of the OUT
 current stayed within 0.001 LSB of their final value, and the largest
 current is that of code 195 itself.
 
@@ -419,10 +419,11 @@ VSS, so the mid-scale source has its full gate drive and only its cascode
 keeps it off. When IREF comes late, VCP falls before VBP has recovered,
 and OUT sources up to 75 uA for about 3 us. A clock stopped high or low
 holds the code at the switches, since the latches hold while CLK is high
-and the register while CLK is low, and the output does not move. Note
-that during the supply ramps OUT, held at 1.65 V by the load, drives up
-to 1.1 mA into the IP's junctions while AVDD is below it. The charge
-amplifier's reference should therefore rise with AVDD or after it.
+and the register while CLK is low, and the output does not move. Note that
+before the supplies rise OUT, held at 1.65 V by the load, drives up to 1.1
+mA into the IP's junctions, the current of both power-up runs at time
+zero, while AVDD is still at 0 V. The charge amplifier's reference should
+therefore rise with AVDD or after it.
 
 The figure below shows the bias lines and the current at OUT during the
 power-up check at tt (``make powerup-tt``, commit d9b5e9b, extracted
@@ -471,13 +472,17 @@ periods after TE rises (125 to 175 ns at 20 MHz). When TE falls, the
 synchronised TE and SEQ fall at once, the register takes D again at the
 next rising edge, and the next rise of TE starts the sequence afresh.
 
-A test-mode transient of the whole IP on transistors shows the first
-codes of the up ramp reaching TP with their hold (``make testmode``, tt,
-extracted array, with the sequencer as the kit cells of its routed
-netlist from the stock flow). D is 31, TE rises at 40 ns, and OUT is held
-at 1.65 V. The table below gives the codes that TP shows after the 2 us
-that the tester discards (the deck of ``make testmode`` at commit 249e11d,
-run in that target's run folder, 31.9 minutes on a shared machine).
+A test-mode transient of the whole IP on transistors shows the first codes
+of the up ramp reaching TP with their hold (``make testmode``, tt,
+extracted array, with the sequencer as the kit cells of its routed netlist
+from the stock flow). D is 31, TE rises at 40 ns, and OUT is held at 1.65
+V. The table below gives the codes that TP shows after the 2 us that the
+tester discards (the deck of ``make testmode`` at commit 249e11d, run in
+that target's run folder, 31.9 minutes on a shared machine, with the array
+numbered as before design notes section 44). On the renumbered array the
+same deck stopped on a time step too small at IREF at 8.87 us, after three
+of the four codes (commit 71cd19d), so the deck now caps the time step at
+2 ns, as the power-up deck does at ss_cold (design notes, section 49).
 
 .. list-table::
    :header-rows: 1
@@ -546,7 +551,7 @@ The test-pin INL after this correction lies within 0.2 LSB of the
 normal-mode INL at every code and corner (row testpin). TP falls as the
 code rises. The expected TP levels are given in the table below from the
 model's test-pin parameters of each corner (model bench, CI rehearsal of
-commit 3fb023c).
+commit 71cd19d).
 
 .. list-table::
    :header-rows: 1
@@ -644,7 +649,7 @@ array, measured from its lower left corner.
 
 The table below gives the figures of the drawn array. DRC and LVS come
 from ``signoff run signoff/array.toml`` in the CI rehearsal of commit
-3fb023c, and the device counts and capacitances from the extracted
+71cd19d, and the device counts and capacitances from the extracted
 netlist of the same layout (``make build/extracted/bontra_array.spice``).
 
 .. list-table::
@@ -681,7 +686,7 @@ rails, estimated from the drawn widths, raises a unit's source by at most
 The figure below shows the array, with the core at the bottom, the
 source buses above it, and the cascodes, switches and Metal4 buses at the
 top (``tclsh doc/plots/plot_layout.tcl build/layout/bontra_array.gds`` at
-commit 3fb023c).
+commit 71cd19d).
 
 .. image:: plots/array_layout.png
 
@@ -694,7 +699,7 @@ the net charge into the CMUT node in each 50 ns window between switching
 edges, which is what a charge amplifier sampled at those edges sees.
 
 The table below gives the three figures that the bench prints at each
-corner (CI rehearsal of commit 3fb023c, extracted array).
+corner (CI rehearsal of commit 71cd19d, extracted array).
 
 .. list-table::
    :header-rows: 1
@@ -767,7 +772,7 @@ reference level and its conductance against the voltage at IOUT:
 
 ``i = sum over cells on (I_k + g_k (v - v_ref)) - (I_mid + g_mid (v - v_ref))``
 
-In normal mode v is the voltage at OUT. In test mode IOUT sits below OUT
+In normal mode v is the voltage at OUT. In test mode IOUT differs from OUT
 by the drop on the sense resistor, ``v = v_out - i R``, which the model
 iterates, and TP is ``v_out - i R + offset``. After each switching event
 the current moves to its new value along one exponential,
@@ -808,10 +813,10 @@ and compiles with ``iverilog -g2012``. Icarus 13 does not pass a
 module's parameter can be set with ``iverilog -P``.
 
 The table below gives the model's figures at each corner (CI rehearsal of
-commit 3fb023c). The
-static suppression is the clutter's RMS window charge over the residual's
-in the last 256 pulses. The Doppler change compares the 500 Hz component
-of the residual over the last 1,024 pulses with that of the echo alone.
+commit 71cd19d). The static suppression is the clutter's RMS window charge
+over the residual's in the last 256 pulses. The Doppler change compares
+the 500 Hz component of the residual over the last 1,024 pulses with that
+of the echo alone.
 
 .. list-table::
    :header-rows: 1

@@ -1330,3 +1330,54 @@ rules in parallel that its Makefile orders only in sequence. flow/run.tcl
 now clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEFILES before it calls the
 flow, and the same script under ``make -j4`` finished in 2.1 minutes with
 a setup slack of 0.50 ns, a hold slack of 0.19 ns and no violation.
+
+49. Test-mode transient stopped on short time steps
+===================================================
+
+The test-mode transient of the whole IP with the routed sequencer (``make
+testmode``, tt, extracted array, D = 31, run to 9.1 us) stopped on a time
+step too small four times. At a rising clock edge it stopped at 8.02 us
+with trtol 7 and without pivrel 0.1, and near 2 us twice with trtol 20.
+With pivrel 0.1, trtol at its default and a 12.5 ns step cap it ran
+through on the array numbered as before section 44 (31.9 minutes on a
+shared machine, commit 249e11d, the record that datasheet section 6.1
+gives). On the renumbered array, at commit 71cd19d, the same deck stopped
+at IREF at 8.87 us, after three of the four codes that the measurement
+needs, as the power-up deck did at ss_cold in section 43. The deck now
+caps the step at 2 ns, as the power-up deck does there.
+
+50. CI time with the model, the sequencer and the flow
+======================================================
+
+The table below gives the run-minutes of each bench in the CI rehearsal
+of commit 71cd19d on 8 cores, counted as in section 32. A test-mode
+transient ran beside it on the same machine. The whole rehearsal took
+35.1 minutes of wall time and 172.6 minutes of CPU time, as `.ci/run`
+printed, against the plan's aim of 30 minutes and its budget of 180 CPU
+minutes.
+
+=============================  =====  ============  ============
+Bench                          Runs   Run-minutes   Longest run
+=============================  =====  ============  ============
+linearity (20-step sweep)      60     51.0          2.9
+array (drawn array alone)      60     30.5          1.0
+testpin                        3      14.2          5.9
+cancel (two transients)        3      44.5          16.1
+model                          3      22.2          8.1
+model fault (mid-scale)        3      16.4          5.9
+power                          1      9.3           9.3
+settling                       3      7.5           2.7
+headroom                       24     5.9           1.0
+span and its fault             24     5.2           0.3
+flow                           1      3.0           3.0
+seq and its fault              2      0.7           0.4
+noise, supply                  6      0.9           0.2
+=============================  =====  ============  ============
+
+With nine to twelve processes on eight cores every run took longer than
+in the rehearsal of 73f0bde, and one cancel run took 16.1 minutes, over
+the plan's ceiling of 15 minutes for a run, though within the bench's
+40-minute time-out. The faults ran after the rows and took 633 s of wall
+time, as signoff printed, most of it the mid-scale fault's three model
+runs. No CI run on 2 cores has been made; by the CPU time it would take
+about 90 minutes there.

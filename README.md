@@ -39,14 +39,13 @@ The test-mode sequencer is `rtl/bontra_seq.sv`, closed through the stock OpenROA
 ## 2 Results
 
 The table below gives every row of the specification and of the project at each corner, from the CI rehearsal of
-commit 3fb023c (`.ci/run` on a clean clone, 2026-12-21), except the flow rows, which come from `signoff sim
-signoff/bontra.toml flow` at commit f328d8c, after the fix of design notes section 48. The benches simulate the
-drawn array from its extracted layout and the other blocks from their schematics. DNL, INL, the end codes and
-the array's DNL take the worst of ten fixed-seed mismatch samples at OUT 1.2 V and 2.1 V; span and headroom take
-the worst of AVDD 3.0 and 3.6 V and -40 and 105 C, headroom also of OUT 1.2 and 2.1 V; the other rows are
-nominal. The model rows come from the model with its parameters from block simulations of the same corner. The
-datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the conditions, the curves, the timing, power-up and
-mode changes, the test mode with the tester procedure, the layout and the model's use.
+commit 71cd19d (`.ci/run` on a clean clone, 2026-12-21), which ended with SIGNOFF PASS on both configurations.
+The benches simulate the drawn array from its extracted layout and the other blocks from their schematics. DNL,
+INL, the end codes and the array's DNL take the worst of ten fixed-seed mismatch samples at OUT 1.2 V and 2.1 V;
+span and headroom take the worst of AVDD 3.0 and 3.6 V and -40 and 105 C, headroom also of OUT 1.2 and 2.1 V;
+the other rows are nominal. The model rows come from the model with its parameters from block simulations of the
+same corner. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the conditions, the curves, the
+timing, power-up and mode changes, the test mode with the tester procedure, the layout and the model's use.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -76,12 +75,11 @@ mode changes, the test mode with the tester procedure, the layout and the model'
 | Clutter suppression, open-loop codes (printed only) | | 34.21 | 32.62 | 35.01 | extracted |
 | Continuous 2.6 MHz residual at the CMUT node (printed only) | | 26.37 | 26.71 | 26.14 | extracted |
 
-The CI rehearsal of commit 3fb023c took 39.3 minutes of wall time and 180.4 minutes of CPU time on 8 cores,
-against the plan's budget of 30 minutes and 180 CPU minutes, with two test-mode transients of 15 and 25 CPU
-minutes running beside it on the same machine. Its bench runs took longer than in the rehearsal of 73f0bde,
-which had the machine to itself: the three cancel runs took 54 run-minutes against 41 (design notes, section
-32). The benches added since then took 47 run-minutes of it: the model 28, its fault 18 and the sequencer bench
-1, while the flow stopped at once (design notes, section 48). No CI run on 2 cores has been made.
+The CI rehearsal of commit 71cd19d took 35.1 minutes of wall time and 172.6 minutes of CPU time on 8 cores, with
+a test-mode transient running beside it. That is within the plan's budget of 180 CPU minutes and the 120-minute
+ceiling, but over its aim of 30 minutes, and one cancel run took 16.1 minutes, over the plan's 15-minute ceiling
+for a run (design notes, section 50). No CI run on 2 cores has been made; by the CPU time it would take about 90
+minutes there.
 
 ## 3 Getting started
 
