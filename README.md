@@ -115,8 +115,8 @@ SIGNOFF PASS is signed off. Rows still open are listed with their reasons in `si
 
 ## 4 Documents
 
-`doc/datasheet.rst` is the datasheet. `doc/design_review.rst` holds the review findings with their fixes and
-the runs that cover them, and `doc/design_notes.rst` records the design failures met so far with their causes
-and fixes. Its section 30 gives the table of the crossed-corner runs (`make crossed`), and section 32 the CPU
-time of the CI run by bench. The layout of the drawn array, its figures and its picture are in the datasheet,
-section 7.
+`doc/datasheet.rst` is the datasheet. `doc/design_review.rst` holds the review findings with their fixes and the
+runs that cover them, and `doc/design_notes.rst` records the design failures met so far with their causes and
+fixes. Its section 30 gives the table of the crossed-corner runs (`make crossed`), and sections 32 and 50 the
+run-minutes of the CI run by bench, before and after the model, the sequencer and the flow were added. The
+layout of the drawn array, its figures and its picture are in the datasheet, section 7.
