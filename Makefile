@@ -17,7 +17,7 @@ POWERUP_MAX_STEP_ss_cold := 2n
 POWERUP_MAX_STEP_ff_hot  := 10n
 LOGIC_RUNS      := 1 2
 
-.PHONY: all test tcl-tests flow testmode logic-check $(addprefix logic-run-,$(LOGIC_RUNS)) powerup $(addprefix powerup-,$(POWERUP_CORNERS)) signoff main model-params pending layout signoff-array crossed testpin-ends input-timing $(BENCHES)
+.PHONY: all test tcl-tests signoffs checks checks-in-line flow testmode logic-check $(addprefix logic-run-,$(LOGIC_RUNS)) powerup $(addprefix powerup-,$(POWERUP_CORNERS)) signoff main model-params pending layout signoff-array crossed testpin-ends input-timing $(BENCHES)
 
 all: test
 
@@ -25,11 +25,37 @@ all: test
 # Tests: Tcl measurements, transistor checks, whole sign-off
 # ----------------------------------------------------------------------
 
+# CI runs no more processes than there are cores. From four cores on,
+# the transistor checks take one core of their own beside the sign-offs,
+# which share the rest; with fewer cores they follow the sign-offs.
+JOBS         ?= $(shell nproc)
+CONFIGS      := $(CONFIG) signoff/array.toml $(addprefix signoff/,$(addsuffix .toml,bias midscale driver testmux))
+SIDE_LANE    := $(shell test $(JOBS) -ge 4 && echo yes)
+SIGNOFF_JOBS := $(if $(SIDE_LANE),$(shell echo $$(($(JOBS) - 1))),$(JOBS))
+
 test: tcl-tests layout
-	$(MAKE) --no-print-directory -j4 -Otarget signoff logic-check signoff-array $(addprefix powerup-,$(POWERUP_CHECKED))
+ifeq ($(SIDE_LANE),yes)
+	$(MAKE) --no-print-directory -j2 -Otarget signoffs checks-in-line
+else
+	$(MAKE) --no-print-directory signoffs
+	$(MAKE) --no-print-directory -j$(JOBS) -Otarget checks
+endif
 
 tcl-tests:
 	tclsh tests/run.tcl
+
+# Every configuration runs, one after the other, and the first failure
+# is reported at the end.
+signoffs:
+	status=0; for config in $(CONFIGS); do \
+		echo "signoff run $$config, $(SIGNOFF_JOBS) cores, from $$(date +%T)"; \
+		signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
+	done; exit $$status
+
+checks: logic-check $(addprefix powerup-,$(POWERUP_CHECKED))
+
+checks-in-line:
+	MAKEFLAGS= $(MAKE) --no-print-directory checks
 
 # Run folder with the kit's tt models and every block of the IP
 $(RUN)/%/cells.inc: $(wildcard spice/*.spice) sim/corner_tt.inc
@@ -93,7 +119,7 @@ testmode: $(RUN)/testmode/cells.inc
 	tclsh meas/testmode.tcl $(RUN)/testmode/testmode.txt 31
 
 signoff:
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 pending:
 	@cat signoff/pending
@@ -147,19 +173,19 @@ layout: build/layout/bontra_array.gds
 # Magic in batch exits 0 after a script error, so the GDS is removed first
 # and must exist afterwards.
 build/layout/bontra_array.gds: layout/bontra_array.tcl
+	@echo "layout: bontra_array from its Magic script"
 	mkdir -p $(@D)
 	rm -f $@
 	$(MAGIC) layout/bontra_array.tcl > build/layout/magic.log 2>&1 </dev/null; \
 		test -s $@ || { grep -i -A3 error build/layout/magic.log | head -20; exit 1; }
 
 signoff-array: layout
-	signoff run signoff/array.toml
+	signoff run -j $(JOBS) signoff/array.toml
 
 # ----------------------------------------------------------------------
 # Block benches at the crossed corners, outside CI
 # ----------------------------------------------------------------------
 
-JOBS    ?= $(shell nproc)
 CROSSED := $(shell tclsh sim/crossed.tcl runs)
 
 build/extracted/bontra_array.spice: build/layout/bontra_array.gds spice/bontra_array.spice
@@ -195,8 +221,13 @@ build/crossed/%/line.txt: $(wildcard spice/*.spice benches/* meas/*.tcl) build/e
 $(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# The bench's own lines (each run with its corner and time) are shown
+# as they are written, since signoff prints only at the end.
 main: layout
-	signoff sim $(CONFIG) cancel --corner tt
+	@echo "main: cancel bench at tt, the whole IP with the extracted array"
+	signoff sim $(CONFIG) cancel --corner tt --out build/main & \
+	tail --pid=$$! -n +1 -F build/main/spec/cancel/tt/command.log 2>/dev/null; \
+	wait $$!
 
 # Setup and hold of D, recovery of TE, from OpenSTA on the kit's Liberty
 input-timing:

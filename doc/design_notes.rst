@@ -1381,3 +1381,105 @@ the plan's ceiling of 15 minutes for a run, though within the bench's
 time, as signoff printed, most of it the mid-scale fault's three model
 runs. No CI run on 2 cores has been made; by the CPU time it would take
 about 90 minutes there.
+
+51. Where a whole-IP transient spends its time
+==============================================
+
+A clean-clone CI run of commit d54a2db took 213.5 CPU minutes, and its
+cancel runs 15.8 to 18.9 minutes each, so the cost of one transient of
+the whole IP was measured before any bench was cut. Scratch copies of
+the power bench's deck as signoff wrote it (commit d54a2db, tt,
+extracted array) were run for 1 us of the cancel code sequence, with
+one thread and ngspice's ``rusage all``, while four to six other runs
+shared the machine. The table below gives the figures of each copy.
+
+==========================================  =====  =====  ==========  ======  ==========  ============
+Copy                                        Total  OP     Transient   Points  Iterations  ms/iteration
+==========================================  =====  =====  ==========  ======  ==========  ============
+as signoff wrote it                         111.5  41.0   70.5        1989    8432        8.4
+logic replaced by ideal decoder lines       33.8   1.6    32.2        1783    5424        5.9
+schematic array in place of the extracted   72.1   4.5    67.6        2075    8712        7.8
+extracted array less its 138 dummies        105.7  40.8   64.9        1989    8432        7.7
+code 128 at the start, four steps in 650 ns 35.4   4.4    31.0        935     3368        9.2
+==========================================  =====  =====  ==========  ======  ==========  ============
+
+Times are in seconds. Three causes follow from it.
+
+- The operating point at the first clutter code (165) failed dynamic
+  and true gmin stepping and source stepping with the extracted array,
+  and fell through to the transient fallback, which took 41 s a run. At
+  mid-scale, or with the schematic array, dynamic gmin stepping finds it
+  in about 4 s. Nodesets on the register's slave latches did not help.
+- The standard-cell logic costs more than half of the transient (70.5
+  against 32.2 s), since each point takes 4.2 Newton iterations with it
+  and 3.0 without, and every iteration evaluates about 600 more
+  devices. The logic stays in every whole-IP bench, because the rows
+  judge the whole IP.
+- A transient costs about 37 s per simulated microsecond of clocking and
+  1.7 s per code change (from the first and last rows). The dummies and
+  the extracted capacitances cost under 10 %.
+
+Alone on the machine the whole power run took 3.75 minutes, where the
+CI run had taken 9.3 to 11.7. The review's figure of about 4 CPU minutes
+per simulated microsecond therefore came from a machine that ran 11 to
+17 processes on 8 cores. The CPU time of one run did not grow with the
+load in a test of six copies of the last deck at once (39.7 s each
+against 38.2 s alone), but the wall time did (60 to 67 s), so the wall
+time of the CI run follows the number of processes.
+
+52. Cancel row in one transient
+===============================
+
+The cancel bench ran two transients of 2.5 us a corner: open-loop codes,
+then each code corrected by its own measured residual. It now finds the
+codes of a converged per-sample loop from this corner's DC transfer and
+its measured charge delay, and runs one transient of them.
+
+- The DC transfer is the sum of the cell currents from the linearity
+  bench's own 20-point sweep at OUT 1.65 V (10 s at tt).
+- The charge delay is fitted by least squares to the window charges of
+  a 0.6 us transient of the first twelve open-loop windows, the start
+  windows that no figure judges. A step from I(a) to I(b) leaves
+  T I(b) - t_d (I(b) - I(a)) in the window after its edge, with separate
+  delays for rising and falling steps (1.235 and 1.046 ns at tt).
+- From window 10 on, each window takes the code whose predicted
+  residual, given the code before it, is smallest. That is the state in
+  which a per-sample loop that corrects each code by its own residual
+  stops moving.
+
+A first version measured the delay on 96 LSB steps from and to
+mid-scale with no clutter, and read 1.310 and 1.174 ns. The converged
+run then gave 46.99 dB, 1.05 dB below the two-pass figure. Fitted on the
+converged run's own windows, the delays were 1.21 and 1.05 ns. Without
+the clutter the load moves OUT by up to 6 mV at each step, and the
+charge that the output's own capacitance takes then reads as about
+0.1 ns more delay, so the delay run now carries the clutter as the
+converged run does.
+
+The open-loop figure (open_loop_db) is now the suppression that the
+open-loop codes reach on the DC transfer and the fitted delay, a
+calculation from the two simulations of the corner, not a transient of
+its own. The table below compares the two benches at tt (``signoff sim
+signoff/bontra.toml cancel --corner tt``, extracted array, the two-pass
+bench at commit d54a2db, the one-transient bench in the working tree of
+this change, on the same machine).
+
+========================================  ========  ==============
+Figure                                    Two-pass  One transient
+========================================  ========  ==============
+suppression_db (rows cancel, typical)     48.04     48.36
+open_loop_db                              34.21     34.23
+tone_db                                   26.37     26.24
+CPU time of the bench                     460 s     246 s
+========================================  ========  ==============
+
+The predicted suppression of the converged codes (predicted_db, 48.30)
+is within 0.06 dB of the transistors' figure, so the transfer and the
+delay describe the window charge of the whole IP. Window 0 of the cancel
+and power code sequences now holds mid-scale, where the operating point
+converges (section 51); the first measured window is the eleventh.
+
+The power bench averages 20 windows (1 us) after its 0.5 us start, in
+place of 40. At tt it gives 0.2007 mW against 0.1975 mW over 40 windows (the first
+window then at code 165),
+and takes 122 s in place of 225 s.

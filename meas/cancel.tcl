@@ -34,12 +34,15 @@ proc cancel::clamp {code} {
 
 # Codes 0 to windows - 1: the quantised clutter average of each window.
 # The DAC sinks (code - 128) LSB, so it takes the clutter's charge away.
+# Window 0 holds mid-scale, because the operating point of the whole IP
+# at its clutter code (165) fell through to the transient fallback, which
+# cost 35 s a run; no measured window follows it closely.
 proc cancel::open_codes {} {
     variable windows
     variable period
     variable lsb
-    set codes {}
-    for {set m 0} {$m < $windows} {incr m} {
+    set codes {128}
+    for {set m 1} {$m < $windows} {incr m} {
         set t0 [cancel::window_start $m]
         set average [expr {[cancel::clutter_charge $t0 [expr {$t0 + $period}]] / $period}]
         lappend codes [cancel::clamp [expr {128 + round($average / $lsb)}]]
@@ -107,19 +110,6 @@ proc cancel::tone_db {times clutter net} {
     return [expr {20 * log10([cancel::tone_amplitude $times $clutter] / $left)}]
 }
 
-# Each code moved by its own window's residual, rounded to whole codes.
-# Windows before the first measured one keep their codes.
-proc cancel::corrected_codes {codes residual} {
-    variable first
-    variable lsb
-    variable period
-    set result [lrange $codes 0 [expr {$first - 1}]]
-    foreach code [lrange $codes $first end] charge $residual {
-        lappend result [cancel::clamp [expr {$code + round($charge / ($lsb * $period))}]]
-    }
-    return $result
-}
-
 # PWL sources for D: the code of window m is set 45 ns before the
 # window, so it is registered at the rising edge 25 ns before it.
 proc cancel::d_sources {codes} {
@@ -144,4 +134,98 @@ proc cancel::d_sources {codes} {
         append text "Vd$bit  d${bit}s  0  PWL([join $points { }])\n"
     }
     return $text
+}
+
+# ----------------------------------------------------------------------
+# Converged codes from the DC transfer and the step's charge delay
+# ----------------------------------------------------------------------
+
+# Codes of the delay run: the open-loop codes of the start windows,
+# which step as the measured windows do but come before them.
+proc cancel::delay_codes {} {
+    variable first
+    return [lrange [cancel::open_codes] 0 [expr {$first + 1}]]
+}
+
+# Charge delay of the code steps in a record of the sunk current: the
+# window after an edge carries T I(b) - t_d (I(b) - I(a)), with I the DC
+# transfer (sunk current by code). The delay of the rising and of the
+# falling steps is each fitted by least squares over the windows from 1
+# on, and returned as a dict with keys rise and fall.
+proc cancel::step_delays {times sunk transfer codes} {
+    variable period
+    set sums {rise {0.0 0.0} fall {0.0 0.0}}
+    for {set m 1} {$m < [llength $codes]} {incr m} {
+        set before [lindex $transfer [lindex $codes [expr {$m - 1}]]]
+        set after [lindex $transfer [lindex $codes $m]]
+        set step [expr {$after - $before}]
+        if {$step == 0} continue
+        set t0 [cancel::window_start $m]
+        set deficit [expr {$period * $after - [wave::integral $times $sunk $t0 [expr {$t0 + $period}]]}]
+        set direction [expr {$step > 0 ? "rise" : "fall"}]
+        lassign [dict get $sums $direction] product square
+        dict set sums $direction [list [expr {$product + $deficit * $step}] [expr {$square + $step * $step}]]
+    }
+    set delays {}
+    foreach direction {rise fall} {
+        lassign [dict get $sums $direction] product square
+        if {$square == 0} {
+            error "the delay record holds no $direction step"
+        }
+        dict set delays $direction [expr {$product / $square}]
+    }
+    return $delays
+}
+
+# Charge that the DAC sinks in a window holding code after code before.
+proc cancel::dac_charge {transfer delays before code} {
+    variable period
+    set old [lindex $transfer $before]
+    set new [lindex $transfer $code]
+    set delay [dict get $delays [expr {$new > $old ? "rise" : "fall"}]]
+    return [expr {$period * $new - $delay * ($new - $old)}]
+}
+
+# Residual charge (clutter less the DAC's) of each window from first on,
+# predicted from the transfer and the delays.
+proc cancel::predicted_residual {codes transfer delays} {
+    variable windows
+    variable first
+    variable period
+    set residual {}
+    for {set m $first} {$m < $windows} {incr m} {
+        set t0 [cancel::window_start $m]
+        set before [lindex $codes [expr {$m - 1}]]
+        set charge [cancel::dac_charge $transfer $delays $before [lindex $codes $m]]
+        lappend residual [expr {[cancel::clutter_charge $t0 [expr {$t0 + $period}]] - $charge}]
+    }
+    return $residual
+}
+
+# Codes that a converged per-sample loop holds: from window first on,
+# each window takes the code whose predicted residual, given the code
+# before it, is smallest. Earlier windows keep their codes.
+proc cancel::solved_codes {codes transfer delays} {
+    variable windows
+    variable first
+    variable period
+    if {[llength $transfer] != 256} {
+        error "the transfer needs 256 codes, it has [llength $transfer]"
+    }
+    set result [lrange $codes 0 [expr {$first - 1}]]
+    for {set m $first} {$m < $windows} {incr m} {
+        set t0 [cancel::window_start $m]
+        set clutter [cancel::clutter_charge $t0 [expr {$t0 + $period}]]
+        set before [lindex $result end]
+        set best -1
+        for {set code 0} {$code < 256} {incr code} {
+            set left [expr {abs($clutter - [cancel::dac_charge $transfer $delays $before $code])}]
+            if {$best < 0 || $left < $smallest} {
+                set best $code
+                set smallest $left
+            }
+        }
+        lappend result $best
+    }
+    return $result
 }

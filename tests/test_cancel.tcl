@@ -12,12 +12,14 @@ case clutter_charge_over_half_a_period {
     near [cancel::clutter_charge 0 [expr {2 * $half}]] 0 1e-18 full_period
 }
 
-# Window 0 averages 12 uA (1 - cos 0.8168) / 0.8168 = 4.634 uA, which is
-# 37.07 LSB above mid-scale; the clutter flows in, so the DAC sinks it.
-case first_open_loop_code {
+# Window 1 averages 12 uA (cos 0.8168 - cos 1.6336) / 0.8168 = 10.98 uA,
+# which is 87.8 LSB above mid-scale; the clutter flows in, so the DAC
+# sinks it. Window 0 holds mid-scale for the operating point.
+case first_open_loop_codes {
     set codes [cancel::open_codes]
     same [llength $codes] 50 window_count
-    same [lindex $codes 0] 165 code_of_window_0
+    same [lindex $codes 0] 128 code_of_window_0
+    same [lindex $codes 1] 216 code_of_window_1
 }
 
 case suppression_of_a_known_residual {
@@ -28,23 +30,6 @@ case suppression_of_a_known_residual {
 case suppression_needs_matching_windows {
     fails {cancel::suppression_db {1 2 3} {1 2}} "*same number of windows*"
     fails {cancel::suppression_db {1 2} {0 0}} "*exactly zero*"
-}
-
-# Residual charge of +2 and -1.4 codes over a window moves the codes up
-# by 2 and down by 1; windows before the first measured one stay.
-case correction_follows_the_residual_sign {
-    set step [expr {125e-9 * 50e-9}]
-    set codes [lrepeat 12 100]
-    set residual [list [expr {2 * $step}] [expr {-1.4 * $step}]]
-    set result [cancel::corrected_codes $codes $residual]
-    same [lrange $result 0 9] [lrepeat 10 100] untouched
-    same [lrange $result 10 11] {102 99} corrected
-}
-
-case corrected_codes_stay_in_range {
-    set step [expr {125e-9 * 50e-9}]
-    set result [cancel::corrected_codes [lrepeat 12 250] [list [expr {9 * $step}] [expr {-300 * $step}]]]
-    same [lrange $result 10 11] {255 0} clamped
 }
 
 case window_charges_of_a_constant_current {
@@ -112,4 +97,80 @@ case tone_ratio_of_a_known_residual {
 
 case tone_needs_a_whole_period {
     fails {cancel::tone_amplitude {0 1e-7 2e-7 5.5e-7} {0 1 2 3}} "*no whole clutter period*"
+}
+
+# ----------------------------------------------------------------------
+# Converged codes from the transfer and the charge delay
+# ----------------------------------------------------------------------
+# Ideal transfer: code - 128 LSB sunk.
+proc ideal_transfer {} {
+    lmap code [lsearch -all [lrepeat 256 x] x] {expr {($code - 128) * 125e-9}}
+}
+
+# Sunk current that follows each window's code 1 ns late (rising) or
+# 2 ns late (falling), as corner points of the steps.
+proc delayed_record {codes rise fall} {
+    set transfer [ideal_transfer]
+    set times {}
+    set sunk {}
+    set old [lindex $transfer [lindex $codes 0]]
+    set m 0
+    foreach code $codes {
+        set t0 [expr {$m * 50e-9}]
+        set new [lindex $transfer $code]
+        set delay [expr {$new > $old ? $rise : $fall}]
+        lappend times $t0 [expr {$t0 + $delay}] [expr {$t0 + $delay}] [expr {$t0 + 50e-9}]
+        lappend sunk $old $old $new $new
+        set old $new
+        incr m
+    }
+    list $times $sunk
+}
+
+case step_delays_of_a_known_record {
+    set codes [cancel::delay_codes]
+    same [llength $codes] 12 windows
+    lassign [delayed_record $codes 1e-9 2e-9] times sunk
+    set delays [cancel::step_delays $times $sunk [ideal_transfer] $codes]
+    near [dict get $delays rise] 1e-9 0.01e-9 rise
+    near [dict get $delays fall] 2e-9 0.01e-9 fall
+}
+
+case step_delays_need_both_directions {
+    set codes {128 128 224 224}
+    lassign [delayed_record $codes 1e-9 1e-9] times sunk
+    fails {cancel::step_delays $times $sunk [ideal_transfer] $codes} "*no fall step*"
+}
+
+# With no delay every solved code is the rounded window average, which
+# the open-loop codes already are.
+case solved_codes_without_delay_are_the_open_codes {
+    set open [cancel::open_codes]
+    set solved [cancel::solved_codes $open [ideal_transfer] {rise 0 fall 0}]
+    same $solved $open codes
+}
+
+# A delay moves charge into the next window, and the solved codes take
+# it back: their predicted residual stays within half an LSB window,
+# while the open-loop codes leave the delay's spill.
+case solved_codes_absorb_the_delay {
+    set delays {rise 2e-9 fall 2e-9}
+    set open [cancel::open_codes]
+    set solved [cancel::solved_codes $open [ideal_transfer] $delays]
+    set half [expr {0.5 * 125e-9 * 50e-9}]
+    set worst 0
+    foreach charge [cancel::predicted_residual $solved [ideal_transfer] $delays] {
+        set worst [expr {max($worst, abs($charge))}]
+    }
+    if {$worst > 1.05 * $half} {
+        error "solved residual reaches $worst C, above half an LSB window"
+    }
+    set spill [wave::max_abs [cancel::predicted_residual $open [ideal_transfer] $delays]]
+    if {$spill < 4 * $half} {
+        error "the open-loop residual $spill C shows no spill of the delay"
+    }
+}
+
+case solved_codes_need_a_whole_transfer {
+    fails {cancel::solved_codes [cancel::open_codes] {0 1 2} {rise 0 fall 0}} "*256 codes*"
 }
