@@ -1438,10 +1438,12 @@ its measured charge delay, and runs one transient of them.
 - The DC transfer is the sum of the cell currents from the linearity
   bench's own 20-point sweep at OUT 1.65 V (10 s at tt).
 - The charge delay is fitted by least squares to the window charges of
-  a 0.6 us transient of the first twelve open-loop windows, the start
-  windows that no figure judges. A step from I(a) to I(b) leaves
-  T I(b) - t_d (I(b) - I(a)) in the window after its edge, with separate
-  delays for rising and falling steps (1.235 and 1.046 ns at tt).
+  a 0.7 us transient of the first fourteen open-loop windows, from
+  window 4 on. A step from I(a) to I(b) leaves T I(b) - t_d (I(b) -
+  I(a)) in the window after its edge, with separate delays for rising
+  and falling steps. Window 0 holds the code that the operating point
+  left in the register, which is 128 at tt but 0 at ss_cold, and VSWH
+  takes about 60 ns to recover from the first step after it.
 - From window 10 on, each window takes the code whose predicted
   residual, given the code before it, is smallest. That is the state in
   which a per-sample loop that corrects each code by its own residual

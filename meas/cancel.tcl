@@ -11,6 +11,7 @@ namespace eval cancel {
     variable frequency 2.6e6
     variable windows   50
     variable first     10
+    variable fit_from  4
 }
 
 # Clutter charge into the CMUT node over [t0, t1], A sin(w t).
@@ -140,22 +141,26 @@ proc cancel::d_sources {codes} {
 # Converged codes from the DC transfer and the step's charge delay
 # ----------------------------------------------------------------------
 
-# Codes of the delay run: the open-loop codes of the start windows,
-# which step as the measured windows do but come before them.
+# Codes of the delay run: the first fourteen open-loop codes, which step
+# as the measured windows do.
 proc cancel::delay_codes {} {
     variable first
-    return [lrange [cancel::open_codes] 0 [expr {$first + 1}]]
+    return [lrange [cancel::open_codes] 0 [expr {$first + 3}]]
 }
 
 # Charge delay of the code steps in a record of the sunk current: the
 # window after an edge carries T I(b) - t_d (I(b) - I(a)), with I the DC
 # transfer (sunk current by code). The delay of the rising and of the
-# falling steps is each fitted by least squares over the windows from 1
-# on, and returned as a dict with keys rise and fall.
+# falling steps is each fitted by least squares over the windows from
+# fit_from on, and returned as a dict with keys rise and fall. Window 0
+# holds whatever code the operating point left in the register (code 0
+# at ss_cold), and VSWH takes about 60 ns to recover from that first
+# step, so the fit leaves the first windows out.
 proc cancel::step_delays {times sunk transfer codes} {
     variable period
+    variable fit_from
     set sums {rise {0.0 0.0} fall {0.0 0.0}}
-    for {set m 1} {$m < [llength $codes]} {incr m} {
+    for {set m $fit_from} {$m < [llength $codes]} {incr m} {
         set before [lindex $transfer [lindex $codes [expr {$m - 1}]]]
         set after [lindex $transfer [lindex $codes $m]]
         set step [expr {$after - $before}]

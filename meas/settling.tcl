@@ -66,13 +66,27 @@ proc settling::settle {times values edge stop} {
     if {abs($before - $final) <= $band * $lsb} {
         error "no step at $edge s: the value moves by less than the band"
     }
+    # The exit is interpolated between the last point outside the band
+    # and the next one, since the solver's points in the tail lie up to
+    # 1 ns apart.
+    set limit [expr {$band * $lsb}]
     set last $edge
+    set outside 0
     foreach t $times y $values {
         if {$t < $edge} continue
         if {$t > $stop} break
-        if {abs($y - $final) > $band * $lsb} {
-            set last $t
+        set error [expr {abs($y - $final)}]
+        if {$error > $limit} {
+            set outside 1
+        } elseif {$outside} {
+            set last [expr {$previous_t + ($t - $previous_t) * ($previous_error - $limit) / ($previous_error - $error)}]
+            set outside 0
         }
+        set previous_t $t
+        set previous_error $error
+    }
+    if {$outside} {
+        set last $previous_t
     }
     return [expr {$last - $edge}]
 }

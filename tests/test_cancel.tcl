@@ -129,7 +129,7 @@ proc delayed_record {codes rise fall} {
 
 case step_delays_of_a_known_record {
     set codes [cancel::delay_codes]
-    same [llength $codes] 12 windows
+    same [llength $codes] 14 windows
     lassign [delayed_record $codes 1e-9 2e-9] times sunk
     set delays [cancel::step_delays $times $sunk [ideal_transfer] $codes]
     near [dict get $delays rise] 1e-9 0.01e-9 rise
@@ -137,7 +137,7 @@ case step_delays_of_a_known_record {
 }
 
 case step_delays_need_both_directions {
-    set codes {128 128 224 224}
+    set codes {128 128 128 128 128 128 224 224}
     lassign [delayed_record $codes 1e-9 1e-9] times sunk
     fails {cancel::step_delays $times $sunk [ideal_transfer] $codes} "*no fall step*"
 }

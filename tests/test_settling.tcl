@@ -13,12 +13,13 @@ proc figures_of {name} {
 }
 
 # The clock falls at 299.5 ns (sampled every 1 ns). A 10 ns time
-# constant leaves the 0.5 LSB band at 6.93 ns, last sample at 306 ns,
-# so 6.5 ns; the 20 ns step down at 700 ns gives 713 - 699.5 = 13.5 ns.
+# constant from 300 ns leaves the 0.5 LSB band 6.93 ns later, at
+# 7.43 ns from the edge (7.435 between the samples at 306 and 307 ns);
+# the 20 ns step down at 700 ns leaves it at 14.36 ns (14.368).
 case settle_times_in_order {
     lassign [figures_of settling_basic.txt] up down droop cross
-    near $up 6.5 0.01 settle_up
-    near $down 13.5 0.01 settle_down
+    near $up 7.435 0.01 settle_up
+    near $down 14.368 0.01 settle_down
 }
 
 case droop_takes_the_larger_dip {
