@@ -156,6 +156,25 @@ signoff-array: layout
 	signoff run signoff/array.toml
 
 # ----------------------------------------------------------------------
+# Leaf configurations
+# ----------------------------------------------------------------------
+
+LEAF_CONFIGS := bias midscale driver testmux
+
+.PHONY: signoff-leaves $(addprefix signoff-,$(LEAF_CONFIGS))
+
+# Each sign-off spreads its corners over every core, so the four run one
+# after another even under make -j.
+.NOTPARALLEL: signoff-leaves
+signoff-leaves: $(addprefix signoff-,$(LEAF_CONFIGS))
+
+$(addprefix signoff-,$(LEAF_CONFIGS)): signoff-%:
+	signoff run signoff/$*.toml
+
+# The benches of these three simulate the extracted array.
+signoff-bias signoff-midscale signoff-driver: build/extracted/bontra_array.spice
+
+# ----------------------------------------------------------------------
 # Block benches at the crossed corners, outside CI
 # ----------------------------------------------------------------------
 
