@@ -17,7 +17,7 @@
 * and 400 ns. The operating point may hold another code (code 0 at
 * ss_cold), which the edge at 50 ns replaces, so the first step waits
 * until VSWH has recovered within 0.2 mV. After 150 ns the load current
-* is within 0.001 LSB of its value after 400 ns.
+* is within 0.002 LSB of its value after 400 ns.
 Vd0  d0s  0  PWL(0 {dvdd} 205n {dvdd} 205.2n 0 355n 0 355.2n {dvdd})
 Vd1  d1s  0  PWL(0 {dvdd} 205n {dvdd} 205.2n 0 355n 0 355.2n {dvdd})
 Vd2  d2s  0  PWL(0 {dvdd} 205n {dvdd} 205.2n 0 355n 0 355.2n {dvdd})
