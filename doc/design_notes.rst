@@ -1381,3 +1381,102 @@ the plan's ceiling of 15 minutes for a run, though within the bench's
 time, as signoff printed, most of it the mid-scale fault's three model
 runs. No CI run on 2 cores has been made; by the CPU time it would take
 about 90 minutes there.
+
+51. Leaf configurations on the schematic
+========================================
+
+The bias block, the mid-scale source, the driver and the test mux each
+have a configuration of kind analog with the one locked row of that
+block, signoff/bias.toml, signoff/midscale.toml, signoff/driver.toml and
+signoff/testmux.toml (``make signoff-leaves``). None of the four is drawn
+yet, so each row fails as having no layout and stands in the pending
+list, while its schematic item runs the bench on the schematic and must
+pass. Signoff supplies only the configuration's own block, so every bench
+is a deck of the whole IP that includes the parents, the other leaves'
+schematics and the extracted array (build/extracted/bontra_array.spice,
+which make builds before the sign-off). The extracted array was chosen
+because every bench of the whole IP simulates it, so a leaf row on the
+schematic reproduces the whole IP's row, and once a leaf is drawn its
+row moves by its own drawing alone.
+
+The bias and mid-scale benches are the supply bench on these includes
+(code 128, 1 V AC on AVDD, 2.5 MHz). The driver bench is the settling
+bench with shorter holds, with the driver's schematic in all 19 places of
+bontra_analog, measured by meas/settling.tcl unchanged. The
+test mux row needs the output enable, which comes with standby, so its
+configuration has no bench yet.
+
+The table below gives the figures of ``make signoff-leaves`` at commit
+af54ade, with every leaf on its schematic and the array extracted,
+beside the whole IP's rows from ``signoff sim signoff/bontra.toml supply``
+and ``settling`` at each corner on the same circuit (commit d54a2db).
+
+=================================  ============  ============  ============
+Figure                             tt            ss_cold       ff_hot
+=================================  ============  ============  ============
+bias.gm_ua_per_v (uA/V)            1.1101        1.1429        1.0783
+midscale.gm_ua_per_v (uA/V)        1.1101        1.1429        1.0783
+supply.gm_ua_per_v (uA/V)          1.1101        1.1429        1.0783
+driver.settle_ns, up and down      1.58, 5.47    2.67, 5.44    0.81, 5.55
+settling.settle_ns, up and down    1.65, 5.72    2.66, 5.51    0.81, 5.55
+driver.vswh_droop_mv               3.50          2.93          4.27
+settling.vswh_droop_mv             3.48          2.93          4.28
+driver.gate_cross_v                1.539         1.675         1.344
+settling.gate_cross_v              1.548         1.660         1.344
+=================================  ============  ============  ============
+
+The three supply benches simulate one circuit at one code and frequency,
+so they agree in every printed digit. They will part once the bias block
+or the mid-scale source is drawn and its extracted netlist replaces its
+schematic.
+
+The driver bench differs from the settling bench in its timing only, and
+its settling times differ from the whole IP's by up to 0.25 ns because of
+the measurement. meas/settling.tcl takes the last time point outside the
+band, and in the tail the simulator steps by the 1 ns of ``tran 1n``, so
+the figure falls on a grid whose phase differs between the two runs.
+Interpolated between the last point outside the band and the next, the
+step down settles in 5.93 ns (whole IP) and 6.02 ns (driver bench) at tt,
+6.23 and 6.28 ns at ss_cold, and 6.05 ns in both at ff_hot. Both benches
+thus read 0.2 to 0.8 ns early against the interpolated exit, which is
+small beside the 40 ns limit. The script was left as it is, because the
+whole IP's row and the datasheet read the same script. The gate crossing
+level moves by up to 15 mV for the same reason, since each pair crosses
+on edges of about 0.3 ns that the simulator samples a few times.
+
+The table below gives the CPU time of each run, from ``/usr/bin/time``
+on ``signoff sim CONFIG BENCH --corner C`` and, for the driver, on
+ngspice alone with the deck that the sign-off wrote.
+
+=====================================  ======  ========  ========
+Run (CPU seconds)                      tt      ss_cold   ff_hot
+=====================================  ======  ========  ========
+bias, signoff sim                      15.0    13.5      14.4
+midscale, signoff sim                  14.4    14.9      14.7
+driver, signoff sim                    49.1    50.0      51.6
+driver, ngspice alone                  32.9    34.1      33.8
+settling of the whole IP, signoff sim  59.9    64.0      63.9
+=====================================  ======  ========  ========
+
+``make signoff-leaves`` took 158.5 CPU seconds and 80 seconds of wall
+time on 8 cores (bias 21.8 s, mid-scale 22.1 s, driver 113.8 s, test mux
+0.8 s). Run by hand, ngspice needs 4.3 s at tt for the bias deck as for
+the whole IP's supply deck, so the rest of the 15 s of a leaf's AC run,
+against 8 s for the whole IP's, is the sign-off's own work on a deck
+that holds the extracted array. The driver deck simulates 550 ns, of
+which the operating point and the first 2 ns take 9.3 s. At these quiet
+codes a transient of the whole IP costs about 40 CPU seconds a
+microsecond (the 1150 ns settling deck took 54.4 s in ngspice at tt), far
+below the 4 minutes a microsecond of the cancel and power sequences.
+
+The first driver deck stepped at 100 ns and returned at 300 ns. At tt it
+gave 1.58 and 5.47 ns, but at ss_cold the step up read 3.39 ns against
+2.66 ns for the whole IP. At ss_cold the operating point holds the
+register at code 0, and the first switching edge at 50 ns moves the
+output to code 127. VSWH then recovers with about 60 ns, and at 100 ns
+it was still 2.5 mV low and the load current 0.05 LSB away from its held
+value. The deck now steps at 250 ns, when VSWH is within 0.2 mV, and
+returns at 400 ns. In the whole IP's runs at tt and ss_cold the load
+current 150 ns after a step is within 0.002 LSB of its value after
+400 ns, so the shorter holds do not move the value that the measurement
+settles to, and the step up at ss_cold reads 2.67 ns.
