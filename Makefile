@@ -8,6 +8,7 @@ CONFIG   := signoff/bontra.toml
 RUN      := build/run
 CORNER   ?= tt
 LEAVES   := bias array driver logic midscale testmux
+LEAF_CONFIGS := bias midscale driver testmux
 BENCHES  := linearity span noise supply headroom testpin settling power cancel
 POWERUP_CORNERS := tt ss_cold ff_hot
 POWERUP_CHECKED := tt ss_cold ff_hot
@@ -29,11 +30,11 @@ all: test
 # the transistor checks take one core of their own beside the sign-offs,
 # which share the rest; with fewer cores they follow the sign-offs.
 JOBS         ?= $(shell nproc)
-CONFIGS      := $(CONFIG) signoff/array.toml $(addprefix signoff/,$(addsuffix .toml,bias midscale driver testmux))
+CONFIGS      := $(CONFIG) signoff/array.toml $(addprefix signoff/,$(addsuffix .toml,$(LEAF_CONFIGS)))
 SIDE_LANE    := $(shell test $(JOBS) -ge 4 && echo yes)
 SIGNOFF_JOBS := $(if $(SIDE_LANE),$(shell echo $$(($(JOBS) - 1))),$(JOBS))
 
-test: tcl-tests layout
+test: tcl-tests layout build/extracted/bontra_array.spice
 ifeq ($(SIDE_LANE),yes)
 	$(MAKE) --no-print-directory -j2 -Otarget signoffs checks-in-line
 else
@@ -181,6 +182,23 @@ build/layout/bontra_array.gds: layout/bontra_array.tcl
 
 signoff-array: layout
 	signoff run -j $(JOBS) signoff/array.toml
+
+# ----------------------------------------------------------------------
+# Leaf configurations
+# ----------------------------------------------------------------------
+
+.PHONY: signoff-leaves $(addprefix signoff-,$(LEAF_CONFIGS))
+
+# Each sign-off spreads its corners over every core, so the four run one
+# after another even under make -j.
+.NOTPARALLEL: signoff-leaves
+signoff-leaves: $(addprefix signoff-,$(LEAF_CONFIGS))
+
+$(addprefix signoff-,$(LEAF_CONFIGS)): signoff-%:
+	signoff run -j $(JOBS) signoff/$*.toml
+
+# The benches of these three simulate the extracted array.
+signoff-bias signoff-midscale signoff-driver: build/extracted/bontra_array.spice
 
 # ----------------------------------------------------------------------
 # Block benches at the crossed corners, outside CI
