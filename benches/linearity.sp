@@ -3,6 +3,7 @@
 .param vout=1.65
 .include dc_fixture.inc
 .include dc_cells.inc
+.include dc_start.inc
 
 * Clamps on half steps
 * Each half step turns the next cell on with OUT clamped to vout through

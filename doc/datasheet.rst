@@ -698,8 +698,14 @@ CMUT node and drives the whole IP on transistors at 20 MS/s. It judges
 the net charge into the CMUT node in each 50 ns window between switching
 edges, which is what a charge amplifier sampled at those edges sees.
 
-The table below gives the three figures that the bench prints at each
-corner (CI rehearsal of commit 71cd19d, extracted array).
+The codes are those that a converged per-sample loop would hold. The
+bench finds them from the corner's own simulations: the DC transfer from
+the cells alone, and the charge delay of a code step, fitted on a 0.7 us
+transient of the first open-loop windows. It then runs one transient of
+2.5 us with those codes and judges its last 40 windows.
+
+The table below gives the figures that the bench prints at each corner
+(CI rehearsal of commit @CANCEL_COMMIT@, extracted array).
 
 .. list-table::
    :header-rows: 1
@@ -711,44 +717,55 @@ corner (CI rehearsal of commit 71cd19d, extracted array).
      - ff_hot
    * - Suppression of the window charge, converged codes (rows
        cancel_typical and cancel, at least 36 dB)
-     - 48.04 dB
-     - 46.81 dB
-     - 47.79 dB
-   * - Suppression of the window charge, open-loop codes
-     - 34.21 dB
-     - 32.62 dB
-     - 35.01 dB
+     - 48.36 dB
+     - 46.98 dB
+     - 48.11 dB
+   * - Suppression of the window charge, open-loop codes, calculated
+       from the DC transfer and the charge delay (cancel.open_loop_db)
+     - 34.35 dB
+     - 32.63 dB
+     - 35.05 dB
    * - Continuous residual, clutter tone over the tone left at the CMUT
        node (cancel.tone_db)
-     - 26.37 dB
-     - 26.71 dB
-     - 26.14 dB
+     - 26.24 dB
+     - 26.64 dB
+     - 26.19 dB
+   * - Charge delay of a code step, rising and falling
+     - 1.20, 1.06 ns
+     - 1.46, 1.33 ns
+     - 1.12, 0.93 ns
 
 Each figure means the following for the charge amplifier.
 
 - The suppression with converged codes is what the amplifier, sampled at
   the switching edges, sees once the slow-time loop has settled: the
-  clutter's charge per sample falls by that much. The codes are those
-  that a converged per-sample loop would hold, each corrected by its own
-  residual in a second transient of the same corner.
+  clutter's charge per sample falls by that much. From the eleventh
+  window on, each code is the one whose window charge, given the code
+  before it and the charge delay, leaves the smallest residual, which is
+  where a loop that corrects each code by its own residual stops.
 - The open-loop suppression uses the window average of the clutter,
   rounded to a code, without that correction. It is limited by the
   switching delay and the span error, and it is what the first pulses see
-  before the loop has converged.
+  before the loop has converged. The bench calculates it from the same
+  transfer and delay. Two transients of each code set at commit d54a2db
+  gave 34.21, 32.62 and 35.01 dB, and the converged codes of that bench,
+  each corrected by its own measured residual, 48.04, 46.81 and 47.79 dB
+  (design notes, section 52).
 - The continuous residual is the clutter's 2.6 MHz tone against the tone
   left in the net current at the CMUT node. The zero-order hold leaves it
-  near 26 dB at every corner, about 0.6 uA peak, because the clutter moves
-  within each 50 ns window while the code stands still. Its charge swings
-  by up to 61 fC (about ten LSB windows) within a window and returns at
-  the window's edges, so the amplifier's integrator must take that swing
-  without clipping, and an amplifier that is not sampled at the switching
-  edges sees the 26 dB figure instead of the window figure. Across the
-  load of 5 pF and 500 ohm the tone is about 0.2 mV peak.
+  near 26 dB at every corner, about 0.57 uA peak, because the clutter
+  moves within each 50 ns window while the code stands still. Its charge
+  swings by up to 61 fC (about ten LSB windows) within a window and
+  returns at the window's edges, so the amplifier's integrator must take
+  that swing without clipping, and an amplifier that is not sampled at
+  the switching edges sees the 26 dB figure instead of the window figure.
+  Across the load of 5 pF and 500 ohm the tone is about 0.29 mV peak
+  (0.57 uA into 500 ohm).
 
 The figure below shows the charge into the CMUT node in each window of a
 cancel run at tt (``signoff sim signoff/bontra.toml cancel --corner tt``,
-commit d9b5e9b, extracted array), with the converged residual drawn ten
-times larger.
+commit @CANCEL_COMMIT@, extracted array), with the converged residual drawn
+ten times larger.
 
 .. image:: plots/cancel.png
 

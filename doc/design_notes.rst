@@ -1461,23 +1461,33 @@ converged run does.
 The open-loop figure (open_loop_db) is now the suppression that the
 open-loop codes reach on the DC transfer and the fitted delay, a
 calculation from the two simulations of the corner, not a transient of
-its own. The table below compares the two benches at tt (``signoff sim
-signoff/bontra.toml cancel --corner tt``, extracted array, the two-pass
-bench at commit d54a2db, the one-transient bench in the working tree of
-this change, on the same machine).
+its own. The table below compares the two benches (``signoff sim
+signoff/bontra.toml cancel --corner tt,ss_cold,ff_hot``, extracted
+array). The one-transient figures come from the working tree of this
+change. The two-pass figures are from the same command at commit d54a2db
+at tt on the same machine, and from the CI rehearsal of commit 71cd19d
+at ss_cold and ff_hot, on the same circuit.
 
-========================================  ========  ==============
-Figure                                    Two-pass  One transient
-========================================  ========  ==============
-suppression_db (rows cancel, typical)     48.04     48.36
-open_loop_db                              34.21     34.23
-tone_db                                   26.37     26.24
-CPU time of the bench                     460 s     246 s
-========================================  ========  ==============
+=========================  ========  ========  ========  ========  ========  ========
+Figure (dB)                tt        tt        ss_cold   ss_cold   ff_hot    ff_hot
+                           two-pass  one run   two-pass  one run   two-pass  one run
+=========================  ========  ========  ========  ========  ========  ========
+suppression_db             48.04     48.36     46.81     46.98     47.79     48.11
+open_loop_db               34.21     34.35     32.62     32.63     35.01     35.05
+tone_db                    26.37     26.24     26.71     26.64     26.14     26.19
+predicted_db                         48.18               47.43               47.90
+=========================  ========  ========  ========  ========  ========  ========
 
-The predicted suppression of the converged codes (predicted_db, 48.30)
-is within 0.06 dB of the transistors' figure, so the transfer and the
-delay describe the window charge of the whole IP. Window 0 of the cancel
+The fitted delays are 1.199 and 1.055 ns at tt, 1.459 and 1.330 ns at
+ss_cold and 1.115 and 0.930 ns at ff_hot (rising, falling). The bench
+took about 260 s of CPU time at tt against 460 s for the two passes. Fitted
+from window 1 on, the delays at ss_cold and ff_hot had read 2.47 and
+1.90 ns rising, and open_loop_db 29.6 and 31.9 dB, because the register
+had started at code 0 there.
+
+The predicted suppression of the converged codes (predicted_db) is
+within 0.5 dB of the transistors' figure at every corner, so the
+transfer and the delay describe the window charge of the whole IP. Window 0 of the cancel
 and power code sequences now holds mid-scale, where the operating point
 converges (section 51); the first measured window is the eleventh.
 
