@@ -27,9 +27,9 @@ where they were numbered 9, 11 and 10.
        the load's 2.5 ns time constant leave 26 to 30 dB.
      - high
      - Net charge into the CMUT node is taken at the OUT pin, and the codes
-       are those of a converged per-sample loop (each code corrected by its
-       own residual in a second transient of the same corner). The
-       open-loop figure is still printed.
+       are those of a converged per-sample loop, solved from the DC
+       transfer and the charge delay of the same corner (design notes,
+       section 52). The open-loop figure is still printed.
      - rows cancel_typical and cancel (bench cancel)
    * - 2
      - All driver current drawn from the VSWH follower: VSWH fell 0.18 V at
@@ -250,3 +250,47 @@ IOUT (0.06 fF) are small.
      - tests/test_placement.tcl, with a table of two swapped units that
        must fail
 
+
+4. Review of the signed-off IP
+==============================
+
+The IP as signed off at commit d54a2db was reviewed by one reviewer who
+had no part in it, with the layout script, the extracted array, the
+model, the sequencer with its flow reports, the benches and the
+datasheet, and a clean-clone CI run made beside it. No finding is a
+fault that a chip would carry. The table below lists the findings,
+numbered 12 to 15 in the review and 19 to 22 here, with the run or row
+that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The clean-clone CI run took 38.8 minutes and 213.5 CPU minutes on
+       8 cores, the cancel runs 15.8 to 18.9 minutes each, and 106.9
+       minutes on 2 cores, beside a 120-minute ceiling.
+     - high for the project
+     - A whole-IP transient was measured first (design notes, section
+       51). The cancel row runs one transient with codes solved from the
+       DC transfer and the fitted charge delay, within 0.35 dB of the
+       two-pass figures (section 52); the power bench averages 20
+       windows; the linearity sweep's first operating point starts from
+       nodesets in place of the transient fallback; CI runs no more
+       processes than there are cores.
+     - the CI time that `.ci/run` prints, on 8 cores and pinned to 2
+       (design notes, section @CI_SECTION@)
+   * - 20
+     - OUT carries far more than full scale at power-up: 0.56 mA at
+       0.05 us, then about 47 uA sourced, and 75 uA for about 3 us when
+       IREF comes 2 us late.
+     - medium
+     - Measured here; the output enable of the standby work removes it.
+     - the power-up check prints the largest current at OUT and its
+       largest 50 ns mean at every corner, and the datasheet's power-up
+       table gives them
