@@ -7,7 +7,9 @@
 # thermometer code, and the code must be NORMAL_CODE or TEST_CODE,
 # following the synchronised TE. The bias levels are held to the windows
 # of CORNER (default tt), and the current into OUT must settle within
-# 10 us of the supplies.
+# 10 us of the supplies. The largest current into OUT before TE rises,
+# and its largest mean over one clock period, are printed with their
+# sign, sunk positive.
 
 source [file join [file dirname [info script]] wave.tcl]
 
@@ -130,6 +132,36 @@ proc powerup::codes {table start} {
     return $result
 }
 
+# First rise of the synchronised TE, or the end of the record.
+proc powerup::te_rise {table} {
+    set times [dict get $table time]
+    set level [expr {0.5 * [tcl::mathfunc::max {*}[dict get $table clk]]}]
+    foreach entry [wave::crossings $times [dict get $table tes] $level] {
+        lassign $entry t direction
+        if {$direction > 0} {
+            return $t
+        }
+    }
+    return [lindex $times end]
+}
+
+# First rising clock edge and the clock period, from the first two edges.
+proc powerup::first_edges {table} {
+    set clk [dict get $table clk]
+    set level [expr {0.5 * [tcl::mathfunc::max {*}$clk]}]
+    set edges {}
+    foreach entry [wave::crossings [dict get $table time] $clk $level] {
+        lassign $entry t direction
+        if {$direction > 0} {
+            lappend edges $t
+            if {[llength $edges] == 2} {
+                return [list [lindex $edges 0] [expr {[lindex $edges 1] - [lindex $edges 0]}]]
+            }
+        }
+    }
+    error "fewer than two rising clock edges"
+}
+
 # Mean of each clock period between the supplies and the first rise of
 # the synchronised TE, as {start stop mean}. The current is averaged over
 # a period because every clock edge kicks OUT for a few ns; a charge
@@ -140,29 +172,8 @@ proc powerup::period_means {table} {
     variable supplies
     set times [dict get $table time]
     set iout [dict get $table iout]
-    set clk [dict get $table clk]
-    set level [expr {0.5 * [tcl::mathfunc::max {*}$clk]}]
-
-    set hold [lindex $times end]
-    foreach entry [wave::crossings $times [dict get $table tes] $level] {
-        lassign $entry t direction
-        if {$direction > 0} {
-            set hold $t
-            break
-        }
-    }
-    set edges {}
-    foreach entry [wave::crossings $times $clk $level] {
-        lassign $entry t direction
-        if {$direction > 0} {
-            lappend edges $t
-        }
-    }
-    if {[llength $edges] < 2} {
-        error "fewer than two rising clock edges"
-    }
-    lassign $edges first second
-    set period [expr {$second - $first}]
+    set hold [powerup::te_rise $table]
+    lassign [powerup::first_edges $table] first period
     set start [expr {max($supplies, [lindex $times 0])}]
     set bounds [list $start]
     set edge [expr {$first + $period * ceil(($start - $first) / $period)}]
@@ -199,6 +210,107 @@ proc powerup::period_means {table} {
         set previous_y $y
     }
     return $periods
+}
+
+# ----------------------------------------------------------------------
+# Peak current at OUT
+# ----------------------------------------------------------------------
+
+# Record of the OUT current from its start, when the supplies begin to
+# rise, to the first rise of the synchronised TE, as {times currents},
+# with a point added at the stop.
+proc powerup::power_up_record {table} {
+    set stop [powerup::te_rise $table]
+    set times {}
+    set currents {}
+    foreach t [dict get $table time] y [dict get $table iout] {
+        if {$t >= $stop} break
+        lappend times $t
+        lappend currents $y
+    }
+    lappend times $stop
+    lappend currents [wave::at [dict get $table time] [dict get $table iout] $stop]
+    list $times $currents
+}
+
+# Largest current at OUT, sunk positive, as {current time}.
+proc powerup::peak {table} {
+    lassign [powerup::power_up_record $table] times currents
+    set peak 0.0
+    set at [lindex $times 0]
+    foreach t $times y $currents {
+        if {abs($y) > abs($peak)} {
+            set peak $y
+            set at $t
+        }
+    }
+    list $peak $at
+}
+
+# Charge from the first sample to x on the piecewise-linear current.
+proc powerup::charge_to {times currents charges x} {
+    set k [lsearch -sorted -real -bisect $times $x]
+    set k [expr {min(max($k, 0), [llength $times] - 2)}]
+    set t [lindex $times $k]
+    set y [lindex $currents $k]
+    set width [expr {[lindex $times $k+1] - $t}]
+    set slope [expr {$width > 0 ? ([lindex $currents $k+1] - $y) / $width : 0.0}]
+    set dt [expr {$x - $t}]
+    expr {[lindex $charges $k] + $y * $dt + 0.5 * $slope * $dt * $dt}
+}
+
+# Largest mean of the OUT current over any window of one clock period,
+# sunk positive, as {mean start}. Between the points where either end of
+# the window meets a sample, the windowed charge is a quadratic in the
+# start, so it peaks at one of those points or where the current at both
+# ends is equal.
+proc powerup::peak_mean {table} {
+    lassign [powerup::power_up_record $table] times currents
+    lassign [powerup::first_edges $table] first period
+    set begin [lindex $times 0]
+    set last [expr {[lindex $times end] - $period}]
+    if {$last < $begin} {
+        error "the record before TE is shorter than one clock period"
+    }
+
+    set charges [list 0.0]
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] y0 [lrange $currents 0 end-1] y1 [lrange $currents 1 end] {
+        lappend charges [expr {[lindex $charges end] + 0.5 * ($y0 + $y1) * ($t1 - $t0)}]
+    }
+
+    set starts [list $begin $last]
+    foreach t $times {
+        foreach s [list $t [expr {$t - $period}]] {
+            if {$s >= $begin && $s <= $last} {
+                lappend starts $s
+            }
+        }
+    }
+    set starts [lsort -real -unique $starts]
+
+    set best 0.0
+    set best_start $begin
+    set previous {}
+    foreach s $starts {
+        set slope [expr {[wave::at $times $currents [expr {$s + $period}]] - [wave::at $times $currents $s]}]
+        set candidates [list $s]
+        if {$previous ne ""} {
+            lassign $previous s_before slope_before
+            if {$slope_before * $slope < 0} {
+                lappend candidates [expr {$s_before + ($s - $s_before) * $slope_before / ($slope_before - $slope)}]
+            }
+        }
+        foreach candidate $candidates {
+            set charge [expr {[powerup::charge_to $times $currents $charges [expr {$candidate + $period}]] \
+                - [powerup::charge_to $times $currents $charges $candidate]}]
+            if {abs($charge) > abs($best)} {
+                set best $charge
+                set best_start $candidate
+            }
+        }
+        set previous [list $s $slope]
+    }
+    list [expr {$best / $period}] $best_start
 }
 
 # Settling time from the supplies and the final current, as {time final}.
@@ -258,6 +370,12 @@ proc powerup::main {path normal test {start 3e-6} {corner tt}} {
     puts "powerup_reads = $reads"
     puts [format "powerup_settle_us = %.3f" [expr {$settled * 1e6}]]
     puts [format "powerup_final_ua = %.4f" [expr {$final * 1e6}]]
+    lassign [powerup::peak $table] peak peak_at
+    lassign [powerup::peak_mean $table] peak_mean peak_mean_at
+    puts [format "powerup_peak_ua = %.2f" [expr {$peak * 1e6}]]
+    puts [format "powerup_peak_at_us = %.3f" [expr {$peak_at * 1e6}]]
+    puts [format "powerup_peak_mean_ua = %.2f" [expr {$peak_mean * 1e6}]]
+    puts [format "powerup_peak_mean_from_us = %.3f" [expr {$peak_mean_at * 1e6}]]
     puts "powerup_faults = [llength $faults]"
     foreach fault $faults {
         puts "  $fault"

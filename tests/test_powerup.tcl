@@ -111,3 +111,43 @@ case corner_windows {
 case missing_current_fails {
     fails {exec tclsh [file join $::root meas powerup.tcl] [case_file powerup_settle_none.txt] 195 0} "*has no column*"
 }
+
+# Peak current at OUT: a 100 uA sink of 10 ns at 0.2 us, 30 uA sourced
+# from 0.5 to 0.7 us, and 200 uA sourced after TE, which is not counted.
+# The spike's 1.1 pC is a mean of 22 uA over a period.
+case peak_keeps_its_sign {
+    set table [wave::read_table [case_file powerup_peak_spike.txt]]
+    lassign [powerup::peak $table] peak at
+    near $peak 100e-6 1e-12 peak
+    near $at 0.2e-6 1e-12 "peak time"
+    lassign [powerup::peak_mean $table] mean start
+    near $mean -30e-6 1e-12 "peak mean"
+    if {$start < 0.5e-6 - 1e-12 || $start > 0.65e-6 + 1e-12} {
+        error "peak mean starts at $start s, outside the plateau"
+    }
+}
+
+# A sourced triangle of 60 uA and 100 ns sampled every 10 ns: the period
+# centred on its apex holds 75 % of its 3 pC, a mean of 45 uA, and starts
+# at 325 ns, between two samples.
+case peak_mean_between_samples {
+    set table [wave::read_table [case_file powerup_peak_triangle.txt]]
+    lassign [powerup::peak $table] peak at
+    near $peak -60e-6 1e-12 peak
+    near $at 0.35e-6 1e-12 "peak time"
+    lassign [powerup::peak_mean $table] mean start
+    near $mean -45e-6 1e-12 "peak mean"
+    near $start 0.325e-6 1e-12 "peak mean start"
+}
+
+case peak_is_printed {
+    catch {exec tclsh [file join $::root meas powerup.tcl] [case_file powerup_good.txt] 195 0 2.9e-6} output
+    if {![regexp {powerup_peak_ua = (\S+)} $output -> peak]} {
+        error "no peak in: $output"
+    }
+    near $peak 8.33 0.005 "peak (uA)"
+    if {![regexp {powerup_peak_mean_ua = (\S+)} $output -> mean]} {
+        error "no peak mean in: $output"
+    }
+    near $mean 8.33 0.005 "peak mean (uA)"
+}

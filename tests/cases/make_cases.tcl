@@ -283,6 +283,32 @@ proc settle_record {name offset until} {
     write_table $name "time iout clk tes" $rows
 }
 
+# OUT current alone for the peak, every step ns from 0 to 2 us, tes
+# rising at 1.5 us and a clock edge at 25 ns past every 50 ns. Each shape
+# is {kind from to current}, with the current 0 outside every shape.
+# An apex is a single sample, at the middle of a triangle.
+proc peak_record {name step shapes} {
+    set rows {}
+    for {set tick 0} {$tick * $step <= 2000} {incr tick} {
+        set ns [expr {$tick * $step}]
+        set t [expr {$ns * 1e-9}]
+        set clk [expr {$ns % 50 >= 25 ? 1.2 : 0.0}]
+        set tes [expr {$ns >= 1500 ? 1.2 : 0.0}]
+        set iout 0.0
+        foreach {kind from to current} $shapes {
+            if {$ns < $from || $ns > $to} continue
+            if {$kind eq "flat"} {
+                set iout $current
+            } else {
+                set middle [expr {0.5 * ($from + $to)}]
+                set iout [expr {$current * (1.0 - abs($ns - $middle) / ($middle - $from))}]
+            }
+        }
+        lappend rows [list $t $iout $clk $tes]
+    }
+    write_table $name "time iout clk tes" $rows
+}
+
 powerup_record powerup_good.txt
 powerup_record powerup_mixed.txt      {code 194 at 3.0725e-6}
 powerup_record powerup_dead_pair.txt  {dead b2 at 3.2725e-6}
@@ -292,3 +318,5 @@ settle_record  powerup_settle_above.txt  0.5e-6   2.575e-6
 settle_record  powerup_settle_below.txt  -0.5e-6  2.575e-6
 settle_record  powerup_settle_late.txt   0.2e-6   10.725e-6
 settle_record  powerup_settle_none.txt   0.0      0.0
+peak_record    powerup_peak_spike.txt     1   {flat 200 210 100e-6  flat 500 700 -30e-6  flat 1600 1700 -200e-6}
+peak_record    powerup_peak_triangle.txt  10  {triangle 300 400 -60e-6}
