@@ -9,7 +9,7 @@
 # of CORNER (default tt), and the current into OUT must settle within
 # 10 us of the supplies. The largest current into OUT before TE rises,
 # and its largest mean over one clock period, are printed with their
-# sign, sunk positive.
+# sign, sunk positive, and so are the largest sourced ones.
 
 source [file join [file dirname [info script]] wave.tcl]
 
@@ -233,13 +233,20 @@ proc powerup::power_up_record {table} {
     list $times $currents
 }
 
-# Largest current at OUT, sunk positive, as {current time}.
-proc powerup::peak {table} {
+# Score of a current for the peak: its size, or with sign -1 how far it
+# is sourced.
+proc powerup::score {current sign} {
+    expr {$sign < 0 ? -$current : abs($current)}
+}
+
+# Largest current at OUT, sunk positive, as {current time}. With sign -1
+# it is the largest sourced current instead.
+proc powerup::peak {table {sign 0}} {
     lassign [powerup::power_up_record $table] times currents
     set peak 0.0
     set at [lindex $times 0]
     foreach t $times y $currents {
-        if {abs($y) > abs($peak)} {
+        if {[powerup::score $y $sign] > [powerup::score $peak $sign]} {
             set peak $y
             set at $t
         }
@@ -260,11 +267,11 @@ proc powerup::charge_to {times currents charges x} {
 }
 
 # Largest mean of the OUT current over any window of one clock period,
-# sunk positive, as {mean start}. Between the points where either end of
-# the window meets a sample, the windowed charge is a quadratic in the
-# start, so it peaks at one of those points or where the current at both
-# ends is equal.
-proc powerup::peak_mean {table} {
+# sunk positive, as {mean start}, with sign as for the peak. Between the
+# points where either end of the window meets a sample, the windowed
+# charge is a quadratic in the start, so it peaks at one of those points
+# or where the current at both ends is equal.
+proc powerup::peak_mean {table {sign 0}} {
     lassign [powerup::power_up_record $table] times currents
     lassign [powerup::first_edges $table] first period
     set begin [lindex $times 0]
@@ -303,7 +310,7 @@ proc powerup::peak_mean {table} {
         foreach candidate $candidates {
             set charge [expr {[powerup::charge_to $times $currents $charges [expr {$candidate + $period}]] \
                 - [powerup::charge_to $times $currents $charges $candidate]}]
-            if {abs($charge) > abs($best)} {
+            if {[powerup::score $charge $sign] > [powerup::score $best $sign]} {
                 set best $charge
                 set best_start $candidate
             }
@@ -376,6 +383,12 @@ proc powerup::main {path normal test {start 3e-6} {corner tt}} {
     puts [format "powerup_peak_at_us = %.3f" [expr {$peak_at * 1e6}]]
     puts [format "powerup_peak_mean_ua = %.2f" [expr {$peak_mean * 1e6}]]
     puts [format "powerup_peak_mean_from_us = %.3f" [expr {$peak_mean_at * 1e6}]]
+    lassign [powerup::peak $table -1] sourced sourced_at
+    lassign [powerup::peak_mean $table -1] sourced_mean sourced_mean_at
+    puts [format "powerup_sourced_peak_ua = %.2f" [expr {$sourced * 1e6}]]
+    puts [format "powerup_sourced_peak_at_us = %.3f" [expr {$sourced_at * 1e6}]]
+    puts [format "powerup_sourced_mean_ua = %.2f" [expr {$sourced_mean * 1e6}]]
+    puts [format "powerup_sourced_mean_from_us = %.3f" [expr {$sourced_mean_at * 1e6}]]
     puts "powerup_faults = [llength $faults]"
     foreach fault $faults {
         puts "  $fault"

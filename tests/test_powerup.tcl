@@ -127,6 +127,15 @@ case peak_keeps_its_sign {
     }
 }
 
+case sourced_peak_is_apart {
+    set table [wave::read_table [case_file powerup_peak_spike.txt]]
+    lassign [powerup::peak $table -1] peak at
+    near $peak -30e-6 1e-12 "sourced peak"
+    near $at 0.5e-6 1e-12 "sourced peak time"
+    lassign [powerup::peak_mean $table -1] mean start
+    near $mean -30e-6 1e-12 "sourced mean"
+}
+
 # A sourced triangle of 60 uA and 100 ns sampled every 10 ns: the period
 # centred on its apex holds 75 % of its 3 pC, a mean of 45 uA, and starts
 # at 325 ns, between two samples.
