@@ -17,7 +17,7 @@ POWERUP_MAX_STEP_ss_cold := 2n
 POWERUP_MAX_STEP_ff_hot  := 10n
 LOGIC_RUNS      := 1 2
 
-.PHONY: all test tcl-tests flow testmode logic-check $(addprefix logic-run-,$(LOGIC_RUNS)) powerup $(addprefix powerup-,$(POWERUP_CORNERS)) signoff main model-params pending layout signoff-array crossed testpin-ends input-timing $(BENCHES)
+.PHONY: all test tcl-tests flow testmode seq-codes logic-check $(addprefix logic-run-,$(LOGIC_RUNS)) powerup $(addprefix powerup-,$(POWERUP_CORNERS)) signoff main model-params pending layout signoff-array crossed testpin-ends input-timing $(BENCHES)
 
 all: test
 
@@ -70,37 +70,25 @@ $(addprefix powerup-,$(POWERUP_CORNERS)): powerup-%: $(RUN)/powerup_%/cells.inc
 # ----------------------------------------------------------------------
 
 FLOW_RESULTS := build/flow/results/ihp-sg13g2/bontra_seq/base
-CELL_SPICE   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-flow $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.odb: rtl/bontra_seq.sv flow/config.mk flow/constraint.sdc flow/tracks.tcl flow/fastroute.tcl flow/run.tcl flow/reports.tcl
+flow $(FLOW_RESULTS)/6_final.odb: rtl/bontra_seq.sv flow/config.mk flow/constraint.sdc flow/tracks.tcl flow/fastroute.tcl flow/run.tcl flow/reports.tcl
 	tclsh flow/run.tcl
 
-build/flow/bontra_seq.spice: $(FLOW_RESULTS)/6_final.v flow/netlist.tcl
-	tclsh flow/netlist.tcl $< $(CELL_SPICE) $@
-
-build/flow/bontra_seq_cdl.spice: $(FLOW_RESULTS)/6_final.odb flow/cdl.tcl
+build/flow/bontra_seq.spice: $(FLOW_RESULTS)/6_final.odb flow/cdl.tcl
 	SEQ_ODB=$< SEQ_SPICE=$@ openroad -no_init -no_splash -exit flow/cdl.tcl > build/flow/cdl.log 2>&1 \
 		|| { tail -20 build/flow/cdl.log; exit 1; }
 
-# Sequencer alone at tt, on either netlist: first codes at SEQ
-SEQ_NETLIST_hand := build/flow/bontra_seq.spice
-SEQ_NETLIST_cdl  := build/flow/bontra_seq_cdl.spice
-
-.PHONY: seq-codes-hand seq-codes-cdl
-
-$(RUN)/seq_codes_%/cells.inc: sim/corner_tt.inc
+# Sequencer alone at tt: first codes at SEQ
+$(RUN)/seq_codes/cells.inc: sim/corner_tt.inc build/flow/bontra_seq.spice
 	mkdir -p $(@D)
 	cp sim/corner_tt.inc $(@D)/corner.inc
-	echo ".include $(CURDIR)/$(SEQ_NETLIST_$*)" > $@
+	echo ".include $(CURDIR)/build/flow/bontra_seq.spice" > $@
 
-seq-codes-hand: $(SEQ_NETLIST_hand)
-seq-codes-cdl:  $(SEQ_NETLIST_cdl)
-
-seq-codes-hand seq-codes-cdl: seq-codes-%: $(RUN)/seq_codes_%/cells.inc
-	rm -f $(RUN)/seq_codes_$*/seq_codes.txt
-	cd $(RUN)/seq_codes_$* && SPICE_USERINIT_DIR=$(CURDIR)/sim ngspice -b $(CURDIR)/benches/seq_codes.sp > ngspice.log 2>&1 \
+seq-codes: $(RUN)/seq_codes/cells.inc
+	rm -f $(RUN)/seq_codes/seq_codes.txt
+	cd $(RUN)/seq_codes && SPICE_USERINIT_DIR=$(CURDIR)/sim ngspice -b $(CURDIR)/benches/seq_codes.sp > ngspice.log 2>&1 \
 		|| { tail -20 ngspice.log; exit 1; }
-	tclsh meas/seq_codes.tcl $(RUN)/seq_codes_$*/seq_codes.txt
+	tclsh meas/seq_codes.tcl $(RUN)/seq_codes/seq_codes.txt
 
 # Run folder at tt with the extracted array and the routed sequencer
 $(RUN)/testmode/cells.inc: $(wildcard spice/*.spice) sim/corner_tt.inc build/extracted/bontra_array.spice build/flow/bontra_seq.spice

@@ -1381,3 +1381,44 @@ the plan's ceiling of 15 minutes for a run, though within the bench's
 time, as signoff printed, most of it the mid-scale fault's three model
 runs. No CI run on 2 cores has been made; by the CPU time it would take
 about 90 minutes there.
+
+51. Routed sequencer netlist from OpenROAD
+==========================================
+
+The test-mode transient simulates the routed sequencer as kit cells.
+Until now flow/netlist.tcl converted the flow's gate-level Verilog
+(6_final.v) into that SPICE subcircuit. OpenROAD writes the same netlist
+from the routed database with ``write_cdl`` and the kit's CDL of its
+standard cells, so the two were compared before the converter was
+removed. flow/cdl.tcl runs ``write_cdl`` on 6_final.odb under openroad.
+ngspice reads the CDL as written, escaped names such as ``limit\[2\]``
+and ``count\[0\]$_DFF_PN0_`` included. Only the port order had to
+change. ``write_cdl`` lists the ports by name (clk, d, seq, tes), while
+ngspice joins a subcircuit's ports by position, so the script rewrites
+the ``.SUBCKT`` line in the order of the RTL (clk, tes, d[0] to d[7],
+seq[0] to seq[7], VDD, VSS), which every deck's bontra_seq instance
+follows, and stops if the set of ports differs.
+
+Both netlists of the flow run of commit d54a2db (``make flow``, setup
+slack 0.50 ns, hold slack 0.19 ns, no violation) hold the same 242 cells
+under the same instance names, and their 254 nets map one to one, as a
+comparison of the two files by a script not kept in the project showed.
+benches/seq_codes.sp simulates the sequencer alone at tt with the kit's
+standard cells. TE rises with D = 0 for 30 clocks, falls for one clock
+while D changes to 1, and rises again for 30 clocks. ``make
+seq-codes-hand seq-codes-cdl`` at commit 3fdb915 ran the deck on each
+netlist, and ``tclsh meas/seq_codes.tcl
+build/run/seq_codes_cdl/seq_codes.txt
+build/run/seq_codes_hand/seq_codes.txt`` compared the codes read at SEQ
+at the 61 falling clock edges. These were codes 0 to 29 with D = 0, code
+0 once with TE low, and codes 0 to 14, two clocks each, with D = 1. The
+two records agree at every read, and both follow the up ramp of the
+RTL. The 86 crossings of the SEQ bits through half of DVDD agree within
+0.02 ps. Each run took 7.4 CPU minutes (445 s) with both running at once
+on a shared machine.
+
+The Makefile's rule for build/flow/bontra_seq.spice now runs
+flow/cdl.tcl, and the converter and its tests are gone. ``make
+seq-codes`` runs the same deck on this netlist and checks its codes
+against the up ramp. The test-mode record of datasheet section 6.1 was
+made on the converted netlist, which is the same circuit.

@@ -112,6 +112,7 @@ SIGNOFF PASS is signed off. Rows still open are listed with their reasons in `si
 | `make modes` | power-up orders and clock stops at tt (`make mode-iref_late` for one) |
 | `make flow` | the stock OpenROAD flow of the sequencer in build/flow, with its slack and violations |
 | `make testmode` | test-mode transient of the whole IP at tt with the extracted array and the routed sequencer, then its codes at TP |
+| `make seq-codes` | the routed sequencer alone at tt, 60 clocks, its codes at SEQ against the up ramp |
 
 ## 4 Documents
 
