@@ -371,12 +371,57 @@ edge. The logic's budget is 2 ns of setup and hold at D.
 5. Power-up and mode changes
 ============================
 
-IREF must flow when the supplies come up. With IREF present, OUT comes
-within 0.5 LSB of its final value within the times of the table below
-after the later supply is final, at each corner (``make powerup``, the
-power-up check of ``make test``). The other runs of the table are at tt
-(``make modes``, commit 85da8d5, extracted array), with code 195 and
-OUT held at 1.65 V. Each gives the largest current at OUT after the event
+IREF must flow when the supplies come up. The power-up check (``make
+powerup``, run at tt, ss_cold and ff_hot by ``make test``) ramps AVDD from
+0 to 400 ns and DVDD from 100 to 500 ns with IREF present from the start,
+code 195 on D and OUT held at 1.65 V, on the extracted array. The table
+below gives, at each corner, the largest current at OUT from the start of
+the ramps to the first rise of TE, its largest mean over one 50 ns clock
+period, the same two for the current that OUT sources, and the time after
+the later supply is final until the clock-period mean stays within 0.5
+LSB of its final value. Current sunk by OUT is positive. The figures come
+from ``make powerup-tt`` and ``make powerup-ff_hot`` at commit c8a2073 and
+``make powerup-ss_cold`` at commit 0f1fa6c, whose deck and measurement are
+the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Largest current at OUT, at 0 us
+     - 1135.9 uA
+     - 998.5 uA
+     - 1284.6 uA
+   * - Largest clock-period mean, from 0 us
+     - 842.1 uA
+     - 740.2 uA
+     - 974.0 uA
+   * - Largest sourced current
+     - -47.2 uA at 0.31 us
+     - -46.8 uA at 0.38 us
+     - -42.4 uA at 0.25 us
+   * - Largest sourced clock-period mean
+     - -34.9 uA from 0.31 us
+     - -25.7 uA from 0.35 us
+     - -29.9 uA from 0.25 us
+   * - Back within 0.5 LSB after the later supply is final
+     - 3.87 us
+     - 6.22 us
+     - 1.87 us
+
+The largest current flows at time zero, while AVDD is still at 0 V. The
+load's 1.65 V then drives current through its 500 ohm into the IP's
+junctions, and at tt the current falls below 30 uA by 0.13 us as AVDD
+rises. The charge amplifier's reference should therefore rise with AVDD
+or after it.
+
+The runs of the table below are at tt (``make modes``, commit
+85da8d5, extracted array), with code 195 and OUT held at 1.65 V. Each
+gives the largest current at OUT after the event, whichever its sign,
 and the time from the event until the clock-period mean of the OUT
 current stays within 0.5 LSB of its final value.
 
@@ -388,10 +433,6 @@ current stays within 0.5 LSB of its final value.
      - Event
      - Largest current at OUT after the event
      - Back within 0.5 LSB after the event
-   * - Power-up with IREF present, AVDD first, tt, ss_cold, ff_hot
-     - later supply final
-     - not measured
-     - 3.87, 6.22, 1.87 us
    * - IREF applied 2 us after the supplies
      - IREF on
      - 74.9 uA
@@ -409,21 +450,16 @@ current stays within 0.5 LSB of its final value.
      - 8.39 uA
      - never left
 
-The power-up figures come from the power-up check of the CI rehearsal of
-commit 71cd19d. With the clock stopped the period means of the OUT
-current stayed within 0.001 LSB of their final value, and the largest
-current is that of code 195 itself.
+With the clock stopped the period means of the OUT current stayed within
+0.001 LSB of their final value, and the largest current is that of code
+195 itself.
 
 While IREF is absent, the start-up device of the bias block holds VBP at
 VSS, so the mid-scale source has its full gate drive and only its cascode
 keeps it off. When IREF comes late, VCP falls before VBP has recovered,
 and OUT sources up to 75 uA for about 3 us. A clock stopped high or low
 holds the code at the switches, since the latches hold while CLK is high
-and the register while CLK is low, and the output does not move. Note that
-before the supplies rise OUT, held at 1.65 V by the load, drives up to 1.1
-mA into the IP's junctions, the current of both power-up runs at time
-zero, while AVDD is still at 0 V. The charge amplifier's reference should
-therefore rise with AVDD or after it.
+and the register while CLK is low, and the output does not move.
 
 The figure below shows the bias lines and the current at OUT during the
 power-up check at tt (``make powerup-tt``, commit d9b5e9b, extracted
@@ -679,9 +715,46 @@ netlist of the same layout (``make build/extracted/bontra_array.spice``).
    * - Wiring capacitance from a switch gate line to IOUT
      - 0.06 fF at most
 
-Magic extracts capacitance only. The resistance of the VSS straps and
-rails, estimated from the drawn widths, raises a unit's source by at most
-0.6 mV and moves the INL by about 0.04 LSB (design review, section 3).
+The benches simulate the array extracted with its wiring capacitance
+alone. The array bench was also run once on the array extracted with wire
+resistance (``parasitics = "rc"``, 5,139 resistors beside the same 3,137
+fF), and the table below gives the worst DNL (row array_dnl) and the worst
+INL of both extractions at each corner, over ten fixed-seed samples at OUT
+1.2 V and 2.1 V. The INL is printed by the bench and judged by no row. The
+figures come from ``signoff run signoff/array.toml --only pex,spec -j 1``
+at commit c8a2073 and from the same run of a copy with wire resistance at
+commit 3fdb915, whose array, bench and measurement are the same (design
+notes, section 52).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - DNL, C (LSB)
+     - DNL, RC (LSB)
+     - INL, C (LSB)
+     - INL, RC (LSB)
+   * - tt
+     - 0.24794
+     - 0.24797
+     - 0.23650
+     - 0.23648
+   * - ss_cold
+     - 0.27255
+     - 0.27258
+     - 0.26033
+     - 0.26035
+   * - ff_hot
+     - 0.21757
+     - 0.21758
+     - 0.20667
+     - 0.20666
+
+Sample by sample the wire resistance moves the DNL by at most 0.00006 LSB
+and the INL by at most 0.0001 LSB. The array's current raises its VSS
+wiring by 12 uV at most, against 0.6 mV estimated by hand from the drawn
+widths (design review, section 3).
 
 The figure below shows the array, with the core at the bottom, the
 source buses above it, and the cascodes, switches and Metal4 buses at the
