@@ -1422,3 +1422,49 @@ flow/cdl.tcl, and the converter and its tests are gone. ``make
 seq-codes`` runs the same deck on this netlist and checks its codes
 against the up ramp. The test-mode record of datasheet section 6.1 was
 made on the converted netlist, which is the same circuit.
+
+52. Array bench with wire resistance
+====================================
+
+The IR drop of the drawn array had only been estimated by hand, at up to
+0.6 mV on VSS and about 0.04 LSB of INL (design review, section 3). The
+array bench was therefore run once on the array extracted with wire
+resistance. A copy of signoff/array.toml under build/ with ``parasitics =
+"rc"`` on bontra_array ran as ``signoff run build/array_rc.toml --only
+pex,spec -j 1`` at commit 3fdb915. Magic then extracts 5,139 resistors
+beside the 3,137 fF of wiring. The capacitance-only configuration ran the
+same way (``signoff run signoff/array.toml --only pex,spec -j 1``) at
+commit c8a2073, whose array, bench and measurement are those of 3fdb915.
+Both runs drew the same ten fixed-seed samples at each corner, at OUT
+1.2 V and 2.1 V, and both passed array_dnl. The table below gives the
+worst of the 20 runs of each corner. meas/array.tcl prints the INL, which
+no row judges.
+
+=========  ==============  ==============  ==============  ==============
+Corner     DNL, C (LSB)    DNL, RC (LSB)   INL, C (LSB)    INL, RC (LSB)
+=========  ==============  ==============  ==============  ==============
+tt         0.24794         0.24797         0.23650         0.23648
+ss_cold    0.27255         0.27258         0.26033         0.26035
+ff_hot     0.21757         0.21758         0.20667         0.20666
+=========  ==============  ==============  ==============  ==============
+
+Sample by sample the DNL moved by at most 0.00006 LSB and the INL by at
+most 0.0001 LSB. An operating point of the resistive netlist, run by hand
+from the bench's deck at tt with typical models and every cell steered
+off, shows why. The array's 32 uA raise its VSS wiring by 3 to 12 uV, fifty
+times less than the hand estimate, and 12 uV moves a unit's current by
+about 0.012 % at its gm/I of 9.72 /V. The bench's one-cell sweep sees the
+whole drop, because every unit conducts at every code and only its
+switch pair changes.
+
+The resistive run took 40.6 CPU minutes (2,434 s) for its 60 DC sweeps
+against 5.6 minutes (338 s) without resistance, 7.2 times as much, on a
+shared machine with one other simulation of the project beside it for
+most of its time. Every sweep of both runs warned of a singular matrix
+at an internal node of a MOS device and fell back to dynamic gmin
+stepping, 117 times over the resistive runs against 90 without, so most
+of the extra time goes into the larger matrix of the resistors' nodes.
+The array bench took 30.5 run-minutes in the CI rehearsal of commit
+71cd19d (section 50), so with resistance it would take about 215, more
+than the whole CI budget of 180 CPU minutes. signoff/array.toml keeps
+the capacitance-only extraction.
