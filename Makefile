@@ -75,7 +75,7 @@ flow $(FLOW_RESULTS)/6_final.odb: rtl/bontra_seq.sv flow/config.mk flow/constrai
 	tclsh flow/run.tcl
 
 build/flow/bontra_seq.spice: $(FLOW_RESULTS)/6_final.odb flow/cdl.tcl
-	SEQ_ODB=$< SEQ_SPICE=$@ openroad -no_init -no_splash -exit flow/cdl.tcl > build/flow/cdl.log 2>&1 \
+	PDK_ROOT=$(PDK_ROOT) SEQ_ODB=$< SEQ_SPICE=$@ openroad -no_init -no_splash -exit flow/cdl.tcl > build/flow/cdl.log 2>&1 \
 		|| { tail -20 build/flow/cdl.log; exit 1; }
 
 # Sequencer alone at tt: first codes at SEQ
