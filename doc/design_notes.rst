@@ -1383,7 +1383,7 @@ runs. No CI run on 2 cores has been made; by the CPU time it would take
 about 90 minutes there.
 
 51. Where a whole-IP transient spends its time
-=======================================
+================================
 
 A clean-clone CI run of commit d54a2db took 213.5 CPU minutes, and its
 cancel runs 15.8 to 18.9 minutes each, so the cost of one transient of
@@ -1597,3 +1597,90 @@ returns at 400 ns. In the whole IP's runs at tt and ss_cold the load
 current 150 ns after a step is within 0.002 LSB of its value after
 400 ns, so the shorter holds do not move the value that the measurement
 settles to, and the step up at ss_cold reads 2.67 ns.
+=======
+54. Routed sequencer netlist from OpenROAD
+==========================================
+
+The test-mode transient simulates the routed sequencer as kit cells.
+Until now flow/netlist.tcl converted the flow's gate-level Verilog
+(6_final.v) into that SPICE subcircuit. OpenROAD writes the same netlist
+from the routed database with ``write_cdl`` and the kit's CDL of its
+standard cells, so the two were compared before the converter was
+removed. flow/cdl.tcl runs ``write_cdl`` on 6_final.odb under openroad.
+ngspice reads the CDL as written, escaped names such as ``limit\[2\]``
+and ``count\[0\]$_DFF_PN0_`` included. Only the port order had to
+change. ``write_cdl`` lists the ports by name (clk, d, seq, tes), while
+ngspice joins a subcircuit's ports by position, so the script rewrites
+the ``.SUBCKT`` line in the order of the RTL (clk, tes, d[0] to d[7],
+seq[0] to seq[7], VDD, VSS), which every deck's bontra_seq instance
+follows, and stops if the set of ports differs.
+
+Both netlists of the flow run of commit d54a2db (``make flow``, setup
+slack 0.50 ns, hold slack 0.19 ns, no violation) hold the same 242 cells
+under the same instance names, and their 254 nets map one to one, as a
+comparison of the two files by a script not kept in the project showed.
+benches/seq_codes.sp simulates the sequencer alone at tt with the kit's
+standard cells. TE rises with D = 0 for 30 clocks, falls for one clock
+while D changes to 1, and rises again for 30 clocks. ``make
+seq-codes-hand seq-codes-cdl`` at commit 3fdb915 ran the deck on each
+netlist, and ``tclsh meas/seq_codes.tcl
+build/run/seq_codes_cdl/seq_codes.txt
+build/run/seq_codes_hand/seq_codes.txt`` compared the codes read at SEQ
+at the 61 falling clock edges. These were codes 0 to 29 with D = 0, code
+0 once with TE low, and codes 0 to 14, two clocks each, with D = 1. The
+two records agree at every read, and both follow the up ramp of the
+RTL. The 86 crossings of the SEQ bits through half of DVDD agree within
+0.02 ps. Each run took 7.4 CPU minutes (445 s) with both running at once
+on a shared machine.
+
+The Makefile's rule for build/flow/bontra_seq.spice now runs
+flow/cdl.tcl, and the converter and its tests are gone. ``make
+seq-codes`` runs the same deck on this netlist and checks its codes
+against the up ramp. The test-mode record of datasheet section 6.1 was
+made on the converted netlist, which is the same circuit.
+
+55. Array bench with wire resistance
+====================================
+
+The IR drop of the drawn array had only been estimated by hand, at up to
+0.6 mV on VSS and about 0.04 LSB of INL (design review, section 3). The
+array bench was therefore run once on the array extracted with wire
+resistance. A copy of signoff/array.toml under build/ with ``parasitics =
+"rc"`` on bontra_array ran as ``signoff run build/array_rc.toml --only
+pex,spec -j 1`` at commit 3fdb915. Magic then extracts 5,139 resistors
+beside the 3,137 fF of wiring. The capacitance-only configuration ran the
+same way (``signoff run signoff/array.toml --only pex,spec -j 1``) at
+commit c8a2073, whose array, bench and measurement are those of 3fdb915.
+Both runs drew the same ten fixed-seed samples at each corner, at OUT
+1.2 V and 2.1 V, and both passed array_dnl. The table below gives the
+worst of the 20 runs of each corner. meas/array.tcl prints the INL, which
+no row judges.
+
+=========  ==============  ==============  ==============  ==============
+Corner     DNL, C (LSB)    DNL, RC (LSB)   INL, C (LSB)    INL, RC (LSB)
+=========  ==============  ==============  ==============  ==============
+tt         0.24794         0.24797         0.23650         0.23648
+ss_cold    0.27255         0.27258         0.26033         0.26035
+ff_hot     0.21757         0.21758         0.20667         0.20666
+=========  ==============  ==============  ==============  ==============
+
+Sample by sample the DNL moved by at most 0.00006 LSB and the INL by at
+most 0.0001 LSB. An operating point of the resistive netlist, run by hand
+from the bench's deck at tt with typical models and every cell steered
+off, shows why. The array's 32 uA raise its VSS wiring by 3 to 12 uV, fifty
+times less than the hand estimate, and 12 uV moves a unit's current by
+about 0.012 % at its gm/I of 9.72 /V. The bench's one-cell sweep sees the
+whole drop, because every unit conducts at every code and only its
+switch pair changes.
+
+The resistive run took 40.6 CPU minutes (2,434 s) for its 60 DC sweeps
+against 5.6 minutes (338 s) without resistance, 7.2 times as much, on a
+shared machine with one other simulation of the project beside it for
+most of its time. Every sweep of both runs warned of a singular matrix
+at an internal node of a MOS device and fell back to dynamic gmin
+stepping, 117 times over the resistive runs against 90 without, so most
+of the extra time goes into the larger matrix of the resistors' nodes.
+The array bench took 30.5 run-minutes in the CI rehearsal of commit
+71cd19d (section 50), so with resistance it would take about 215, more
+than the whole CI budget of 180 CPU minutes. signoff/array.toml keeps
+the capacitance-only extraction.
