@@ -19,13 +19,13 @@ module model_loop_tb #(
     localparam real CLUTTER_PEAK   = 12e-6;
     localparam real ECHO_FREQUENCY = 2.6e6;
     localparam real DOPPLER_PEAK   = 12e-8;
-    localparam real DOPPLER_SHIFT  = 500.0;
     localparam int  STATIC_PULSES  = 256;
     localparam int  DOPPLER_PULSES = 1024;
     localparam real PI             = 3.14159265358979;
 
     string output_file;
     int doppler;
+    real shift;
     logic [7:0] d = 8'd128;
     logic [7:0] seq = 8'd0;
     logic clk = 1'b1;
@@ -63,12 +63,19 @@ module model_loop_tb #(
     real clutter_power, residual_power, echo_power, doppler_power;
     real echo_re [GATE], echo_im [GATE], residual_re [GATE], residual_im [GATE];
 
+    // Window charges of the clutter and of the echo's two quadratures.
+    // Every gate starts at a falling edge, so they are the same in every
+    // pulse and are taken in the first.
+    real clutter_window [GATE], echo_cos_window [GATE], echo_sin_window [GATE];
+
     initial begin : loop
         int file, window;
-        real q_edge, q_previous, t_edge, t_previous, t_gate, phase, clutter, echo, residual;
+        real q_edge, q_previous, t_edge, t_previous, t_gate, phase, phase_cos, phase_sin;
+        real clutter, echo, residual;
 
         if (!$value$plusargs("out=%s", output_file)) $fatal(1, "model_loop_tb: +out= missing");
         if (!$value$plusargs("doppler=%d", doppler)) $fatal(1, "model_loop_tb: +doppler= missing");
+        if (doppler && !$value$plusargs("shift=%f", shift)) $fatal(1, "model_loop_tb: +shift= missing");
         for (int k = 0; k < GATE; k++) begin
             codes[k] = 128;
             decision[k] = 0.0;
@@ -82,15 +89,22 @@ module model_loop_tb #(
 
         @(negedge clk);
         for (int pulse = 0; pulse < PULSES; pulse++) begin
-            phase = 2.0 * PI * DOPPLER_SHIFT * pulse / PULSE_RATE;
+            phase = 2.0 * PI * shift * pulse / PULSE_RATE;
+            phase_cos = $cos(phase);
+            phase_sin = $sin(phase);
             for (int n = 0; n < GUARD + GATE + 2; n++) begin
                 t_edge = $realtime;
                 q_edge = dut.charge_at(t_edge);
                 if (n == GUARD + 1) t_gate = t_edge;
                 window = n - GUARD - 2;
                 if (window >= 0) begin
-                    clutter = sine_charge(CLUTTER_PEAK, 0.0, t_previous, t_edge, t_gate);
-                    echo = doppler ? sine_charge(DOPPLER_PEAK, phase, t_previous, t_edge, t_gate) : 0.0;
+                    if (pulse == 0) begin
+                        clutter_window[window] = sine_charge(CLUTTER_PEAK, 0.0, t_previous, t_edge, t_gate);
+                        echo_cos_window[window] = sine_charge(DOPPLER_PEAK, 0.0, t_previous, t_edge, t_gate);
+                        echo_sin_window[window] = sine_charge(DOPPLER_PEAK, 0.5 * PI, t_previous, t_edge, t_gate);
+                    end
+                    clutter = clutter_window[window];
+                    echo = doppler ? phase_cos * echo_cos_window[window] + phase_sin * echo_sin_window[window] : 0.0;
                     residual = clutter + echo - (q_edge - q_previous);
                     decision[window] += residual;
                     if (pulse >= PULSES - STATIC_PULSES) begin
@@ -98,10 +112,10 @@ module model_loop_tb #(
                         residual_power += residual * residual;
                     end
                     if (pulse >= PULSES - DOPPLER_PULSES) begin
-                        echo_re[window] += echo * $cos(phase);
-                        echo_im[window] -= echo * $sin(phase);
-                        residual_re[window] += residual * $cos(phase);
-                        residual_im[window] -= residual * $sin(phase);
+                        echo_re[window] += echo * phase_cos;
+                        echo_im[window] -= echo * phase_sin;
+                        residual_re[window] += residual * phase_cos;
+                        residual_im[window] -= residual * phase_sin;
                     end
                 end
                 q_previous = q_edge;

@@ -171,18 +171,113 @@ proc model::write_parameters {path parameters heading} {
     close $channel
 }
 
+# Parameters back from a file of write_parameters, as the same dict.
+proc model::read_parameters {path} {
+    variable cell_names
+    if {![file exists $path]} {
+        error "no parameter file at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set result [dict create]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set fields [regexp -all -inline {\S+} $line]
+        set key [lindex $fields 0]
+        switch -- $key {
+            cell     {set name [lindex $fields 1]; set values [lrange $fields 2 end]; set count 2}
+            midscale {set values [lrange $fields 1 end]; set count 2}
+            default  {set values [lrange $fields 1 end]; set count 1}
+        }
+        if {[llength $values] != $count} {
+            error "parameter file $path: unreadable line '$line'"
+        }
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "parameter file $path: unreadable line '$line'"
+            }
+        }
+        if {$key eq "cell"} {
+            dict set result cell $name $values
+        } elseif {$count == 2} {
+            dict set result $key $values
+        } else {
+            dict set result $key [lindex $values 0]
+        }
+    }
+    foreach key {v_ref midscale delay tau sense_resistance tp_offset} {
+        if {![dict exists $result $key]} {
+            error "parameter file $path has no $key"
+        }
+    }
+    foreach name $cell_names {
+        if {![dict exists $result cell $name]} {
+            error "parameter file $path has no cell $name"
+        }
+    }
+    return $result
+}
+
 # ----------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------
-# Worst difference of two 256-code transfers, in nominal LSB.
-proc model::transfer_error {model_table transistor_table} {
-    set model [linearity::by_code $model_table isunk]
-    set transistors [linearity::by_code $transistor_table isunk]
-    set worst 0.0
-    foreach a $model b $transistors {
-        set worst [expr {max($worst, abs($a - $b))}]
+# Transfers by output level. A table with a column level holds 256
+# codes at each level, keyed by the level to the millivolt; one without
+# it holds a single transfer, keyed {}.
+proc model::by_level {table} {
+    if {![dict exists $table level]} {
+        return [dict create {} $table]
     }
-    return [expr {$worst / $linearity::lsb_nominal}]
+    set codes [dict create]
+    set currents [dict create]
+    foreach level [dict get $table level] code [dict get $table code] current [dict get $table isunk] {
+        set key [format %.3f $level]
+        dict lappend codes $key $code
+        dict lappend currents $key $current
+    }
+    set result [dict create]
+    foreach key [dict keys $codes] {
+        dict set result $key [dict create code [dict get $codes $key] isunk [dict get $currents $key]]
+    }
+    return $result
+}
+
+# Currents of codes 0 to 255 at one output level.
+proc model::transfer_at {table level} {
+    set key [format %.3f $level]
+    set levels [model::by_level $table]
+    if {![dict exists $levels $key]} {
+        error "the transfer holds no level $key V (has: [dict keys $levels])"
+    }
+    linearity::by_code [dict get $levels $key] isunk
+}
+
+# Worst difference of two transfers at each output level, in nominal
+# LSB. Both must hold the same levels.
+proc model::transfer_errors {model_table transistor_table} {
+    set model [model::by_level $model_table]
+    set transistors [model::by_level $transistor_table]
+    set levels [lsort [dict keys $model]]
+    if {$levels ne [lsort [dict keys $transistors]]} {
+        error "the transfers hold different levels (model: $levels, transistors: [lsort [dict keys $transistors]])"
+    }
+    set result [dict create]
+    foreach level $levels {
+        set worst 0.0
+        foreach a [linearity::by_code [dict get $model $level] isunk] \
+                b [linearity::by_code [dict get $transistors $level] isunk] {
+            set worst [expr {max($worst, abs($a - $b))}]
+        }
+        dict set result $level [expr {$worst / $linearity::lsb_nominal}]
+    }
+    return $result
+}
+
+# Worst of those over every level.
+proc model::transfer_error {model_table transistor_table} {
+    tcl::mathfunc::max {*}[dict values [model::transfer_errors $model_table $transistor_table]]
 }
 
 # Static suppression and Doppler change from the loop's power sums.

@@ -34,6 +34,10 @@ module bontra_dac #(
     real sense_resistance;
     real tp_offset;
 
+    // Sums of the cells and the mid-scale source for every code
+    real code_current [0:255];
+    real code_conductance [0:255];
+
     function automatic int cell_index(input string name);
         int number;
         string digits;
@@ -86,6 +90,23 @@ module bontra_dac #(
         $fclose(file);
         if (found != 25) $fatal(1, "bontra_dac: %s holds %0d of 25 parameters", PARAMS, found);
         if (tau_ns <= 0.0 || delay_ns < 0.0) $fatal(1, "bontra_dac: delay and tau must be positive");
+
+        // Thermometer cell k is on when code[7:4] >= k; binary cell b(n)
+        // with code bit n.
+        for (int value = 0; value < 256; value++) begin
+            code_current[value] = -midscale_current;
+            code_conductance[value] = -midscale_conductance;
+            for (int k = 1; k <= 15; k++)
+                if (value[7:4] >= k) begin
+                    code_current[value] += cell_current[k];
+                    code_conductance[value] += cell_conductance[k];
+                end
+            for (int n = 0; n <= 3; n++)
+                if (value[n]) begin
+                    code_current[value] += cell_current[19 - n];
+                    code_conductance[value] += cell_conductance[19 - n];
+                end
+        end
     end
 
     // ------------------------------------------------------------------
@@ -119,16 +140,11 @@ module bontra_dac #(
     // ------------------------------------------------------------------
     // Static transfer against the voltage at IOUT
     // ------------------------------------------------------------------
-    // Thermometer cell k is on when code[7:4] >= k; binary cell b(n) with
-    // code bit n. The current is that sunk at OUT, positive into the pin.
+    // The current is that sunk at OUT, positive into the pin. The sums
+    // are taken once, since summing the cells at every switching event
+    // took two fifths of the loop bench's run time.
     function automatic real settled(input logic [7:0] value, input real v_iout);
-        real sum;
-        sum = -(midscale_current + midscale_conductance * (v_iout - v_ref));
-        for (int k = 1; k <= 15; k++)
-            if (value[7:4] >= k) sum += cell_current[k] + cell_conductance[k] * (v_iout - v_ref);
-        for (int n = 0; n <= 3; n++)
-            if (value[n]) sum += cell_current[19 - n] + cell_conductance[19 - n] * (v_iout - v_ref);
-        return sum;
+        return code_current[value] + code_conductance[value] * (v_iout - v_ref);
     endfunction
 
     // In test mode IOUT sits below OUT by the drop on the sense resistor,

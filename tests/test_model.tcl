@@ -85,6 +85,42 @@ case edge_without_step_fails {
 }
 
 # ----------------------------------------------------------------------
+# Parameter files
+# ----------------------------------------------------------------------
+case parameters_read {
+    set parameters [model::read_parameters [case_file model_params_good.txt]]
+    near [dict get $parameters tau] 0.8e-9 1e-21 tau
+    near [dict get $parameters sense_resistance] 15e3 1e-9 sense
+    near [lindex [dict get $parameters midscale] 1] [expr {-0.2e-6 / 0.9}] 1e-12 midscale_slope
+    near [lindex [dict get $parameters cell b2] 0] 0.5e-6 1e-18 b2
+}
+
+# The cells of the sweeps, written and read back.
+case parameters_round_trip {
+    set parameters [cells_of model_cells_low.txt model_cells_high.txt]
+    foreach key {delay tau sense_resistance tp_offset} value {1.5e-9 0.8e-9 15e3 -2e-3} {
+        dict set parameters $key $value
+    }
+    close [file tempfile path model_params.txt]
+    model::write_parameters $path $parameters "round trip"
+    set back [model::read_parameters $path]
+    file delete $path
+    foreach name $model::cell_names {
+        near [lindex [dict get $back cell $name] 0] [lindex [dict get $parameters cell $name] 0] 1e-15 $name
+        near [lindex [dict get $back cell $name] 1] [lindex [dict get $parameters cell $name] 1] 1e-14 ${name}_slope
+    }
+    near [dict get $back delay] 1.5e-9 1e-20 delay
+}
+
+case parameters_garbled_fail {
+    fails {model::read_parameters [case_file model_params_garbled.txt]} "*unreadable line 'cell b2*"
+}
+
+case parameters_short_fail {
+    fails {model::read_parameters [case_file model_params_short.txt]} "*has no tau*"
+}
+
+# ----------------------------------------------------------------------
 # Transfer error and loop figures
 # ----------------------------------------------------------------------
 case transfer_error_in_both_orders {
@@ -99,6 +135,41 @@ case transfer_short_fails {
     set ideal [wave::read_table [case_file model_transfer_ideal.txt] {code isunk}]
     set short [wave::read_table [case_file linearity_short.txt]]
     fails {model::transfer_error $ideal $short} "*codes*"
+}
+
+# Three levels, the bump of 0.3 LSB at code 37 at 2.1 V alone, and the
+# levels in another order in the bumped table.
+case transfer_error_by_level {
+    set ideal [wave::read_table [case_file model_transfer_levels_ideal.txt] {level code isunk}]
+    set bump [wave::read_table [case_file model_transfer_levels_bump.txt] {level code isunk}]
+    set errors [model::transfer_errors $ideal $bump]
+    same [lsort [dict keys $errors]] {1.200 1.650 2.100} levels
+    near [dict get $errors 1.650] 0.0 1e-9 at_1.65
+    near [dict get $errors 1.200] 0.0 1e-9 at_1.2
+    near [dict get $errors 2.100] 0.3 1e-6 at_2.1
+    near [model::transfer_error $bump $ideal] 0.3 1e-6 worst
+}
+
+case transfer_at_one_level {
+    set ideal [wave::read_table [case_file model_transfer_levels_ideal.txt] {level code isunk}]
+    set currents [model::transfer_at $ideal 1.2]
+    same [llength $currents] 256 codes
+    near [lindex $currents 0] [expr {-16e-6 - 4.5e-9}] 1e-18 code_0
+    near [lindex $currents end] [expr {15.875e-6 - 4.5e-9}] 1e-18 code_255
+    fails {model::transfer_at $ideal 3.3} "*no level 3.300*"
+}
+
+case transfer_levels_differ_fails {
+    set ideal [wave::read_table [case_file model_transfer_levels_ideal.txt] {level code isunk}]
+    set short [wave::read_table [case_file model_transfer_levels_short.txt] {level code isunk}]
+    fails {model::transfer_error $ideal $short} "*different levels*"
+}
+
+# A transfer without levels cannot stand for one with them.
+case transfer_level_column_missing_fails {
+    set ideal [wave::read_table [case_file model_transfer_levels_ideal.txt] {level code isunk}]
+    set single [wave::read_table [case_file model_transfer_ideal.txt] {code isunk}]
+    fails {model::transfer_error $single $ideal} "*different levels*"
 }
 
 # clutter over residual 1e-20 / 1e-23, Doppler 2.5e-21 over 2e-21
