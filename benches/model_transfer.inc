@@ -31,7 +31,9 @@ set wr_vecnames
 
 * X anchors from the operating point at code 0 and OUT 1.65 V
 * At 1.2 V the operating point of one mismatch sample at tt failed
-* through gmin and source stepping and the transient fallback.
+* through gmin and source stepping and the transient fallback. The sweep
+* starts on the same point, since at ss_cold its first half step, with
+* every anchor taken up at once, failed the same way.
 alter vindex dc = -0.25
 op
 foreach cell xt1 xt2 xt3 xt4 xt5 xt6 xt7 xt8 xt9 xt10 xt11 xt12 xt13 xt14 xt15 xb3 xb2 xb1 xb0
@@ -40,7 +42,7 @@ foreach cell xt1 xt2 xt3 xt4 xt5 xt6 xt7 xt8 xt9 xt10 xt11 xt12 xt13 xt14 xt15 x
 end
 save index code level vsense#branch
 
-dc vindex -0.5 255.25 0.25
+dc vindex -0.25 255.25 0.25
 set sweep = $curplot
 let index_whole = vector(768)
 let level_whole = vector(768)
@@ -48,7 +50,7 @@ let code_whole = vector(768)
 let isunk_whole = vector(768)
 let step = 0
 while step < 768
-  let point = 4 * floor(step / 3) + 1 + step - 3 * floor(step / 3)
+  let point = 4 * floor(step / 3) + step - 3 * floor(step / 3)
   let index_whole[step] = step
   let level_whole[step] = v(level)[point]
   let code_whole[step] = v(code)[point]
