@@ -120,11 +120,15 @@ three corners, and the source of each figure. The corners are tt (tt, AVDD
 and ff_hot (ff, 3.6 V, 105 C, 1.32 V, bcs passives). Every figure comes
 from the CI rehearsal of commit 71cd19d (``.ci/run`` on a clean clone,
 2026-12-21), where the benches simulate the array from its extracted
-layout and the other blocks from their schematics. DNL, INL, the end codes
-and the array's DNL take the worst of ten fixed-seed mismatch samples at
-OUT 1.2 V and 2.1 V. Span and headroom take the worst of AVDD 3.0 and 3.6
-V and -40 and 105 C at each corner, headroom also of OUT 1.2 and 2.1 V.
-The other rows are nominal at OUT 1.65 V.
+layout and the other blocks from their schematics. The model rows come
+from single runs of the model bench on commit 90eaff7 on the same
+circuits (section 9). DNL, INL, the end codes and the array's DNL take
+the worst of ten fixed-seed mismatch samples at OUT 1.2 V and 2.1 V. Span
+and headroom take the worst of AVDD 3.0 and 3.6 V and -40 and 105 C at
+each corner, headroom also of OUT 1.2 and 2.1 V. The model's transfer is
+compared at OUT 1.2, 1.65 and 2.1 V, nominally at every corner and on two
+fixed-seed mismatch samples at tt. The other rows are nominal at OUT
+1.65 V.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +184,8 @@ The other rows are nominal at OUT 1.65 V.
      - 48.04
      - 46.81 (ss_cold)
      - extracted
-   * - Model against transistors, 256-code transfer (model_agreement)
+   * - Model against transistors, 256 codes at OUT 1.2, 1.65 and 2.1 V
+       (model_agreement)
      - 0.25 LSB max
      - 0.0001
      - 0.0001
@@ -188,12 +193,12 @@ The other rows are nominal at OUT 1.65 V.
    * - Static echo after 4,096 pulses (stretch)
      - 36 dB min
      - 41.41
-     - 41.39 (ff_hot)
+     - 41.41 (tt)
      - model
-   * - Doppler echo change after 4,096 pulses (stretch)
+   * - Doppler echo change at 500 Hz after 4,096 pulses (stretch)
      - +-1 dB
-     - 0.00
-     - 0.00
+     - 0.000
+     - 0.000
      - model
    * - Sequencer bench, failed checks
      - 0 max
@@ -254,6 +259,18 @@ The other rows are nominal at OUT 1.65 V.
      - 6 LSB max
      - 0.369
      - 0.432 (ss_cold)
+     - model
+   * - Model against transistors on two mismatch samples, each with its
+       own parameters (model_agreement_mismatch)
+     - 0.25 LSB max
+     - 0.0001
+     - tt only
+     - model and extracted
+   * - Doppler echo change at 470 Hz after 4,096 pulses
+       (doppler_offgrid_model)
+     - +-1 dB
+     - -0.025
+     - -0.030 (ss_cold)
      - model
    * - Power-up, OUT within 0.5 LSB (``make powerup``)
      - 10 us max
@@ -351,7 +368,7 @@ timing at the pins.
      - CLK period
      - falling edge after the register
    * - Falling CLK edge to half-way of the output step, tt, ss_cold, ff_hot
-     - 0.74, 1.02, 0.83
+     - 0.74, 1.00, 0.81
      - ns
      - model bench, delay parameter
    * - Settling to 0.5 LSB after the switching edge, worst corner
@@ -787,13 +804,25 @@ least-squares fit), and a transient step from code 64 to 192 and back
 (delay and tau). The delay is the half-way time of the step and tau the
 charge delay beyond it, so that each step carries the transistors' charge
 into the window that follows. The bench writes the parameter file, runs
-the model over all 256 codes at OUT 1.65 V and compares the transfer with
-a full 256-code transistor sweep of the same corner. It then runs the
-slow-time loop of the specification on the model: 4,096 pulses at 8 kHz,
-a range gate of 256 samples, and per sample a code that steps one LSB
-every 32 pulses towards a zero window charge. A parameter file lines up
-names and values in SI units, as below (``make model-params`` writes the
-tt file, model/bontra_dac_tt.params, which the sequencer bench uses).
+the model over all 256 codes at OUT 1.2 V, 1.65 V and 2.1 V, and compares
+each transfer with a transistor sweep of the same corner that solves
+every code at the three levels. The conductance terms act only away from
+v_ref, and the nominal thermometer cells are all equal, so the comparison
+is also made on two fixed-seed mismatch samples at tt (row
+model_agreement_mismatch). Each sample's model takes the cells, mid-scale
+source and test-pin fit measured on that sample, and the delay and tau of
+the tt parameter file, since the transfer is read settled, 49 ns after
+each switching edge.
+
+The bench then runs the slow-time loop of the specification on the
+model: 4,096 pulses at 8 kHz, a range gate of 256 samples, and per sample
+a code that steps one LSB every 32 pulses towards a zero window charge.
+It runs the loop three times: with the static echo alone, with the echo
+40 dB below it shifted by 500 Hz, and with the same echo shifted by
+470 Hz. A parameter file lines up names and values in SI units. The tt
+file, model/bontra_dac_tt.params, which the sequencer bench uses, is
+written by ``make model-params``. It reads as below, from that target on
+commit 7c63c4f, and the tt run of commit 90eaff7 wrote the same file.
 
 ::
 
@@ -802,8 +831,8 @@ tt file, model/bontra_dac_tt.params, which the sequencer bench uses).
     cell t1           1.998342769e-06 1.013222e-11
     ...
     cell b0           1.249516010e-07 2.244444e-13
-    delay             7.338535e-10
-    tau               5.065472e-10
+    delay             7.372734e-10
+    tau               5.023520e-10
     sense_resistance  1.503446e+04
     tp_offset         -2.498487e-02
 
@@ -812,11 +841,13 @@ and compiles with ``iverilog -g2012``. Icarus 13 does not pass a
 ``string``-typed parameter down, so the parameter is untyped, and a top
 module's parameter can be set with ``iverilog -P``.
 
-The table below gives the model's figures at each corner (CI rehearsal of
-commit 71cd19d). The static suppression is the clutter's RMS window charge
-over the residual's in the last 256 pulses. The Doppler change compares
-the 500 Hz component of the residual over the last 1,024 pulses with that
-of the echo alone.
+The table below gives the model's figures at each corner, from single
+runs of the model bench on commit 90eaff7 (``signoff sim
+signoff/bontra.toml model --corner X``, extracted array, the mismatch
+samples at tt alone). The static suppression is the clutter's RMS window
+charge over the residual's in the last 256 pulses. The Doppler change
+compares the component of the residual at the shift over the last 1,024
+pulses with that of the echo alone.
 
 .. list-table::
    :header-rows: 1
@@ -826,11 +857,16 @@ of the echo alone.
      - tt
      - ss_cold
      - ff_hot
-   * - Transfer against the full transistor sweep, worst code
-       (model_agreement, at most 0.25 LSB)
+   * - Transfer against the transistors at OUT 1.2, 1.65 and 2.1 V,
+       worst code (model_agreement, at most 0.25 LSB)
      - 0.0001 LSB
      - 0.0001 LSB
      - 0.0001 LSB
+   * - Same on two mismatch samples with their own parameters
+       (model_agreement_mismatch, at most 0.25 LSB)
+     - 0.0001 LSB
+     - not run
+     - not run
    * - Codes 0 and 255 against -16 and +15.875 uA (model_end_codes, at
        most 6 LSB)
      - 0.369 LSB
@@ -838,29 +874,42 @@ of the echo alone.
      - 0.365 LSB
    * - Static echo after 4,096 pulses (stretch, at least 36 dB)
      - 41.41 dB
-     - 41.49 dB
-     - 41.39 dB
-   * - Doppler echo change after 4,096 pulses (stretch, within 1 dB)
-     - 0.00 dB
-     - 0.00 dB
-     - 0.00 dB
+     - 41.43 dB
+     - 41.42 dB
+   * - Doppler echo change at 500 Hz (stretch, within 1 dB)
+     - 0.000 dB
+     - 0.000 dB
+     - 0.000 dB
+   * - Doppler echo change at 470 Hz (doppler_offgrid_model, within 1 dB)
+     - -0.025 dB
+     - -0.030 dB
+     - -0.017 dB
    * - Mid-scale current, delay, tau
      - 16.020 uA, 0.74 ns, 0.50 ns
-     - 16.026 uA, 1.02 ns, 0.49 ns
-     - 16.023 uA, 0.83 ns, 0.32 ns
+     - 16.026 uA, 1.00 ns, 0.36 ns
+     - 16.023 uA, 0.81 ns, 0.20 ns
 
 The agreement is that close because the transistor sweep itself adds up
 the cells within 0.00004 LSB (the test-pin bench's sum error), and the
-model's conductances carry the cells from 1.2 V and 2.1 V to 1.65 V. The
-mid-scale fault of tests/faults (a ninth slice) raises the model's
-mid-scale current to 18.02 to 18.03 uA and its end-code error to 16.38
-to 16.45 LSB over the three corners, so the row model_end_codes fails
-(the sign-off's fault check in the same rehearsal).
+model's conductances carry the cells from 1.2 V and 2.1 V to any level
+between. The conductance terms are small against an LSB, and without
+them the model misses by 0.001 LSB at 1.2 V and 2.1 V. On the two
+mismatch samples the thermometer cells spread over 0.19 and 0.09 LSB
+(sigma 0.05 and 0.03 LSB), so a model that takes them in the wrong order
+misses by 0.07 to 0.26 LSB. The mid-scale fault of tests/faults (a ninth
+slice) raises the model's mid-scale current to 18.02 to 18.03 uA and its
+end-code error to 16.38 to 16.45 LSB over the three corners, so the row
+model_end_codes fails (the sign-off's fault check in the CI rehearsal of
+commit 71cd19d, and 18.022 uA and 16.384 LSB at tt on commit 90eaff7).
 
-The Doppler change is exactly zero because the modulator's codes stay
-constant over each block of 32 pulses, which holds exactly two periods of
-the 500 Hz Doppler shift at 8 kHz, so neither the codes nor the
-modulator's decisions carry any of it. The static suppression of about
+The 500 Hz Doppler change is exactly zero whatever the DAC does. The
+modulator decides once every 32 pulses, which at 8 kHz hold exactly two
+periods of 500 Hz, so the echo sums to zero in every decision, the codes
+carry none of it, and the residual's 500 Hz component is the echo's own.
+The specification's row is kept as written. A shift of 470 Hz lies off
+the 250 Hz grid of the decisions, so the codes do respond to it, and its
+row holds the same limits. A loop that steps every 4 pulses in place of
+32 moves that figure to +2.21 dB. The static suppression of about
 41 dB is set by the modulator, which toggles each code by one LSB around
 its converged value, so the residual is about 0.55 LSB rms of window
 charge against 64 LSB rms of clutter. The

@@ -1381,3 +1381,145 @@ the plan's ceiling of 15 minutes for a run, though within the bench's
 time, as signoff printed, most of it the mid-scale fault's three model
 runs. No CI run on 2 cores has been made; by the CPU time it would take
 about 90 minutes there.
+
+51. Model step from code 64 to 128
+==================================
+
+The model bench's step deck was written and described as a step from
+code 64 to 192 and back, but its D6 source fell as D7 rose, so the step
+went from 64 to 128 (the record at tt sank -8.03 uA before the step and
+-0.03 uA after it). D6 now stays high. The record also ran to 560 ns with
+the switching edges at 200 and 400 ns, while the settling fit reads only
+two clock periods before each edge and three after it. The edges are now
+at 100 and 250 ns and the record ends at 405 ns, which cut the step run
+at tt from 43 s to 35 s. The table below gives the delay and tau of the
+two decks (CI rehearsal of commit 71cd19d, then ``signoff sim
+signoff/bontra.toml model --corner X`` on commit 90eaff7, extracted
+array). With eight thermometer cells switching in place of four, the
+charge delay beyond the half-way time is shorter at the corners.
+
+=========  ===================  ===================
+Corner     64 to 128, 560 ns    64 to 192, 405 ns
+=========  ===================  ===================
+tt         0.740 ns, 0.499 ns   0.737 ns, 0.502 ns
+ss_cold    1.02 ns, 0.49 ns     0.995 ns, 0.355 ns
+ff_hot     0.83 ns, 0.32 ns     0.814 ns, 0.198 ns
+=========  ===================  ===================
+
+52. Model transfer at three output levels
+=========================================
+
+The model's transfer is now compared at OUT 1.2 V and 2.1 V as well as
+1.65 V. Three sweeps of the old deck at tt, one a level, took 54, 59 and
+81 CPU s, and at 2.1 V thirteen driver flips restarted gmin stepping
+(14939 iterations against 10022 at 1.65 V). A nested sweep with OUT as
+the inner source restarted cold at every code, 105 times in 288 s. The
+deck now runs one sweep in quarter steps: each code is solved on a half
+step with the clamps at 1.65 V, then on whole steps at 1.65 V, 1.2 V and
+2.1 V, with OUT moved by a current into the load (0.45 V over the
+fixture's 500 ohm). Every flip is then solved at 1.65 V. The sweep took
+68 CPU s at tt and agreed with the three single sweeps within 3e-6 LSB.
+
+Two runs of this deck failed before the sweep. With the operating point
+at index 0, which the quarter steps put at 1.2 V, the operating point of
+mismatch sample 1 at tt failed through gmin stepping, source stepping and
+the transient fallback, and its X anchors were lost. At 1.65 V the same
+sample converged in 381 iterations, so the operating point is now taken
+there. At ss_cold the first point of the sweep, the half step of code 0
+on which every anchor takes hold at once, failed the same way, although
+the old deck had passed it and the deck without the level sources passed
+it as well. The sweep now starts on the whole step of code 0 at 1.65 V,
+which is the operating point itself, and ran through at ss_cold with two
+gmin restarts.
+
+53. Model bench with three levels, mismatch samples and 470 Hz
+==============================================================
+
+The model bench now compares the transfer at three output levels,
+repeats the comparison on two fixed-seed mismatch samples at tt with
+each sample's own cells, and runs the loop with the Doppler shift at
+470 Hz as well as 500 Hz. The table below gives its figures from
+``signoff sim signoff/bontra.toml model --corner X`` on commit 90eaff7
+(extracted array, the other blocks from their schematics, ``--samples 0``
+at ss_cold and ff_hot, where the mismatch row does not run).
+
+====================================  ===============  ===============  ===============
+Figure                                tt               ss_cold          ff_hot
+====================================  ===============  ===============  ===============
+transfer at OUT 1.2 V, LSB            0.00003          0.00003          0.00003
+transfer at OUT 1.65 V, LSB           0.00005          0.00006          0.00011
+transfer at OUT 2.1 V, LSB            0.00004          0.00005          0.00006
+transfer_error_lsb                    0.0001           0.0001           0.0001
+mismatch_transfer_error_lsb           0.0000, 0.0001   not run          not run
+end_error_lsb                         0.369            0.432            0.365
+static_suppression_db                 41.41            41.43            41.42
+doppler_change_db (500 Hz)            0.000            0.000            0.000
+doppler_offgrid_db (470 Hz)           -0.025           -0.030           -0.017
+mid-scale current, uA                 16.0203          16.0258          16.0234
+delay, tau, ns                        0.737, 0.502     0.995, 0.355     0.814, 0.198
+====================================  ===============  ===============  ===============
+
+signoff draws mismatch only for the runs of a row with ``samples``, and
+takes two samples at least. A command bench then finds SIGNOFF_SEED set
+and the mismatch sections and seed in $SIGNOFF_HEADER; in a nominal run
+SIGNOFF_SEED is empty. A nominal run of the bench can therefore never
+hold a mismatch sample, so the locked row model_agreement stays nominal,
+now over the three levels, and the project row model_agreement_mismatch
+judges the samples on a figure of its own, with the same 0.25 LSB. Its
+runs measure the cells and the transfer and take delay and tau from
+model/bontra_dac_tt.params, since the transfer is read settled.
+
+Each figure was checked for a failure that it must see, in a scratch
+copy outside the project. A wrong model was run through the bench's own
+transfer testbench against the transistor records of the runs above and
+judged with meas/model.tcl, and a wrong loop through the loop testbench
+on the tt parameters. The table below gives the worst code over the
+three levels.
+
+===============================  ==========  ==========  ==========
+Model                            nominal tt  sample 1    sample 2
+===============================  ==========  ==========  ==========
+as committed                     0.00005     0.00005     0.00005
+t1 and t15 swapped               0.00005     0.07095     0.07392
+thermometer order reversed       0.00005     0.26230     0.07392
+conductance terms removed        0.00095     0.00093     0.00095
+===============================  ==========  ==========  ==========
+
+The reversed order fails model_agreement_mismatch. The conductance terms
+are worth only 0.001 LSB at 1.2 V and 2.1 V, so their loss moves the
+figure twentyfold but cannot fail it. At 470 Hz the tt figure of
+-0.0246 dB became -0.0285 dB with t8 5 % high, -0.0294 dB with a
+decision every 16 pulses, -0.0344 dB with steps of 2 LSB and +2.21 dB
+with a decision every 4 pulses, while 500 Hz stayed at 0.0000 dB for all
+but the last (+3.01 dB). Under the planted mid-scale fault at tt
+(tests/faults/midscale_extra_slice.patch on commit 90eaff7) the mid-scale
+current was 18.022 uA, end_error_lsb 16.384, transfer_error_lsb 0.0001,
+the static suppression 41.41 dB and the 470 Hz change -0.036 dB.
+
+The model's loop had taken 34.5 CPU s a run, two fifths of it in
+summing the cells at every switching event. The model now sums every
+code once after reading its parameters, and the loop testbench takes the
+window charges of the clutter and the echo in the first pulse, so a loop
+takes 17 to 19 s and gave the same powers to every printed digit. The
+sequencer bench passed on the new model (failures 0, unknown outputs 0).
+The table below gives the CPU time of each run, as ``/usr/bin/time``
+printed for the whole ``signoff sim`` command.
+
+=================================================  ========  ========
+Run                                                Commit    CPU s
+=================================================  ========  ========
+model, tt, before                                  d54a2db   190
+model, tt (``make model-params``)                  7c63c4f   201
+model, tt, nominal and two samples                 90eaff7   489
+model, ss_cold                                     90eaff7   215
+model, ff_hot                                      90eaff7   162
+model, tt, mid-scale fault                         90eaff7   208
+=================================================  ========  ========
+
+A nominal run spends 19 to 27 s in the cell sweeps, 49 to 86 s in the
+transfer sweep, 32 to 43 s in the step and 54 to 60 s in the three loops,
+and a sample run 34 to 39 s in the cell sweeps and 69 to 106 s in the
+transfer. Over the three corners the bench takes 14.4 CPU minutes, 4.8 a
+corner, of which 8.2 at tt with its two samples, and the fault's three
+runs about 10 more. The old bench took 3.2 minutes at tt, so about 19 for
+its six runs.

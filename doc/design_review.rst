@@ -250,3 +250,52 @@ IOUT (0.06 fF) are small.
      - tests/test_placement.tcl, with a table of two swapped units that
        must fail
 
+
+4. Review of the signed-off IP
+==============================
+
+The IP as signed off was reviewed once more by a reviewer who had no part
+in it, who read the layout script, the extracted array, the model, the
+sequencer and its flow reports, the benches and the datasheet. The table
+below lists the findings of that review on the model bench, numbered 14
+and 15 there, with their fixes and the rows that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The loop decides once every 32 pulses, which at 8 kHz hold exactly
+       two periods of 500 Hz, so the echo sums to zero in every decision
+       and the 500 Hz component of the residual equals the echo's
+       whatever the DAC does. The Doppler stretch row reads 0.000 dB at
+       every corner and cannot fail.
+     - medium
+     - The model bench also runs the loop with the echo shifted by
+       470 Hz, off the 250 Hz grid. A wrong cell (t8 5 % high) moves
+       that figure from -0.0246 to -0.0285 dB, a 2 LSB step to
+       -0.0344 dB and a decision every 4 pulses to +2.21 dB, while
+       500 Hz stays at 0.0000 dB for the first two (design notes,
+       section 53).
+     - row doppler_offgrid_model at every corner, within +-1 dB; the
+       specification's 500 Hz row stays as written
+   * - 22
+     - The transfer bench held OUT at 1.65 V, the model's v_ref, so the
+       conductance terms never acted, and the nominal thermometer cells
+       are equal, so a misordered cell index passed. The 0.0001 LSB of
+       model_agreement was the transistors' own summation error.
+     - low
+     - The model's transfer is compared at OUT 1.2 V, 1.65 V and 2.1 V
+       in one transistor sweep, and on two fixed-seed mismatch samples
+       at tt, each with the parameters of its own cells. Without its
+       conductance terms the model misses by 0.00095 LSB at 1.2 V; with
+       t1 and t15 swapped by 0.071 and 0.074 LSB on the two samples, and
+       with the thermometer order reversed by 0.262 LSB (design notes,
+       section 53).
+     - row model_agreement at every corner (three levels, nominal) and
+       row model_agreement_mismatch (two samples at tt)

@@ -44,7 +44,7 @@ The benches simulate the drawn array from its extracted layout and the other blo
 INL, the end codes and the array's DNL take the worst of ten fixed-seed mismatch samples at OUT 1.2 V and 2.1 V;
 span and headroom take the worst of AVDD 3.0 and 3.6 V and -40 and 105 C, headroom also of OUT 1.2 and 2.1 V;
 the other rows are nominal. The model rows come from the model with its parameters from block simulations of the
-same corner. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the conditions, the curves, the
+same corner, in single runs of the model bench on commit 90eaff7 on the same circuits. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the conditions, the curves, the
 timing, power-up and mode changes, the test mode with the tester procedure, the layout and the model's use.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
@@ -57,9 +57,9 @@ timing, power-up and mode changes, the test mode with the tester procedure, the 
 | Test-pin INL less normal-mode INL | 0.2 LSB | 0.0019 | 0.0039 | 0.0002 | extracted |
 | Power at 3.3 V, 20 MS/s | 0.5 mW | 0.197 | | | extracted |
 | Clutter suppression, converged codes (cancel_typical, cancel) | 36 dB min | 48.04 | 46.81 | 47.79 | extracted |
-| Model against transistors, 256-code transfer (model_agreement) | 0.25 LSB | 0.0001 | 0.0001 | 0.0001 | model |
-| Static echo after 4,096 pulses (stretch) | 36 dB min | 41.41 | 41.49 | 41.39 | model |
-| Doppler echo change after 4,096 pulses (stretch) | +-1 dB | 0.00 | 0.00 | 0.00 | model |
+| Model against transistors, 256 codes at OUT 1.2, 1.65 and 2.1 V (model_agreement) | 0.25 LSB | 0.0001 | 0.0001 | 0.0001 | model |
+| Static echo after 4,096 pulses (stretch) | 36 dB min | 41.41 | 41.43 | 41.42 | model |
+| Doppler echo change at 500 Hz after 4,096 pulses (stretch) | +-1 dB | 0.000 | 0.000 | 0.000 | model |
 | Sequencer bench, failed checks | 0 | 0 | | | RTL, Icarus |
 | Sequencer outputs unknown after reset | 0 | 0 | | | RTL, Icarus |
 | Sequencer setup slack, slow and fast Liberty, 5 % derate | 0 ns min | 0.50 | | | routed netlist |
@@ -71,6 +71,8 @@ timing, power-up and mode changes, the test mode with the tester procedure, the 
 | Least Vds - Vdsat, array and bias stacks (headroom) | 0.1 V min | 0.110 | 0.114 | 0.105 | extracted |
 | Least Vds - Vdsat, mid-scale source (headroom_midscale) | 0.15 V min | 0.214 | 0.181 | 0.169 | extracted |
 | Model end codes, OUT 1.65 V (model_end_codes) | 6 LSB | 0.369 | 0.432 | 0.365 | model |
+| Model against transistors on two mismatch samples with their own parameters (model_agreement_mismatch) | 0.25 LSB | 0.0001 | | | model |
+| Doppler echo change at 470 Hz after 4,096 pulses (doppler_offgrid_model) | +-1 dB | -0.025 | -0.030 | -0.017 | model |
 | Power-up, OUT within 0.5 LSB (`make powerup`, make test) | 10 us | 3.87 | 6.22 | 1.87 | extracted |
 | Clutter suppression, open-loop codes (printed only) | | 34.21 | 32.62 | 35.01 | extracted |
 | Continuous 2.6 MHz residual at the CMUT node (printed only) | | 26.37 | 26.71 | 26.14 | extracted |
