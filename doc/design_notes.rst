@@ -1510,6 +1510,8 @@ Run                                                Commit    CPU s
 =================================================  ========  ========
 model, tt, before                                  d54a2db   190
 model, tt (``make model-params``)                  7c63c4f   201
+model, tt, side by side with the run below         d54a2db   231
+model, tt, side by side with the run above         9a53e31   221
 model, tt, nominal and two samples                 90eaff7   489
 model, ss_cold                                     90eaff7   215
 model, ff_hot                                      90eaff7   162
@@ -1522,4 +1524,5 @@ and a sample run 34 to 39 s in the cell sweeps and 69 to 106 s in the
 transfer. Over the three corners the bench takes 14.4 CPU minutes, 4.8 a
 corner, of which 8.2 at tt with its two samples, and the fault's three
 runs about 10 more. The old bench took 3.2 minutes at tt, so about 19 for
-its six runs.
+its six runs. Run side by side at tt, the old bench and the new one
+without its samples took 231 and 221 CPU s.
