@@ -294,3 +294,33 @@ that covers each.
      - the power-up check prints the largest current at OUT and its
        largest 50 ns mean at every corner, and the datasheet's power-up
        table gives them
+   * - 21
+     - The loop decides once every 32 pulses, which at 8 kHz hold exactly
+       two periods of 500 Hz, so the echo sums to zero in every decision
+       and the 500 Hz component of the residual equals the echo's
+       whatever the DAC does. The Doppler stretch row reads 0.000 dB at
+       every corner and cannot fail.
+     - medium
+     - The model bench also runs the loop with the echo shifted by
+       470 Hz, off the 250 Hz grid. A wrong cell (t8 5 % high) moves
+       that figure from -0.0246 to -0.0285 dB, a 2 LSB step to
+       -0.0344 dB and a decision every 4 pulses to +2.21 dB, while
+       500 Hz stays at 0.0000 dB for the first two (design notes,
+       section 53).
+     - row doppler_offgrid_model at every corner, within +-1 dB; the
+       specification's 500 Hz row stays as written
+   * - 22
+     - The transfer bench held OUT at 1.65 V, the model's v_ref, so the
+       conductance terms never acted, and the nominal thermometer cells
+       are equal, so a misordered cell index passed. The 0.0001 LSB of
+       model_agreement was the transistors' own summation error.
+     - low
+     - The model's transfer is compared at OUT 1.2 V, 1.65 V and 2.1 V
+       in one transistor sweep, and on two fixed-seed mismatch samples
+       at tt, each with the parameters of its own cells. Without its
+       conductance terms the model misses by 0.00095 LSB at 1.2 V; with
+       t1 and t15 swapped by 0.071 and 0.074 LSB on the two samples, and
+       with the thermometer order reversed by 0.262 LSB (design notes,
+       section 53).
+     - row model_agreement at every corner (three levels, nominal) and
+       row model_agreement_mismatch (two samples at tt)
