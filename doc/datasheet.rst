@@ -118,11 +118,9 @@ with its limit, the typical figure (tt) and the worst figure over the
 three corners, and the source of each figure. The corners are tt (tt, AVDD
 3.3 V, 27 C, DVDD 1.2 V), ss_cold (ss, 3.0 V, -40 C, 1.08 V, wcs passives)
 and ff_hot (ff, 3.6 V, 105 C, 1.32 V, bcs passives). Every figure comes
-from the CI rehearsal of commit 71cd19d (``.ci/run`` on a clean clone,
-2026-12-21), where the benches simulate the array from its extracted
-layout and the other blocks from their schematics. The model rows come
-from single runs of the model bench on commit 90eaff7 on the same
-circuits (section 9). DNL, INL, the end codes and the array's DNL take
+from the CI rehearsal of commit 381aebc (``.ci/run`` on a clean clone,
+2026-12-22), where the benches simulate the array from its extracted
+layout and the other blocks from their schematics. DNL, INL, the end codes and the array's DNL take
 the worst of ten fixed-seed mismatch samples at OUT 1.2 V and 2.1 V. Span
 and headroom take the worst of AVDD 3.0 and 3.6 V and -40 and 105 C at
 each corner, headroom also of OUT 1.2 and 2.1 V. The model's transfer is
@@ -156,8 +154,8 @@ fixed-seed mismatch samples at tt. The other rows are nominal at OUT
      - extracted
    * - Settling to 0.5 LSB after the 127 to 128 step and back
      - 40 ns max
-     - 5.72
-     - 5.72 (tt)
+     - 5.93
+     - 6.23 (ss_cold)
      - extracted
    * - Span error, AVDD 3.0 and 3.6 V, -40 and 105 C
      - +-1.5 %
@@ -176,13 +174,13 @@ fixed-seed mismatch samples at tt. The other rows are nominal at OUT
      - extracted
    * - Power at 3.3 V and 20 MS/s
      - 0.5 mW max
-     - 0.197
+     - 0.201
      - tt only
      - extracted
    * - Clutter suppression, converged codes (cancel_typical, cancel)
      - 36 dB min
-     - 48.04
-     - 46.81 (ss_cold)
+     - 48.36
+     - 46.98 (ss_cold)
      - extracted
    * - Model against transistors, 256 codes at OUT 1.2, 1.65 and 2.1 V
        (model_agreement)
@@ -277,20 +275,51 @@ fixed-seed mismatch samples at tt. The other rows are nominal at OUT
      - 3.87
      - 6.22 (ss_cold)
      - extracted
+   * - Bias block alone, AVDD to OUT at 2.5 MHz (bias_supply,
+       signoff/bias.toml)
+     - 10 uA/V max
+     - 1.11
+     - 1.14 (ss_cold)
+     - schematic leaf, extracted array
+   * - Mid-scale source alone, AVDD to OUT at 2.5 MHz (midscale_supply,
+       signoff/midscale.toml)
+     - 10 uA/V max
+     - 1.11
+     - 1.14 (ss_cold)
+     - schematic leaf, extracted array
+   * - Driver in all 19 places, settling after the major carry
+       (driver_settling, signoff/driver.toml)
+     - 40 ns max
+     - 6.02
+     - 6.28 (ss_cold)
+     - schematic leaf, extracted array
+   * - Test mux, largest 50 ns mean at OUT while the output enable
+       switches (testmux_enable, signoff/testmux.toml)
+     - 16 uA max
+     - not built
+     -
+     - pending until the output enable exists
    * - **Printed only**
      -
      -
      -
      -
-   * - Clutter suppression, open-loop codes
+   * - Clutter suppression, open-loop codes, from the DC transfer and
+       the charge delay
      -
-     - 34.21 dB
-     - 32.62 dB (ss_cold)
+     - 34.35 dB
+     - 32.63 dB (ss_cold)
      - extracted
    * - Continuous 2.6 MHz residual at the CMUT node
      -
-     - 26.37 dB
-     - 26.14 dB (ff_hot)
+     - 26.24 dB
+     - 26.19 dB (ff_hot)
+     - extracted
+   * - Largest current sunk at OUT at power-up, and its largest 50 ns
+       mean (section 5)
+     -
+     - 1136, 842 uA
+     - 1285, 974 uA (ff_hot)
      - extracted
    * - Summed against full-sweep transfer
      -
@@ -298,9 +327,7 @@ fixed-seed mismatch samples at tt. The other rows are nominal at OUT
      - 0.00004 LSB (ss_cold)
      - extracted
 
-The earlier rehearsal of commit 3fb023c gave the same figures, except that
-its flow stopped at once under make's jobserver (design notes, section
-48). The noise row is a static .noise estimate at mid-code without
+The noise row is a static .noise estimate at mid-code without
 switching noise, since ngspice has no periodic noise analysis. The model
 rows come from the model with its parameters from block simulations of the
 same corner (section 9), and the stretch rows gate nothing.
@@ -318,7 +345,8 @@ DNL 0.199 LSB and INL 0.273 LSB).
 The next shows the current through the 500 ohm load after the falling CLK
 edge that moves the switches, at the 127 to 128 step and back, with the
 0.5 LSB band. The step up settles in 1.65 ns and the step down in
-5.72 ns.
+5.72 ns, measured then to the last time point outside the band, which
+reads up to one time step early (design notes, section 53).
 
 .. image:: plots/settling.png
 
@@ -795,7 +823,7 @@ transient of the first open-loop windows. It then runs one transient of
 2.5 us with those codes and judges its last 40 windows.
 
 The table below gives the figures that the bench prints at each corner
-(CI rehearsal of commit @CANCEL_COMMIT@, extracted array).
+(CI rehearsal of commit 381aebc, extracted array).
 
 .. list-table::
    :header-rows: 1
@@ -854,7 +882,7 @@ Each figure means the following for the charge amplifier.
 
 The figure below shows the charge into the CMUT node in each window of a
 cancel run at tt (``signoff sim signoff/bontra.toml cancel --corner tt``,
-commit @CANCEL_COMMIT@, extracted array), with the converged residual drawn
+commit 381aebc, extracted array), with the converged residual drawn
 ten times larger.
 
 .. image:: plots/cancel.png

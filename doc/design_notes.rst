@@ -1826,3 +1826,62 @@ corner, of which 8.2 at tt with its two samples, and the fault's three
 runs about 10 more. The old bench took 3.2 minutes at tt, so about 19 for
 its six runs. Run side by side at tt, the old bench and the new one
 without its samples took 231 and 221 CPU s.
+
+59. CI time within the budget
+=============================
+
+The sign-off now runs its six configurations one after another, each on
+all but one core, while the transistor checks (the logic check and the
+power-up check at three corners) run one after another on the last
+core. On fewer than four cores the checks follow the sign-offs. So CI
+never runs more processes than there are cores. The table below gives
+the run-minutes of each bench in the CI rehearsal of commit 381aebc on 8
+cores (clean clone, an empty HOME, nothing else on the machine), counted
+as in section 32 from the run folders.
+
+=====================================  =====  ============  ============
+Bench                                  Runs   Run-minutes   Longest run
+=====================================  =====  ============  ============
+linearity (20-step sweep)              60     14.1          0.4
+array (drawn array alone)              60     6.6           0.2
+testpin                                3      7.1           2.9
+cancel (cells, delay, one transient)   3      16.8          6.1
+model (nominal and two samples at tt)  5      16.2          4.0
+model fault (mid-scale)                3      10.8          3.9
+power                                  1      2.4           2.4
+settling                               3      3.8           1.4
+headroom                               24     3.3           0.5
+span and its fault                     24     2.8           0.1
+flow                                   1      1.6           1.6
+seq and its fault                      2      0.4           0.2
+noise, supply                          6      0.6           0.1
+leaves (bias, mid-scale, driver)       9      2.6           0.8
+logic check (make test)                2      7.2           3.8
+power-up check (make test)             3      13.9          5.9
+=====================================  =====  ============  ============
+
+The rehearsal took 22.7 minutes of wall time and 112.8 minutes of CPU
+time, as `.ci/run` printed, against 38.8 minutes and 213.5 CPU minutes
+for commit d54a2db. Against the rehearsal of commit 71cd19d in section
+50, the cancel bench fell from 44.5 run-minutes to 16.8 (section 52),
+linearity from 51.0 to 14.1 (the nodesets of benches/dc_start.inc) and
+power from 9.3 to 2.4. A run took about a quarter longer than alone on
+the machine (cancel at tt 5.6 against 4.4 minutes).
+
+The CPU time and the longest run are within the budget, but the wall
+time is 2.7 minutes over the 20 minutes. The timeline of the run folders
+shows why. For the first 8 minutes after the layout every core was busy.
+The model's mismatch samples then ran, and from 11.6 minutes the planted
+faults, which signoff runs after the rows: the mid-scale fault reruns
+the model bench at three corners, two at a time, until 18.5 minutes.
+Only two to four cores were busy in that tail, and the array and the
+leaf configurations could start only after it. On the last core the
+checks ran for 21.2 minutes (logic 7.2, power-up 13.9). The plain
+remedies are to let the array, the leaves and the checks fill the idle
+cores of the fault phase, which needs a schedule across the sign-off's
+own runs, or to move the checks into the sign-off as benches of their
+own, so that signoff packs them with the rows.
+
+An earlier rehearsal of commit 3448cfe, before the model bench gained
+its samples and while other simulations shared the machine, took 21.6
+minutes and 93.9 CPU minutes. @TWO_CORES_NOTE@

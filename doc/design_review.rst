@@ -284,7 +284,7 @@ that covers each.
        nodesets in place of the transient fallback; CI runs no more
        processes than there are cores.
      - the CI time that `.ci/run` prints, on 8 cores and pinned to 2
-       (design notes, section @CI_SECTION@)
+       (design notes, section 59)
    * - 20
      - OUT carries far more than full scale at power-up: 0.56 mA at
        0.05 us, then about 47 uA sourced, and 75 uA for about 3 us when

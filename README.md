@@ -39,24 +39,26 @@ The test-mode sequencer is `rtl/bontra_seq.sv`, closed through the stock OpenROA
 ## 2 Results
 
 The table below gives every row of the specification and of the project at each corner, from the CI rehearsal of
-commit 71cd19d (`.ci/run` on a clean clone, 2026-12-21), which ended with SIGNOFF PASS on both configurations.
-The benches simulate the drawn array from its extracted layout and the other blocks from their schematics. DNL,
-INL, the end codes and the array's DNL take the worst of ten fixed-seed mismatch samples at OUT 1.2 V and 2.1 V;
-span and headroom take the worst of AVDD 3.0 and 3.6 V and -40 and 105 C, headroom also of OUT 1.2 and 2.1 V;
-the other rows are nominal. The model rows come from the model with its parameters from block simulations of the
-same corner, in single runs of the model bench on commit 90eaff7 on the same circuits. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the conditions, the curves, the
-timing, power-up and mode changes, the test mode with the tester procedure, the layout and the model's use.
+commit 381aebc (`.ci/run` on a clean clone with an empty HOME, 2026-12-22). It ended with SIGNOFF PASS on
+signoff/bontra.toml and signoff/array.toml, and SIGNOFF OPEN on the four leaf configurations, whose blocks are not
+drawn yet. The benches simulate the drawn array from its extracted layout and the other blocks from their
+schematics ("extracted" below). DNL, INL, the end codes and the array's DNL take the worst of ten fixed-seed
+mismatch samples at OUT 1.2 V and 2.1 V; span and headroom take the worst of AVDD 3.0 and 3.6 V and -40 and 105 C,
+headroom also of OUT 1.2 and 2.1 V; the other rows are nominal. The model rows come from the model with its
+parameters from block simulations of the same corner. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives
+the conditions, the curves, the timing, power-up and mode changes, the test mode with the tester procedure, the
+layout and the model's use.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | DNL, untrimmed | 0.5 LSB | 0.199 | 0.219 | 0.176 | extracted |
 | Endpoint INL, untrimmed | 1.0 LSB | 0.259 | 0.282 | 0.229 | extracted |
-| Settling to 0.5 LSB after the 127 to 128 step and back | 40 ns | 5.72 | 5.51 | 5.55 | extracted |
+| Settling to 0.5 LSB after the 127 to 128 step and back | 40 ns | 5.93 | 6.23 | 6.05 | extracted |
 | Span error | +-1.5 % | -0.081 | -0.088 | -0.074 | extracted |
 | Output noise at 2.5 MHz, mid-code (static .noise, no switching noise) | 4 pA/rtHz | 1.99 | 1.83 | 2.12 | extracted |
 | Test-pin INL less normal-mode INL | 0.2 LSB | 0.0019 | 0.0039 | 0.0002 | extracted |
-| Power at 3.3 V, 20 MS/s | 0.5 mW | 0.197 | | | extracted |
-| Clutter suppression, converged codes (cancel_typical, cancel) | 36 dB min | 48.04 | 46.81 | 47.79 | extracted |
+| Power at 3.3 V, 20 MS/s | 0.5 mW | 0.201 | | | extracted |
+| Clutter suppression, converged codes (cancel_typical, cancel) | 36 dB min | 48.36 | 46.98 | 48.11 | extracted |
 | Model against transistors, 256 codes at OUT 1.2, 1.65 and 2.1 V (model_agreement) | 0.25 LSB | 0.0001 | 0.0001 | 0.0001 | model |
 | Static echo after 4,096 pulses (stretch) | 36 dB min | 41.41 | 41.43 | 41.42 | model |
 | Doppler echo change at 500 Hz after 4,096 pulses (stretch) | +-1 dB | 0.000 | 0.000 | 0.000 | model |
@@ -73,21 +75,38 @@ timing, power-up and mode changes, the test mode with the tester procedure, the 
 | Model end codes, OUT 1.65 V (model_end_codes) | 6 LSB | 0.369 | 0.432 | 0.365 | model |
 | Model against transistors on two mismatch samples with their own parameters (model_agreement_mismatch) | 0.25 LSB | 0.0001 | | | model |
 | Doppler echo change at 470 Hz after 4,096 pulses (doppler_offgrid_model) | +-1 dB | -0.025 | -0.030 | -0.017 | model |
+| Bias block alone, AVDD to OUT at 2.5 MHz (bias_supply, signoff/bias.toml) | 10 uA/V | 1.11 | 1.14 | 1.08 | schematic leaf, extracted array |
+| Mid-scale source alone, AVDD to OUT at 2.5 MHz (midscale_supply, signoff/midscale.toml) | 10 uA/V | 1.11 | 1.14 | 1.08 | schematic leaf, extracted array |
+| Driver in all 19 places, settling after the major carry (driver_settling, signoff/driver.toml) | 40 ns | 6.02 | 6.28 | 6.05 | schematic leaf, extracted array |
+| Test mux, largest 50 ns mean at OUT while the output enable switches (testmux_enable) | 16 uA | | | | pending: the output enable comes with standby |
 | Power-up, OUT within 0.5 LSB (`make powerup`, make test) | 10 us | 3.87 | 6.22 | 1.87 | extracted |
-| Clutter suppression, open-loop codes (printed only) | | 34.21 | 32.62 | 35.01 | extracted |
-| Continuous 2.6 MHz residual at the CMUT node (printed only) | | 26.37 | 26.71 | 26.14 | extracted |
+| Power-up, largest current sunk at OUT, at 0 us (printed only) | | 1136 | 999 | 1285 | extracted, uA |
+| Power-up, largest 50 ns mean of the current sunk at OUT (printed only) | | 842 | 740 | 974 | extracted, uA |
+| Power-up, largest current sourced at OUT, near 0.31 us (printed only) | | 47.2 | 46.8 | 42.4 | extracted, uA |
+| Clutter suppression, open-loop codes, from the DC transfer and the charge delay (printed only) | | 34.35 | 32.63 | 35.05 | extracted |
+| Continuous 2.6 MHz residual at the CMUT node (printed only) | | 26.24 | 26.64 | 26.19 | extracted |
 
-The CI rehearsal of commit 71cd19d took 35.1 minutes of wall time and 172.6 minutes of CPU time on 8 cores, with
-a test-mode transient running beside it. That is within the plan's budget of 180 CPU minutes and the 120-minute
-ceiling, but over its aim of 30 minutes, and one cancel run took 16.1 minutes, over the plan's 15-minute ceiling
-for a run (design notes, section 50). No CI run on 2 cores has been made; by the CPU time it would take about 90
-minutes there.
+The leaf rows run on the schematic of their block until it is drawn, so their layout items stand in
+`signoff/pending`; the supply benches of the bias block, the mid-scale source and the whole IP simulate one
+circuit and agree in every digit today. Settling is measured to the exit from the 0.5 LSB band interpolated
+between the simulator's points, which reads 0.2 to 0.8 ns later than the last point outside the band that earlier
+figures used (design notes, section 53). The power-up peak at 0 us is the junction current of the output gate
+while AVDD is still at zero and the load holds OUT; the output enable of the standby work removes it.
+
+The CI rehearsal of commit 381aebc took 22.7 minutes of wall time and 112.8 minutes of CPU time on 8 cores, with
+no run over 6.1 minutes, and @TWO_CORES@ pinned to 2 cores (`taskset -c 0,1 bash .ci/run`). The plan's budget is
+20 minutes and 120 CPU minutes on 8 cores, no run over 15 minutes, and 75 minutes on 2 cores. The wall time on
+8 cores is over by 2.7 minutes, because the sign-off's planted faults run after its rows with only two to four
+runs at once, and the transistor checks beside it take 21 minutes on their one core (design notes, section
+59).
 
 ## 3 Getting started
 
 Two commands set up a fresh machine and run the work. The first installs what the project uses and runs the
-main job, the cancel bench at the typical corner. The second runs the tests: the Tcl measurement tests, the
-transistor-level logic and power-up checks, and the whole sign-off.
+main job, the cancel bench at the typical corner, which builds the array's layout and then takes about five
+minutes on one core. It prints each of its runs as it ends, with its corner and time: the cells' DC sweep, the
+delay transient, the converged transient and the figures. The second runs the tests: the Tcl measurement tests,
+the whole sign-off with its six configurations, and the transistor-level logic and power-up checks.
 
     bash .ci/install && make main
     make test
@@ -99,7 +118,10 @@ SIGNOFF PASS is signed off. Rows still open are listed with their reasons in `si
 
 | Target | What it runs |
 |---|---|
-| `make test` | Tcl tests, the array's layout, both sign-offs, logic check, power-up check at three corners |
+| `make test` | Tcl tests, the array's layout and extraction, then the sign-offs beside the transistor checks, with no more processes than cores |
+| `make signoffs` | the six configurations one after another: bontra, array and the four leaves |
+| `make checks` | the logic check and the power-up check at three corners |
+| `make signoff-leaves` | the sign-offs of the bias block, mid-scale source, driver and test mux (`make signoff-bias` for one) |
 | `make -j2 logic-check` | the logic check at tt, its D-path and SEQ-path transients at once, then both records |
 | `make powerup` | power-up check at tt, ss_cold and ff_hot (`make powerup-tt` for one corner) |
 | `make BENCH CORNER=tt` | one bench (linearity, span, noise, supply, headroom, testpin, settling, power, cancel) at one corner |
@@ -120,6 +142,7 @@ SIGNOFF PASS is signed off. Rows still open are listed with their reasons in `si
 
 `doc/datasheet.rst` is the datasheet. `doc/design_review.rst` holds the review findings with their fixes and the
 runs that cover them, and `doc/design_notes.rst` records the design failures met so far with their causes and
-fixes. Its section 30 gives the table of the crossed-corner runs (`make crossed`), and sections 32 and 50 the
-run-minutes of the CI run by bench, before and after the model, the sequencer and the flow were added. The
+fixes. Its section 30 gives the table of the crossed-corner runs (`make crossed`), sections 32 and 50 the
+run-minutes of earlier CI runs by bench, section 51 where a transient of the whole IP spends its time, section 52
+the cancel bench in one transient, and section 59 the CI time of this sign-off on 8 and on 2 cores. The
 layout of the drawn array, its figures and its picture are in the datasheet, section 7.
