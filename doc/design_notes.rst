@@ -1884,4 +1884,11 @@ own, so that signoff packs them with the rows.
 
 An earlier rehearsal of commit 3448cfe, before the model bench gained
 its samples and while other simulations shared the machine, took 21.6
-minutes and 93.9 CPU minutes. @TWO_CORES_NOTE@
+minutes and 93.9 CPU minutes.
+
+The same commit, 381aebc, pinned to two cores (``taskset -c 0,1 bash
+.ci/run``, clean clone, an empty HOME, signoff then sees two cores) took
+62.9 minutes of wall time and 111.2 minutes of CPU time, within the 75
+minutes of the budget, with the same verdicts and the same figures as
+on 8 cores. There the sign-offs ran first on both cores and the checks
+after them, two at a time.

@@ -94,7 +94,8 @@ figures used (design notes, section 53). The power-up peak at 0 us is the juncti
 while AVDD is still at zero and the load holds OUT; the output enable of the standby work removes it.
 
 The CI rehearsal of commit 381aebc took 22.7 minutes of wall time and 112.8 minutes of CPU time on 8 cores, with
-no run over 6.1 minutes, and @TWO_CORES@ pinned to 2 cores (`taskset -c 0,1 bash .ci/run`). The plan's budget is
+no run over 6.1 minutes, and 62.9 minutes of wall time and 111.2 minutes of CPU time pinned to 2 cores
+(`taskset -c 0,1 bash .ci/run`), with the same verdicts and figures. The plan's budget is
 20 minutes and 120 CPU minutes on 8 cores, no run over 15 minutes, and 75 minutes on 2 cores. The wall time on
 8 cores is over by 2.7 minutes, because the sign-off's planted faults run after its rows with only two to four
 runs at once, and the transistor checks beside it take 21 minutes on their one core (design notes, section
