@@ -119,11 +119,7 @@ if {[catch {
         [expr {[dict get $delays rise] * 1e9}] [expr {[dict get $delays fall] * 1e9}]]
 
     # open-loop codes, judged on the DC transfer and the delay
-    set clutter_charges {}
-    for {set m $cancel::first} {$m < $cancel::windows} {incr m} {
-        set t0 [cancel::window_start $m]
-        lappend clutter_charges [cancel::clutter_charge $t0 [expr {$t0 + $cancel::period}]]
-    }
+    set clutter_charges [cancel::clutter_charges]
     set open [cancel::open_codes]
     set predicted [cancel::predicted_residual $open $transfer $delays]
     puts [format "open_loop_db = %.2f" [cancel::suppression_db $clutter_charges $predicted]]

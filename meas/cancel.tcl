@@ -51,17 +51,27 @@ proc cancel::open_codes {} {
     return $codes
 }
 
-# Net charge of a current record in each window from m = first on.
-proc cancel::window_charges {times current} {
+# Start times of the measured windows, m = first on.
+proc cancel::measured_starts {} {
     variable windows
     variable first
-    variable period
-    set charges {}
+    set starts {}
     for {set m $first} {$m < $windows} {incr m} {
-        set t0 [cancel::window_start $m]
-        lappend charges [wave::integral $times $current $t0 [expr {$t0 + $period}]]
+        lappend starts [cancel::window_start $m]
     }
-    return $charges
+    return $starts
+}
+
+# Clutter charge of each measured window, from its formula.
+proc cancel::clutter_charges {} {
+    variable period
+    lmap t0 [cancel::measured_starts] {cancel::clutter_charge $t0 [expr {$t0 + $period}]}
+}
+
+# Net charge of a current record in each measured window.
+proc cancel::window_charges {times current} {
+    variable period
+    lmap t0 [cancel::measured_starts] {wave::integral $times $current $t0 [expr {$t0 + $period}]}
 }
 
 # Suppression in dB: RMS clutter charge over RMS residual charge.
@@ -194,15 +204,14 @@ proc cancel::dac_charge {transfer delays before code} {
 # Residual charge (clutter less the DAC's) of each window from first on,
 # predicted from the transfer and the delays.
 proc cancel::predicted_residual {codes transfer delays} {
-    variable windows
     variable first
-    variable period
     set residual {}
-    for {set m $first} {$m < $windows} {incr m} {
-        set t0 [cancel::window_start $m]
+    set m $first
+    foreach clutter [cancel::clutter_charges] {
         set before [lindex $codes [expr {$m - 1}]]
         set charge [cancel::dac_charge $transfer $delays $before [lindex $codes $m]]
-        lappend residual [expr {[cancel::clutter_charge $t0 [expr {$t0 + $period}]] - $charge}]
+        lappend residual [expr {$clutter - $charge}]
+        incr m
     }
     return $residual
 }

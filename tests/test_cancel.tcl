@@ -32,6 +32,23 @@ case suppression_needs_matching_windows {
     fails {cancel::suppression_db {1 2} {0 0}} "*exactly zero*"
 }
 
+# Every window's formula charge equals the integral of a finely sampled
+# clutter record over the same window.
+case clutter_charges_follow_the_record {
+    set times {}
+    set current {}
+    for {set n 0} {$n <= 25000} {incr n} {
+        set t [expr {$n * 0.1e-9}]
+        lappend times $t
+        lappend current [expr {12e-6 * sin(2 * acos(-1) * 2.6e6 * $t)}]
+    }
+    set formula [cancel::clutter_charges]
+    same [llength $formula] 40 windows
+    foreach a $formula b [cancel::window_charges $times $current] {
+        near $a $b 1e-18 window_charge
+    }
+}
+
 case window_charges_of_a_constant_current {
     set charges [cancel::window_charges {0 1e-6 3e-6} {1e-6 1e-6 1e-6}]
     same [llength $charges] 40 windows
