@@ -9,7 +9,7 @@ RUN      := build/run
 CORNER   ?= tt
 LEAVES   := bias array driver logic midscale testmux
 LEAF_CONFIGS := bias midscale driver testmux
-BENCHES  := linearity span noise supply headroom testpin settling power cancel
+BENCHES  := linearity span noise supply headroom testpin settling power cancel testmode_codes
 POWERUP_CORNERS := tt ss_cold ff_hot
 POWERUP_CHECKED := tt ss_cold ff_hot
 # largest power-up time step; ss_cold stopped at IREF with 10 ns
@@ -34,7 +34,10 @@ CONFIGS      := $(CONFIG) signoff/array.toml $(addprefix signoff/,$(addsuffix .t
 SIDE_LANE    := $(shell test $(JOBS) -ge 4 && echo yes)
 SIGNOFF_JOBS := $(if $(SIDE_LANE),$(shell echo $$(($(JOBS) - 1))),$(JOBS))
 
-test: tcl-tests layout build/extracted/bontra_array.spice
+# The array's layout and the sequencer's flow are built side by side
+# before the sign-offs, which simulate both.
+test: tcl-tests
+	$(MAKE) --no-print-directory -j2 build/extracted/bontra_array.spice build/flow/bontra_seq.spice
 ifeq ($(SIDE_LANE),yes)
 	$(MAKE) --no-print-directory -j2 -Otarget signoffs checks-in-line
 else
@@ -131,7 +134,7 @@ testmode: $(RUN)/testmode/cells.inc
 		|| { tail -20 ngspice.log; exit 1; }
 	tclsh meas/testmode.tcl $(RUN)/testmode/testmode.txt 31
 
-signoff:
+signoff: layout build/flow/bontra_seq.spice
 	signoff run -j $(JOBS) $(CONFIG)
 
 pending:
@@ -249,6 +252,7 @@ build/crossed/%/line.txt: $(wildcard spice/*.spice benches/* meas/*.tcl) build/e
 # ----------------------------------------------------------------------
 
 $(BENCHES): layout
+testmode_codes: build/flow/bontra_seq.spice
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # The bench's own lines (each run with its corner and time) are shown
