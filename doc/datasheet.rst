@@ -172,7 +172,8 @@ fixed-seed mismatch samples at tt. The other rows are nominal at OUT
      - 0.0019
      - 0.0039 (ss_cold)
      - extracted
-   * - Power at 3.3 V and 20 MS/s
+   * - Power at 3.3 V and 20 MS/s, cancel code sequence, IREF counted
+       at its pin
      - 0.5 mW max
      - 0.201
      - tt only
@@ -328,7 +329,10 @@ fixed-seed mismatch samples at tt. The other rows are nominal at OUT
      - extracted
 
 The noise row is a static .noise estimate at mid-code without
-switching noise, since ngspice has no periodic noise analysis. The model
+switching noise, since ngspice has no periodic noise analysis. The power
+row counts AVDD, DVDD and 8 uA times the voltage of the IREF pin while
+the codes of the cancel bench's clutter sequence are applied. Power rises
+with code activity, and a full-scale code change every clock draws more. The model
 rows come from the model with its parameters from block simulations of the
 same corner (section 9), and the stretch rows gate nothing.
 
@@ -418,8 +422,10 @@ edge. The logic's budget is 2 ns of setup and hold at D.
 
 IREF must flow when the supplies come up. The power-up check (``make
 powerup``, run at tt, ss_cold and ff_hot by ``make test``) ramps AVDD from
-0 to 400 ns and DVDD from 100 to 500 ns with IREF present from the start,
-code 195 on D and OUT held at 1.65 V, on the extracted array. The table
+0 to 400 ns and DVDD from 100 to 500 ns, with IREF already flowing into
+the pin before AVDD rises, code 195 on D and OUT held at 1.65 V, on the
+extracted array. A reference that starts with AVDD must first charge the
+IREF and VBN nodes, and OUT then takes longer. The table
 below gives, at each corner, the largest current at OUT from the start of
 the ramps to the first rise of TE, its largest mean over one 50 ns clock
 period, the same two for the current that OUT sources, and the time after

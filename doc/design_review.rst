@@ -259,8 +259,8 @@ had no part in it, with the layout script, the extracted array, the
 model, the sequencer with its flow reports, the benches and the
 datasheet, and a clean-clone CI run made beside it. No finding is a
 fault that a chip would carry. The table below lists the findings,
-numbered 12 to 15 in the review and 19 to 22 here, with the run or row
-that covers each.
+numbered 12 to 15 in the review and 19 to 22 here, and the later
+findings from 23 on, with the run or row that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -324,3 +324,10 @@ that covers each.
        section 53).
      - row model_agreement at every corner (three levels, nominal) and
        row model_agreement_mismatch (two samples at tt)
+   * - 23
+     - The power figure and the power-up time stated no conditions, yet
+       hold only for the cancel sequence and for IREF flowing before AVDD
+       rises.
+     - low
+     - Both conditions are stated beside the figures.
+     - datasheet sections 3 and 5, README

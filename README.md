@@ -57,7 +57,7 @@ layout and the model's use.
 | Span error | +-1.5 % | -0.081 | -0.088 | -0.074 | extracted |
 | Output noise at 2.5 MHz, mid-code (static .noise, no switching noise) | 4 pA/rtHz | 1.99 | 1.83 | 2.12 | extracted |
 | Test-pin INL less normal-mode INL | 0.2 LSB | 0.0019 | 0.0039 | 0.0002 | extracted |
-| Power at 3.3 V, 20 MS/s | 0.5 mW | 0.201 | | | extracted |
+| Power at 3.3 V, 20 MS/s, cancel code sequence, IREF counted at its pin | 0.5 mW | 0.201 | | | extracted |
 | Clutter suppression, converged codes (cancel_typical, cancel) | 36 dB min | 48.36 | 46.98 | 48.11 | extracted |
 | Model against transistors, 256 codes at OUT 1.2, 1.65 and 2.1 V (model_agreement) | 0.25 LSB | 0.0001 | 0.0001 | 0.0001 | model |
 | Static echo after 4,096 pulses (stretch) | 36 dB min | 41.41 | 41.43 | 41.42 | model |
@@ -79,12 +79,16 @@ layout and the model's use.
 | Mid-scale source alone, AVDD to OUT at 2.5 MHz (midscale_supply, signoff/midscale.toml) | 10 uA/V | 1.11 | 1.14 | 1.08 | schematic leaf, extracted array |
 | Driver in all 19 places, settling after the major carry (driver_settling, signoff/driver.toml) | 40 ns | 6.02 | 6.28 | 6.05 | schematic leaf, extracted array |
 | Test mux, largest 50 ns mean at OUT while the output enable switches (testmux_enable) | 16 uA | | | | pending: the output enable comes with standby |
-| Power-up, OUT within 0.5 LSB (`make powerup`, make test) | 10 us | 3.87 | 6.22 | 1.87 | extracted |
+| Power-up, OUT within 0.5 LSB, IREF flowing before AVDD rises (`make powerup`, make test) | 10 us | 3.87 | 6.22 | 1.87 | extracted |
 | Power-up, largest current sunk at OUT, at 0 us (printed only) | | 1136 | 999 | 1285 | extracted, uA |
 | Power-up, largest 50 ns mean of the current sunk at OUT (printed only) | | 842 | 740 | 974 | extracted, uA |
 | Power-up, largest current sourced at OUT, near 0.31 us (printed only) | | 47.2 | 46.8 | 42.4 | extracted, uA |
 | Clutter suppression, open-loop codes, from the DC transfer and the charge delay (printed only) | | 34.35 | 32.63 | 35.05 | extracted |
 | Continuous 2.6 MHz residual at the CMUT node (printed only) | | 26.24 | 26.64 | 26.19 | extracted |
+
+Power rises with code activity, and a full-scale code change every clock draws more than the cancel sequence
+of the power row. The power-up time holds with IREF already flowing into the pin before AVDD rises. A reference
+that starts with AVDD must first charge the IREF and VBN nodes, and OUT then takes longer.
 
 The leaf rows run on the schematic of their block until it is drawn, so their layout items stand in
 `signoff/pending`; the supply benches of the bias block, the mid-scale source and the whole IP simulate one
