@@ -124,7 +124,7 @@ seq-codes: $(RUN)/seq_codes/cells.inc
 $(RUN)/testmode/cells.inc: $(wildcard spice/*.spice) sim/corner_tt.inc build/extracted/bontra_array.spice build/flow/bontra_seq.spice
 	mkdir -p $(@D)
 	cp sim/corner_tt.inc $(@D)/corner.inc
-	( for leaf in $(filter-out array,$(LEAVES)) analog; do echo ".include $(CURDIR)/spice/bontra_$$leaf.spice"; done; \
+	( for leaf in $(filter-out array,$(LEAVES)) analog top; do echo ".include $(CURDIR)/spice/bontra_$$leaf.spice"; done; \
 	  echo ".include $(CURDIR)/build/extracted/bontra_array.spice"; \
 	  echo ".include $(CURDIR)/build/flow/bontra_seq.spice" ) > $@
 

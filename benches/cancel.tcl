@@ -73,7 +73,7 @@ proc simulate {name codes} {
     puts $channel ""
     puts $channel "* codes, test mode off"
     puts -nonewline $channel [cancel::d_sources $codes]
-    puts $channel "Vte  tes  0  0"
+    puts $channel "Vte  tesrc  0  0"
     puts $channel ""
     puts $channel "* clutter, 12 uA peak at 2.6 MHz into the CMUT node"
     puts $channel "Iclut  0   cs    SIN(0 $cancel::amplitude $cancel::frequency)"

@@ -26,7 +26,7 @@ Vd4  d4s  0  PWL(0 {dvdd} 205n {dvdd} 205.2n 0 355n 0 355.2n {dvdd})
 Vd5  d5s  0  PWL(0 {dvdd} 205n {dvdd} 205.2n 0 355n 0 355.2n {dvdd})
 Vd6  d6s  0  PWL(0 {dvdd} 205n {dvdd} 205.2n 0 355n 0 355.2n {dvdd})
 Vd7  d7s  0  PWL(0 0 205n 0 205.2n {dvdd} 355n {dvdd} 355.2n 0)
-Vte  tes  0  0
+Vte  tesrc  0  0
 
 .control
 set wr_singlescale

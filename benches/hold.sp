@@ -15,7 +15,7 @@ Vd4  d4s  0  PWL(0 0 55n 0 55.2n {dvdd} 155n {dvdd} 155.2n 0 255n 0 255.2n {dvdd
 Vd5  d5s  0  PWL(0 0 55n 0 55.2n {dvdd} 155n {dvdd} 155.2n 0 255n 0 255.2n {dvdd} 305n {dvdd} 305.2n 0 405n 0 405.2n {dvdd})
 Vd6  d6s  0  PWL(0 0 55n 0 55.2n {dvdd} 155n {dvdd} 155.2n 0 255n 0 255.2n {dvdd} 305n {dvdd} 305.2n 0 405n 0 405.2n {dvdd})
 Vd7  d7s  0  PWL(0 0 55n 0 55.2n {dvdd} 105n {dvdd} 105.2n 0 155n 0 155.2n {dvdd} 205n {dvdd} 205.2n 0 255n 0 255.2n {dvdd} 305n {dvdd} 305.2n 0 355n 0 355.2n {dvdd} 405n {dvdd} 405.2n 0)
-Vte  tes  0  0
+Vte  tesrc  0  0
 
 .control
 set wr_singlescale

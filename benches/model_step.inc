@@ -16,7 +16,7 @@ Vd4  d4s  0  0
 Vd5  d5s  0  0
 Vd6  d6s  0  {dvdd}
 Vd7  d7s  0  PWL(0 0 55n 0 55.2n {dvdd} 205n {dvdd} 205.2n 0)
-Vte  tes  0  0
+Vte  tesrc  0  0
 
 .control
 set wr_singlescale

@@ -52,7 +52,7 @@ Rtp     tp     0     1meg
 Ctp     tp     0     10p
 
 Xdut d0 d1 d2 d3 d4 d5 d6 d7 0 0 0 0 0 0 0 0
-+ clk te iref out tp avdd dvdd 0 bontra_top
++ clk te tes iref out tp avdd dvdd 0 bontra_top
 
 .control
 set wr_singlescale

@@ -4,7 +4,7 @@
 .include tran_fixture.inc
 .include cancel_codes.inc
 
-Vte  tes  0  0
+Vte  tesrc  0  0
 
 .control
 save v(avdd) v(dvdd) v(iref) i(vavdd) i(vdvdd)

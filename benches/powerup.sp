@@ -52,8 +52,8 @@ Rd7     d7s    d7    100
 Vteraw  teraw  0  PWL(0 0 11035n 0 11035.2n 1 11335n 1 11335.2n 0
 +                     11624.8n 0 11625n 1 11925n 1 11925.2n 0
 +                     12140n 0 12140.2n 1 12440n 1 12440.2n 0)
-Bte     tes    0  V = v(dvdd) * v(teraw)
-Rte     tes    te    100
+Bte     tesrc  0  V = v(dvdd) * v(teraw)
+Rte     tesrc  te    100
 
 * CMUT and charge amplifier, tester
 Vsense  out    load  0
@@ -64,12 +64,12 @@ Rtp     tp     0     1meg
 Ctp     tp     0     10p
 
 Xdut d0 d1 d2 d3 d4 d5 d6 d7 0 0 0 0 0 0 0 0
-+ clk te iref out tp avdd dvdd 0 bontra_top
++ clk te tes iref out tp avdd dvdd 0 bontra_top
 
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vsense) v(clk) v(te) v(iref) v(xdut.tes) v(xdut.xcore.vbn) v(xdut.xcore.vcn) v(xdut.xcore.vbp) v(xdut.xcore.vcp)
+save i(vsense) v(clk) v(te) v(iref) v(tes) v(xdut.xcore.vbn) v(xdut.xcore.vcn) v(xdut.xcore.vbp) v(xdut.xcore.vcp)
 save v(xdut.xcore.vswh) v(xdut.xcore.t1on) v(xdut.xcore.t1off) v(xdut.xcore.t2on) v(xdut.xcore.t2off) v(xdut.xcore.t3on) v(xdut.xcore.t3off) v(xdut.xcore.t4on)
 save v(xdut.xcore.t4off) v(xdut.xcore.t5on) v(xdut.xcore.t5off) v(xdut.xcore.t6on) v(xdut.xcore.t6off) v(xdut.xcore.t7on) v(xdut.xcore.t7off) v(xdut.xcore.t8on)
 save v(xdut.xcore.t8off) v(xdut.xcore.t9on) v(xdut.xcore.t9off) v(xdut.xcore.t10on) v(xdut.xcore.t10off) v(xdut.xcore.t11on) v(xdut.xcore.t11off) v(xdut.xcore.t12on)
@@ -78,7 +78,7 @@ save v(xdut.xcore.b3off) v(xdut.xcore.b2on) v(xdut.xcore.b2off) v(xdut.xcore.b1o
 tran 10n 12550n 0 $&max_step
 let iout = -i(vsense)
 let clk = v(clk)
-let tes = v(xdut.tes)
+let tes = v(tes)
 let iref = v(iref)
 let vbn = v(xdut.xcore.vbn)
 let vcn = v(xdut.xcore.vcn)

@@ -14,7 +14,7 @@ Vd4  d4s  0  PWL(0 {dvdd} 305n {dvdd} 305.2n 0 705n 0 705.2n {dvdd})
 Vd5  d5s  0  PWL(0 {dvdd} 305n {dvdd} 305.2n 0 705n 0 705.2n {dvdd})
 Vd6  d6s  0  PWL(0 {dvdd} 305n {dvdd} 305.2n 0 705n 0 705.2n {dvdd})
 Vd7  d7s  0  PWL(0 0 305n 0 305.2n {dvdd} 705n {dvdd} 705.2n 0)
-Vte  tes  0  0
+Vte  tesrc  0  0
 
 .control
 set wr_singlescale

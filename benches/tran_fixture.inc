@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------
 * CLK falls at every multiple of 50 ns (20 MHz) and rises 25 ns later.
 * The bench adds its D sources (nodes d0s to d7s) and its TE source
-* (node tes). SEQ is tied low until the sequencer is added.
+* (node tesrc). SEQ is tied low, since no sequencer drives it.
 
 .param vout=1.65
 
@@ -32,7 +32,7 @@ Rd4     d4s    d4    100
 Rd5     d5s    d5    100
 Rd6     d6s    d6    100
 Rd7     d7s    d7    100
-Rte     tes    te    100
+Rte     tesrc  te    100
 
 * CMUT and charge amplifier: 5 pF || 500 ohm to vout
 Vpin    out    cmut  0
@@ -46,4 +46,4 @@ Rtp     tp     0     1meg
 Ctp     tp     0     10p
 
 Xdut d0 d1 d2 d3 d4 d5 d6 d7 0 0 0 0 0 0 0 0
-+ clk te iref out tp avdd dvdd 0 bontra_top
++ clk te tes iref out tp avdd dvdd 0 bontra_top

@@ -10,11 +10,11 @@ module bontra_dac #(
     input  logic [7:0] seq,
     input  logic       clk,
     input  logic       te,
+    output logic       tes,
     input  real        v_out,
     output real        i_out,
     output real        q_out,
     output real        v_tp,
-    output logic       tes,
     output logic [7:0] code
 );
 
