@@ -37,20 +37,20 @@ The figure below shows the signal path.
 
 ::
 
-    D[7:0]  SEQ[7:0]  TE  CLK                     AVDD (also the dump node)
-       |       |      |    |                          |
-    +--v-------v------v----v---+   19 x  +--------+   |  +--------------+
+    D[7:0]            TE  CLK                     AVDD (also the dump node)
+       |              |    |                          |
+    +--v--------------v----v---+   19 x  +--------+   |  +--------------+
     | bontra_logic (std cells) |-------->| driver |---+->| bontra_array |<-- VBN VCN
     | TE sync, TE mux, input   |  DVDD   | latch, |  VSWH| 15 T + 4 B   |
     | register, 4-to-15 decoder|  AVDD   | shift  |      | NMOS cells   |
     +--------------------------+         +--------+      +------+-------+
-          |  TES        ^ SEQ                                   | IOUT
-    +-----v-------------+------+   IREF --> bontra_bias --VBN VCN VSWH VBP VCP
-    | bontra_seq (std cells)   |                bontra_midscale --+  (+16 uA into IOUT)
-    | ramps and checkerboard   |                                  |
-    +--------------------------+   TES --> bontra_testmux: TG IOUT-OUT, Rsense IOUT-OUT, TG IOUT-TP
-                                                                  |
-                                                          OUT (5 pF || 500 ohm to 1.65 V)   TP (tester)
+          |  TES        ^ SEQ[7:0]                              | IOUT
+  - - - - o - - - - - - o - - ports of bontra_top      IREF --> bontra_bias --VBN VCN VSWH VBP VCP
+    +-----v-------------+------+                bontra_midscale --+  (+16 uA into IOUT)
+    | bontra_seq (std cells)   |                                  |
+    | ramps and checkerboard   |   TES --> bontra_testmux: TG IOUT-OUT, Rsense IOUT-OUT, TG IOUT-TP
+    | CLK, D[7:0] as above     |                                  |
+    +--------------------------+                          OUT (5 pF || 500 ohm to 1.65 V)   TP (tester)
 
 Each leaf block is one hand-written SPICE file under ``spice/``, the
 sequencer is ``rtl/bontra_seq.sv``, and ``model/bontra_dac.sv`` is the
@@ -59,7 +59,11 @@ timed real-number model of the whole IP.
 2. Ports
 ========
 
-The IP has the ports in the table below.
+The IP is delivered as two blocks. ``bontra_top`` holds the logic and the
+analog core, and ``bontra_seq`` is the sequencer as routed by the stock
+OpenROAD flow. The two are joined at the ports TES and SEQ[7:0] of
+``bontra_top``, and its other ports are the pins of the IP. The table
+below gives the ports of ``bontra_top``.
 
 .. list-table::
    :header-rows: 1
@@ -80,11 +84,22 @@ The IP has the ports in the table below.
      - in
      - DVDD
      - Update clock, 20 MHz, 50 % duty.
+   * - SEQ[7:0]
+     - in
+     - DVDD
+     - Test-mode code from ``bontra_seq``, taken in place of D while TES
+       is high.
    * - TE
      - in
      - DVDD
      - Test enable, asynchronous. High routes the output through the
        sense resistor, shows IOUT at TP and starts the sequencer.
+   * - TES
+     - out
+     - DVDD
+     - Synchronised TE. It rises on the second rising CLK edge after TE
+       rises and falls at once with TE. Active-low reset of
+       ``bontra_seq``.
    * - IREF
      - in
      - AVDD
@@ -109,6 +124,37 @@ The IP has the ports in the table below.
      - ground
      -
      - One ground for both supplies, tied to the substrate.
+
+The ports of ``bontra_seq`` are joined as in the table below. Its reset
+must be TES and not TE. TES rises on the same edge at which the code mux
+selects SEQ, so the sequencer leaves reset in step with CLK and the holds
+of the tester procedure (section 6.2) count from TE as given there. From
+TE itself the sequencer would leave reset asynchronously, two clocks
+before the mux selects SEQ, and every hold would end two clocks early.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Port of bontra_seq
+     - Joined to
+     - Function
+   * - clk
+     - CLK
+     - Clock of the sequencer.
+   * - tes
+     - TES
+     - Active-low reset. D is taken as the hold count at the first
+       rising CLK edge after TES rises.
+   * - d[7:0]
+     - D[7:0]
+     - Hold count. Each code is held for D + 1 clocks.
+   * - seq[7:0]
+     - SEQ[7:0]
+     - Code of the sequence.
+   * - VDD, VSS
+     - DVDD, VSS
+     - Supply of the standard cells.
 
 3. Electrical characteristics
 =============================
@@ -271,7 +317,14 @@ fixed-seed mismatch samples at tt. The other rows are nominal at OUT
      - -0.025
      - -0.030 (ss_cold)
      - model
-   * - Power-up, OUT within 0.5 LSB (``make powerup``)
+   * - Test-mode codes at the switches against the tester procedure,
+       bontra_top with bontra_seq on its ports (testmode_codes)
+     - 0 reads max
+     - 0
+     - tt only
+     - extracted, routed sequencer
+   * - Power-up, OUT within 0.5 LSB, IREF flowing before AVDD rises
+       (``make powerup``)
      - 10 us max
      - 3.87
      - 6.22 (ss_cold)
@@ -898,11 +951,11 @@ ten times larger.
 
 ``model/bontra_dac.sv`` is a timed real-number model of the whole IP in
 SystemVerilog, for Icarus Verilog 13 (``iverilog -g2012``) with a
-timescale of 1 ns / 1 ps. Its ports are those of section 2, with OUT as
-two reals (``v_out`` in, ``i_out`` out, the current sunk at OUT), TP as a
+timescale of 1 ns / 1 ps. Its ports are those of ``bontra_top`` in
+section 2 (``d``, ``seq``, ``clk``, ``te`` and ``tes``), with OUT as two
+reals (``v_out`` in, ``i_out`` out, the current sunk at OUT), TP as a
 real and the charge sunk at OUT since time zero as ``q_out``. It also
-gives the synchronised TE (``tes``), which the sequencer takes as its
-reset, and the code at the switches (``code``).
+gives the code at the switches (``code``).
 
 The model follows the circuit's equations. The TE synchroniser, the
 code mux and the input register act at the rising edge of CLK, and the

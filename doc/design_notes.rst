@@ -1892,3 +1892,39 @@ The same commit, 381aebc, pinned to two cores (``taskset -c 0,1 bash
 minutes of the budget, with the same verdicts and the same figures as
 on 8 cores. There the sign-offs ran first on both cores and the checks
 after them, two at a time.
+
+60. Sequencer reset inside bontra_top
+=====================================
+
+The synchronised TE (net tes of bontra_logic) selects SEQ in the code mux
+and is the active-low reset of bontra_seq, but bontra_top kept it as an
+internal net. The test mode of the datasheet could therefore not be
+assembled from the top as it shipped. The test-mode deck had passed
+because it rebuilt the IP from the two instance lines of bontra_top, with
+tes as a net of the deck. A sequencer reset from the TE pin instead would
+leave reset asynchronously and two clocks before the mux selects SEQ, so
+every hold would end two clocks before step 4 of the tester procedure.
+
+Row testmode_codes now runs bontra_top as it ships with the routed
+sequencer joined only at its ports (benches/testmode_codes.sp, tt, D = 1,
+760 ns). meas/testmode_codes.tcl reads the code at the switch inputs at
+every falling clock edge and holds it to the code that step 4 gives for
+the rising edges counted from TE. On the old top the deck stopped on the
+sequencer's instance, with ngspice reporting too many parameters for
+bontra_top (``signoff sim signoff/bontra.toml testmode_codes --corner
+tt``, commit 656e989).
+
+Placing the routed sequencer inside bontra_top would have made SEQ
+internal, but every transient of the top (settling, power, cancel, the
+model step, power-up and mode changes) would then carry its 242 cells.
+The sequencer alone took 7.4 CPU minutes for 3 us (section 54), against
+about 37 s a microsecond for the whole IP (section 51). So TES is a port
+of bontra_top after TE, and bontra_seq is joined to it outside the top
+(datasheet, section 2). The transient benches now name the node of their
+TE source tesrc, and their node tes is the new port.
+
+On the circuit of commit 772ca87 the same command read codes 1, 1, 1, 0,
+0, 1, 1, 2, 2, 3, 3, 4, 4, 5, 5 at the 15 falling edges from 50 to 750
+ns, with no fault, in 3.7 minutes on one core. TES rose 0.33 ns after the
+second rising edge after TE, and b0 fell 0.33 ns after the third, which
+loads code 0.

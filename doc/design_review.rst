@@ -331,3 +331,9 @@ findings from 23 on, with the run or row that covers each.
      - low
      - Both conditions are stated beside the figures.
      - datasheet sections 3 and 5, README
+   * - 24
+     - bontra_top kept the synchronised TE inside, so bontra_seq could not
+       be joined at its ports.
+     - low
+     - TES is a port of bontra_top (design notes, section 60).
+     - row testmode_codes at tt

@@ -14,16 +14,7 @@ namespace eval seq_codes {
 # Code on D at time t.
 proc seq_codes::d_at {table t level} {
     variable d_bits
-    set times [dict get $table time]
-    set code 0
-    set weight 1
-    foreach bit $d_bits {
-        if {[wave::at $times [dict get $table $bit] $t] > $level} {
-            incr code $weight
-        }
-        incr weight $weight
-    }
-    return $code
+    testmode::word $table $d_bits $t $level
 }
 
 # Reads at each falling clock edge, as {time code expected}. While TES
@@ -106,9 +97,19 @@ proc seq_codes::faults {reads {reference {}}} {
     return $faults
 }
 
+# The first faults, a line each, and the count of the rest.
+proc seq_codes::print_faults {faults} {
+    variable listed
+    foreach fault [lrange $faults 0 $listed-1] {
+        puts "  $fault"
+    }
+    if {[llength $faults] > $listed} {
+        puts "  and [expr {[llength $faults] - $listed}] more"
+    }
+}
+
 proc seq_codes::main {path {reference_path {}}} {
     variable columns
-    variable listed
     set reads [seq_codes::reads [wave::read_table $path $columns]]
     set reference {}
     if {$reference_path ne ""} {
@@ -122,12 +123,7 @@ proc seq_codes::main {path {reference_path {}}} {
     puts "codes: $codes"
     set faults [seq_codes::faults $reads $reference]
     puts "seq_faults = [llength $faults]"
-    foreach fault [lrange $faults 0 $listed-1] {
-        puts "  $fault"
-    }
-    if {[llength $faults] > $listed} {
-        puts "  and [expr {[llength $faults] - $listed}] more"
-    }
+    seq_codes::print_faults $faults
     return [llength $faults]
 }
 

@@ -30,6 +30,20 @@ proc testmode::rising {times values} {
     return $edges
 }
 
+# Binary word of logic columns at time t, least significant first.
+proc testmode::word {table names t level} {
+    set times [dict get $table time]
+    set word 0
+    set weight 1
+    foreach name $names {
+        if {[wave::at $times [dict get $table $name] $t] > $level} {
+            incr word $weight
+        }
+        incr weight $weight
+    }
+    return $word
+}
+
 # SEQ code at each falling clock edge, half a period after the sequencer
 # moves, as {time code} pairs.
 proc testmode::seq_codes {table} {
@@ -41,15 +55,7 @@ proc testmode::seq_codes {table} {
     foreach entry [wave::crossings $times $clk $level] {
         lassign $entry t direction
         if {$direction > 0} continue
-        set code 0
-        set weight 1
-        foreach bit $bits {
-            if {[wave::at $times [dict get $table $bit] $t] > $level} {
-                incr code $weight
-            }
-            incr weight $weight
-        }
-        lappend result $t $code
+        lappend result $t [testmode::word $table $bits $t $level]
     }
     return $result
 }

@@ -11,7 +11,6 @@ namespace eval testmode_codes {
     variable columns     {time clk te d0 d1 d2 d3 d4 d5 d6 d7
                           t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b0 b1 b2 b3}
     variable least       4
-    variable listed      8
 }
 
 # Code at the switch inputs at time t: 16 for each thermometer line high
@@ -33,14 +32,7 @@ proc testmode_codes::code_at {table t level} {
             set gap 1
         }
     }
-    set weight 1
-    foreach name $binary {
-        if {[wave::at $times [dict get $table $name] $t] > $level} {
-            incr code $weight
-        }
-        incr weight $weight
-    }
-    return $code
+    expr {$code + [testmode::word $table $binary $t $level]}
 }
 
 # Reads at each falling clock edge, as {time code expected ramp}, where
@@ -117,7 +109,6 @@ proc testmode_codes::faults {reads} {
 
 proc testmode_codes::main {path} {
     variable columns
-    variable listed
     set reads [testmode_codes::reads [wave::read_table $path $columns]]
     set codes [lmap read $reads {lindex $read 1}]
     set ramp [llength [lsearch -all -index 3 $reads 1]]
@@ -126,12 +117,7 @@ proc testmode_codes::main {path} {
     puts "ramp_reads = $ramp"
     set faults [testmode_codes::faults $reads]
     puts "code_faults = [llength $faults]"
-    foreach fault [lrange $faults 0 $listed-1] {
-        puts "  $fault"
-    }
-    if {[llength $faults] > $listed} {
-        puts "  and [expr {[llength $faults] - $listed}] more"
-    }
+    seq_codes::print_faults $faults
     return [llength $faults]
 }
 

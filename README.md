@@ -19,22 +19,24 @@ cross high and a pair is never off together.
 The figure below shows the signal path. Each leaf block is one hand-written SPICE file under `spice/`,
 `bontra_analog` holds the drivers, array, bias, mid-scale source and test mux, and `bontra_top` adds the logic.
 The test-mode sequencer is `rtl/bontra_seq.sv`, closed through the stock OpenROAD flow, and
-`model/bontra_dac.sv` is the timed real-number model of the whole IP.
+`model/bontra_dac.sv` is the timed real-number model of the whole IP. The routed sequencer is a block of its own
+beside `bontra_top` and is joined at two of its ports. TES, the synchronised TE, is the sequencer's active-low
+reset, and SEQ[7:0] takes the sequencer's codes (datasheet, section 2).
 
-    D[7:0]  SEQ[7:0]  TE  CLK                     AVDD (also the dump node)
-       |       |      |    |                          |
-    +--v-------v------v----v---+   19 x  +--------+   |  +--------------+
+    D[7:0]            TE  CLK                     AVDD (also the dump node)
+       |              |    |                          |
+    +--v--------------v----v---+   19 x  +--------+   |  +--------------+
     | bontra_logic (std cells) |-------->| driver |---+->| bontra_array |<-- VBN VCN
     | TE sync, TE mux, input   |  DVDD   | latch, |  VSWH| 15 T + 4 B   |
     | register, 4-to-15 decoder|  AVDD   | shift  |      | NMOS cells   |
     +--------------------------+         +--------+      +------+-------+
-          |  TES        ^ SEQ                                   | IOUT
-    +-----v-------------+------+   IREF --> bontra_bias --VBN VCN VSWH VBP VCP
-    | bontra_seq (std cells)   |                bontra_midscale --+  (+16 uA into IOUT)
-    | ramps and checkerboard   |                                  |
-    +--------------------------+   TES --> bontra_testmux: TG IOUT-OUT, Rsense IOUT-OUT, TG IOUT-TP
-                                                                  |
-                                                          OUT (5 pF || 500 ohm to 1.65 V)   TP (tester)
+          |  TES        ^ SEQ[7:0]                              | IOUT
+  - - - - o - - - - - - o - - ports of bontra_top      IREF --> bontra_bias --VBN VCN VSWH VBP VCP
+    +-----v-------------+------+                bontra_midscale --+  (+16 uA into IOUT)
+    | bontra_seq (std cells)   |                                  |
+    | ramps and checkerboard   |   TES --> bontra_testmux: TG IOUT-OUT, Rsense IOUT-OUT, TG IOUT-TP
+    | CLK, D[7:0] as above     |                                  |
+    +--------------------------+                          OUT (5 pF || 500 ohm to 1.65 V)   TP (tester)
 
 ## 2 Results
 
@@ -75,6 +77,7 @@ layout and the model's use.
 | Model end codes, OUT 1.65 V (model_end_codes) | 6 LSB | 0.369 | 0.432 | 0.365 | model |
 | Model against transistors on two mismatch samples with their own parameters (model_agreement_mismatch) | 0.25 LSB | 0.0001 | | | model |
 | Doppler echo change at 470 Hz after 4,096 pulses (doppler_offgrid_model) | +-1 dB | -0.025 | -0.030 | -0.017 | model |
+| Test-mode codes at the switches against the tester procedure, bontra_top with bontra_seq on its ports (testmode_codes) | 0 reads | 0 | | | extracted, routed sequencer |
 | Bias block alone, AVDD to OUT at 2.5 MHz (bias_supply, signoff/bias.toml) | 10 uA/V | 1.11 | 1.14 | 1.08 | schematic leaf, extracted array |
 | Mid-scale source alone, AVDD to OUT at 2.5 MHz (midscale_supply, signoff/midscale.toml) | 10 uA/V | 1.11 | 1.14 | 1.08 | schematic leaf, extracted array |
 | Driver in all 19 places, settling after the major carry (driver_settling, signoff/driver.toml) | 40 ns | 6.02 | 6.28 | 6.05 | schematic leaf, extracted array |
@@ -123,13 +126,13 @@ SIGNOFF PASS is signed off. Rows still open are listed with their reasons in `si
 
 | Target | What it runs |
 |---|---|
-| `make test` | Tcl tests, the array's layout and extraction, then the sign-offs beside the transistor checks, with no more processes than cores |
+| `make test` | Tcl tests, the array's layout and extraction beside the sequencer's flow, then the sign-offs beside the transistor checks, with no more processes than cores |
 | `make signoffs` | the six configurations one after another: bontra, array and the four leaves |
 | `make checks` | the logic check and the power-up check at three corners |
 | `make signoff-leaves` | the sign-offs of the bias block, mid-scale source, driver and test mux (`make signoff-bias` for one) |
 | `make -j2 logic-check` | the logic check at tt, its D-path and SEQ-path transients at once, then both records |
 | `make powerup` | power-up check at tt, ss_cold and ff_hot (`make powerup-tt` for one corner) |
-| `make BENCH CORNER=tt` | one bench (linearity, span, noise, supply, headroom, testpin, settling, power, cancel) at one corner |
+| `make BENCH CORNER=tt` | one bench (linearity, span, noise, supply, headroom, testpin, settling, power, cancel, testmode_codes) at one corner |
 | `make main` | the cancel bench at tt |
 | `make layout` | the array's GDS from its Magic script |
 | `make signoff-array` | the array's own sign-off (signoff/array.toml) |
@@ -140,7 +143,7 @@ SIGNOFF PASS is signed off. Rows still open are listed with their reasons in `si
 | `make model-params` | the model bench at tt, and its parameter file copied to model/bontra_dac_tt.params |
 | `make modes` | power-up orders and clock stops at tt (`make mode-iref_late` for one) |
 | `make flow` | the stock OpenROAD flow of the sequencer in build/flow, with its slack and violations |
-| `make testmode` | test-mode transient of the whole IP at tt with the extracted array and the routed sequencer, then its codes at TP |
+| `make testmode` | test-mode transient of bontra_top at tt with the extracted array and the routed sequencer on its ports, then its codes at TP |
 | `make seq-codes` | the routed sequencer alone at tt, 60 clocks, its codes at SEQ against the up ramp |
 
 ## 4 Documents
