@@ -384,10 +384,11 @@ fixed-seed mismatch samples at tt. The other rows are nominal at OUT
 The noise row is a static .noise estimate at mid-code without
 switching noise, since ngspice has no periodic noise analysis. The power
 row counts AVDD, DVDD and 8 uA times the voltage of the IREF pin while
-the codes of the cancel bench's clutter sequence are applied. Power rises
-with code activity, and a full-scale code change every clock draws more. The model
-rows come from the model with its parameters from block simulations of the
-same corner (section 9), and the stretch rows gate nothing.
+the codes of the cancel bench's clutter sequence are applied. Power
+rises with code activity, and a full-scale code change every clock draws
+more. The model rows come from the model with its parameters from block
+simulations of the same corner (section 9), and the stretch rows gate
+nothing.
 
 The curves below come from single bench runs at tt of commit d9b5e9b,
 whose circuits equal those above except for the numbering of the
@@ -478,8 +479,8 @@ powerup``, run at tt, ss_cold and ff_hot by ``make test``) ramps AVDD from
 0 to 400 ns and DVDD from 100 to 500 ns, with IREF already flowing into
 the pin before AVDD rises, code 195 on D and OUT held at 1.65 V, on the
 extracted array. A reference that starts with AVDD must first charge the
-IREF and VBN nodes, and OUT then takes longer. The table
-below gives, at each corner, the largest current at OUT from the start of
+IREF and VBN nodes, and OUT then takes longer. The table below gives, at
+each corner, the largest current at OUT from the start of
 the ramps to the first rise of TE, its largest mean over one 50 ns clock
 period, the same two for the current that OUT sources, and the time after
 the later supply is final until the clock-period mean stays within 0.5
@@ -612,17 +613,22 @@ periods after TE rises (125 to 175 ns at 20 MHz). When TE falls, the
 synchronised TE and SEQ fall at once, the register takes D again at the
 next rising edge, and the next rise of TE starts the sequence afresh.
 
-A test-mode transient of the whole IP on transistors shows the first codes
-of the up ramp reaching TP with their hold (``make testmode``, tt,
-extracted array, with the sequencer as the kit cells of its routed netlist
-from the stock flow). D is 31, TE rises at 40 ns, and OUT is held at 1.65
-V. The table below gives the codes that TP shows after the 2 us that the
-tester discards (the deck of ``make testmode`` at commit 249e11d, run in
-that target's run folder, 31.9 minutes on a shared machine, with the array
-numbered as before design notes section 44). On the renumbered array the
-same deck stopped on a time step too small at IREF at 8.87 us, after three
-of the four codes (commit 71cd19d), so the deck now caps the time step at
-2 ns, as the power-up deck does at ss_cold (design notes, section 49).
+Row testmode_codes holds this timing on ``bontra_top`` as it ships, with
+the routed sequencer joined only at its ports (bench ``testmode_codes``,
+tt, extracted array). D is 1, so each code is held for two clocks, and TE
+rises at 40 ns. The code at the switch inputs is read at every falling
+CLK edge to 750 ns, and each read must equal the code that step 4 of the
+tester procedure (section 6.2) gives for the rising edges counted from
+TE. @READS@
+
+A test-mode transient of ``bontra_top`` on transistors shows the first
+codes of the up ramp reaching TP with their hold (``make testmode``, tt,
+extracted array). The sequencer is simulated as the kit cells of its
+routed netlist from the stock flow, joined only at the ports of
+``bontra_top``. D is 31, TE rises at 40 ns, OUT is held at 1.65 V, and
+the time step is capped at 2 ns (design notes, section 49). The table
+below gives the codes that TP shows after the 2 us that the tester
+discards (``make testmode`` at commit 772ca87, 26.4 minutes on one core).
 
 .. list-table::
    :header-rows: 1
@@ -644,7 +650,7 @@ of the four codes (commit 71cd19d), so the deck now caps the time step at
      - 3.509
      - 5.112
      - 1862.14
-     - -1.884
+     - -1.883
      - 32.05
    * - 3
      - 5.112
@@ -680,8 +686,9 @@ The tester measures the transfer at TP as follows.
    resistor with a time constant of about 0.2 us.
 4. Read TP once in the last quarter of each code's hold. Code k of the up
    ramp is held from 3 + k (D + 1) to 3 + (k + 1)(D + 1) rising CLK edges
-   after TE rises, with its switches moving half a clock later. Codes whose
-   hold ends within the first 2 us are read on the down ramp.
+   after TE rises, with its switches moving half a clock later, when
+   ``bontra_seq`` is reset by TES (section 2). Codes whose hold ends
+   within the first 2 us are read on the down ramp.
 5. Correct the 256 voltages by the line through codes 0 and 255. The TP
    step of one code is (V(0) - V(255)) / 255, and the INL of code k is
    (V(0) - V(k)) / step - k. DNL follows from successive codes.

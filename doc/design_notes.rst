@@ -1928,3 +1928,10 @@ On the circuit of commit 772ca87 the same command read codes 1, 1, 1, 0,
 ns, with no fault, in 3.7 minutes on one core. TES rose 0.33 ns after the
 second rising edge after TE, and b0 fell 0.33 ns after the third, which
 loads code 0.
+
+``make testmode`` at commit 772ca87, with benches/testmode.sp now on
+bontra_top and the sequencer on its ports, showed the same four codes at
+TP as the earlier deck that rebuilt the IP (datasheet, section 6.1). The
+printed levels agree to 0.01 mV, the steps within 0.002 mV and the holds
+exactly (31.90, 32.05, 31.89 and 32.11 clocks). The run took 26.4 minutes
+on one core.
