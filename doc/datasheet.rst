@@ -164,9 +164,10 @@ with its limit, the typical figure (tt) and the worst figure over the
 three corners, and the source of each figure. The corners are tt (tt, AVDD
 3.3 V, 27 C, DVDD 1.2 V), ss_cold (ss, 3.0 V, -40 C, 1.08 V, wcs passives)
 and ff_hot (ff, 3.6 V, 105 C, 1.32 V, bcs passives). Every figure comes
-from the CI rehearsal of commit 381aebc (``.ci/run`` on a clean clone,
-2026-12-22), where the benches simulate the array from its extracted
-layout and the other blocks from their schematics. DNL, INL, the end codes and the array's DNL take
+from the CI rehearsal of commit 210780d (``.ci/run`` on a clean clone,
+2026-12-22), whose figures equal those of commit 381aebc in every printed
+digit. The benches simulate the array from its extracted layout and the
+other blocks from their schematics. DNL, INL, the end codes and the array's DNL take
 the worst of ten fixed-seed mismatch samples at OUT 1.2 V and 2.1 V. Span
 and headroom take the worst of AVDD 3.0 and 3.6 V and -40 and 105 C at
 each corner, headroom also of OUT 1.2 and 2.1 V. The model's transfer is
@@ -619,7 +620,8 @@ tt, extracted array). D is 1, so each code is held for two clocks, and TE
 rises at 40 ns. The code at the switch inputs is read at every falling
 CLK edge to 750 ns, and each read must equal the code that step 4 of the
 tester procedure (section 6.2) gives for the rising edges counted from
-TE. @READS@
+TE. In the CI rehearsal of commit 210780d the 15 reads were 1, 1, 1, 0,
+0, 1, 1, 2, 2, 3, 3, 4, 4, 5 and 5, with no fault.
 
 A test-mode transient of ``bontra_top`` on transistors shows the first
 codes of the up ramp reaching TP with their hold (``make testmode``, tt,

@@ -1935,3 +1935,15 @@ TP as the earlier deck that rebuilt the IP (datasheet, section 6.1). The
 printed levels agree to 0.01 mV, the steps within 0.002 mV and the holds
 exactly (31.90, 32.05, 31.89 and 32.11 clocks). The run took 26.4 minutes
 on one core.
+
+``make test`` now builds the sequencer's netlist through the stock flow
+beside the array's layout before the sign-offs, since the bench includes
+build/flow/bontra_seq.spice. In the CI rehearsals of commit 210780d
+(clean clone, an empty HOME, nothing else on the machine) the bench took
+2.8 minutes at tt and the two builds 1.2 minutes on 8 cores. CI took 20.7
+minutes of wall time and 102.1 CPU minutes on 8 cores, with no run over
+4.9 minutes, and 62.9 minutes and 111.0 CPU minutes pinned to 2 cores,
+with the same verdicts as commit 381aebc and the same figures in every
+printed digit. On 8 cores the checks lane ended after 18.2 minutes and
+the sign-offs after 20.7, 0.7 minutes over the 20 of the budget for the
+reason of section 59.

@@ -41,7 +41,8 @@ reset, and SEQ[7:0] takes the sequencer's codes (datasheet, section 2).
 ## 2 Results
 
 The table below gives every row of the specification and of the project at each corner, from the CI rehearsal of
-commit 381aebc (`.ci/run` on a clean clone with an empty HOME, 2026-12-22). It ended with SIGNOFF PASS on
+commit 210780d (`.ci/run` on a clean clone with an empty HOME, 2026-12-22), whose figures equal those of commit
+381aebc in every printed digit. It ended with SIGNOFF PASS on
 signoff/bontra.toml and signoff/array.toml, and SIGNOFF OPEN on the four leaf configurations, whose blocks are not
 drawn yet. The benches simulate the drawn array from its extracted layout and the other blocks from their
 schematics ("extracted" below). DNL, INL, the end codes and the array's DNL take the worst of ten fixed-seed
@@ -100,13 +101,13 @@ between the simulator's points, which reads 0.2 to 0.8 ns later than the last po
 figures used (design notes, section 53). The power-up peak at 0 us is the junction current of the output gate
 while AVDD is still at zero and the load holds OUT; the output enable of the standby work removes it.
 
-The CI rehearsal of commit 381aebc took 22.7 minutes of wall time and 112.8 minutes of CPU time on 8 cores, with
-no run over 6.1 minutes, and 62.9 minutes of wall time and 111.2 minutes of CPU time pinned to 2 cores
+The CI rehearsal of commit 210780d took 20.7 minutes of wall time and 102.1 minutes of CPU time on 8 cores, with
+no run over 4.9 minutes, and 62.9 minutes of wall time and 111.0 minutes of CPU time pinned to 2 cores
 (`taskset -c 0,1 bash .ci/run`), with the same verdicts and figures. The plan's budget is
 20 minutes and 120 CPU minutes on 8 cores, no run over 15 minutes, and 75 minutes on 2 cores. The wall time on
-8 cores is over by 2.7 minutes, because the sign-off's planted faults run after its rows with only two to four
-runs at once, and the transistor checks beside it take 21 minutes on their one core (design notes, section
-59).
+8 cores is over by 0.7 minutes, because the sign-off's planted faults run after its rows with only two to four
+runs at once, and the transistor checks beside it take 18 minutes on their one core (design notes, sections 59
+and 60).
 
 ## 3 Getting started
 
@@ -152,5 +153,6 @@ SIGNOFF PASS is signed off. Rows still open are listed with their reasons in `si
 runs that cover them, and `doc/design_notes.rst` records the design failures met so far with their causes and
 fixes. Its section 30 gives the table of the crossed-corner runs (`make crossed`), sections 32 and 50 the
 run-minutes of earlier CI runs by bench, section 51 where a transient of the whole IP spends its time, section 52
-the cancel bench in one transient, and section 59 the CI time of this sign-off on 8 and on 2 cores. The
+the cancel bench in one transient, section 59 the CI time on 8 and on 2 cores, and section 60 the sequencer's
+reset brought out of `bontra_top` with the CI time since. The
 layout of the drawn array, its figures and its picture are in the datasheet, section 7.
