@@ -252,8 +252,9 @@ build/crossed/%/line.txt: $(wildcard spice/*.spice benches/* meas/*.tcl) build/e
 # ----------------------------------------------------------------------
 
 $(BENCHES): layout
-testmode_codes: build/flow/bontra_seq.spice
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+testmode_codes: build/flow/bontra_seq.spice
 
 # The bench's own lines (each run with its corner and time) are shown
 # as they are written, since signoff prints only at the end.
